@@ -1,0 +1,41 @@
+# TIARA-BIOZ build and checks
+
+PYTHON ?= python3
+KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIG = signoff/tiara_bioz.toml
+
+.PHONY: all setup test signoff main-tt sim clean
+
+all: build/counter.spice
+
+# Python packages that the benches and tests import
+setup: build/.setup
+build/.setup:
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir numpy scipy pytest
+	@touch $@
+
+build/counter_syn.v: logic/counter.sv logic/synth.tcl
+	@mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/synth.log -c logic/synth.tcl
+
+build/counter.spice: build/counter_syn.v scripts/verilog_to_spice.py
+	$(PYTHON) scripts/verilog_to_spice.py build/counter_syn.v $(KIT_SPICE) -o $@
+
+test: setup all
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup all
+	signoff run $(CONFIG)
+
+main-tt: setup all
+	signoff sim $(CONFIG) main --corner tt
+
+# Run one bench at one corner, for example: make sim BENCH=ac CORNER=ss_cold
+BENCH ?= ac
+CORNER ?= tt
+sim: setup all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

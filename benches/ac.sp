@@ -1,0 +1,37 @@
+* TIARA-BIOZ differential gain, bandwidth and line rejection
+.include fixture.spice
+.include ../cells/tiara_bioz.spice
+
+.param vdd=1.8
+.param electrode_offset=0
+
+* supply and bias
+Vsup supply 0 dc {vdd}
+Xgrid supply vdda vssa vddl vssl grid
+Ibias vdda ibias 10u
+Vref vref_src vssa 0.5
+Rref vref_src vref 1k
+
+* electrodes, their DC offset, and the input drive
+Vcm cm vssa dc 0.5
+Vdp srcp cm dc {electrode_offset/2} ac 0.5
+Vdn srcn cm dc {-electrode_offset/2} ac 0.5 180
+Xep srcp inp electrode scale=1
+Xen srcn inn electrode scale=1.1
+
+Xdut inp inn vref ibias out vdda vssa tiara_bioz
+Xload out vssa load
+
+.control
+ac dec 40 10 100meg
+let gain = abs(v(out)-v(vssa))
+meas ac gain_100k find gain at=100k
+meas ac gain_10k find gain at=10k
+meas ac gain_50 find gain at=50
+let corner = gain_100k/sqrt(2)
+meas ac bw_hz when gain=corner fall=last
+let bw_mhz = bw_hz/1e6
+let rej_50hz_db = 20*log10(gain_10k/gain_50)
+print bw_mhz rej_50hz_db
+.endc
+.end

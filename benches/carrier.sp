@@ -1,0 +1,34 @@
+* TIARA-BIOZ high-pass corner with a full-scale carrier present
+.include fixture.spice
+.include ../cells/tiara_bioz.spice
+
+.param vdd=1.8
+
+* supply and bias
+Vsup supply 0 dc {vdd}
+Xgrid supply vdda vssa vddl vssl grid
+Ibias vdda ibias 10u
+Vref vref_src vssa 0.5
+Rref vref_src vref 1k
+
+* 200 mVpp carrier at 100 kHz, and a 2 mV differential step at 20 us
+Vcm cm vssa dc 0.5
+Vdp srcp cm dc 0 sin(0 2.5m 100k)
+Vdn srcn cm dc 0 sin(0 2.5m 100k 0 0 180)
+Vstep step srcp pwl(0 0 20u 0 20.1u 2m)
+Xep step inp electrode scale=1
+Xen srcn inn electrode scale=1.1
+
+Xdut inp inn vref ibias out vdda vssa tiara_bioz
+Xload out vssa load
+
+* The servo pulls the 40 mV output step back with the high-pass time constant.
+* Sampling at the same carrier phase every period leaves the step's decay alone.
+.tran 10n 200u 0 20n
+.meas tran base find v(out) at=15u
+.meas tran early find v(out) at=45u
+.meas tran late find v(out) at=195u
+.meas tran tau_s param='150u/ln((early-base)/(late-base))'
+.meas tran fhp_khz param='1/(2*3.14159265*tau_s)/1e3'
+.meas tran rej_50hz_db param='10*log10((1+(fhp_khz*1e3/50)**2)/(1+(fhp_khz*1e3/10e3)**2))'
+.end

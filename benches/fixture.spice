@@ -1,0 +1,24 @@
+* Bench fixture
+
+* electrode, 1 kOhm in series with 51 kOhm || 47 nF
+* scale = 1.1 gives exactly 10% more impedance at every frequency.
+.subckt electrode a b scale=1 noisy=1
+Rs a m {1k*scale} noisy={noisy}
+Rp m b {51k*scale} noisy={noisy}
+Cp m b {47n/scale}
+.ends electrode
+
+* supply grid, 1 Ohm shared and 2 Ohm to each block on both rails
+.subckt grid supply vdd_amp vss_amp vdd_logic vss_logic
+Rdd supply vdd_grid 1
+Rda vdd_grid vdd_amp 2
+Rdl vdd_grid vdd_logic 2
+Rss 0 vss_grid 1
+Rsa vss_grid vss_amp 2
+Rsl vss_grid vss_logic 2
+.ends grid
+
+* sampling load
+.subckt load out vss
+Cs out vss 2p
+.ends load

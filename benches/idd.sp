@@ -1,0 +1,26 @@
+* TIARA-BIOZ settled supply current
+.include fixture.spice
+.include ../cells/tiara_bioz.spice
+
+.param vdd=1.8
+
+* supply and bias
+Vsup supply 0 dc {vdd}
+Xgrid supply vdda vssa vddl vssl grid
+Ibias vdda ibias 10u
+Vref vref_src vssa 0.5
+Rref vref_src vref 1k
+
+* quiet inputs
+Vcm cm vssa dc 0.5
+Xep cm inp electrode scale=1
+Xen cm inn electrode scale=1.1
+
+Xdut inp inn vref ibias out vdda vssa tiara_bioz
+Xload out vssa load
+
+* Take the current from a transient, since a failed operating point falls back to one unnoticed.
+.tran 20n 20u
+.meas tran idd_avg avg i(vsup) from=10u to=20u
+.meas tran idd_ma param='abs(idd_avg)*1e3'
+.end

@@ -1,0 +1,29 @@
+* TIARA-BIOZ input-referred noise
+.include fixture.spice
+.include ../cells/tiara_bioz.spice
+
+.param vdd=1.8
+
+* supply and bias
+Vsup supply 0 dc {vdd}
+Xgrid supply vdda vssa vddl vssl grid
+Ibias vdda ibias 10u
+Vref vref_src vssa 0.5
+Rref vref_src vref 1k noisy=0
+
+* noiseless electrodes, so the figure is the amplifier's own
+Vcm cm vssa dc 0.5
+Vdiff srcp cm dc 0 ac 1
+Xep srcp inp electrode scale=1 noisy=0
+Xen cm inn electrode scale=1.1 noisy=0
+
+Xdut inp inn vref ibias out vdda vssa tiara_bioz
+Xload out vssa load
+
+.control
+noise v(out,vssa) vdiff lin 1 100k 100k
+setplot noise1
+let noise_100k_nv = inoise_spectrum*1e9
+print noise_100k_nv
+.endc
+.end

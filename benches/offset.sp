@@ -1,0 +1,27 @@
+* TIARA-BIOZ output offset at the operating point
+.include fixture.spice
+.include ../cells/tiara_bioz.spice
+
+.param vdd=1.8
+
+* supply and bias
+Vsup supply 0 dc {vdd}
+Xgrid supply vdda vssa vddl vssl grid
+Ibias vdda ibias 10u
+Vref vref_src vssa 0.5
+Rref vref_src vref 1k
+
+* quiet inputs
+Vcm cm vssa dc 0.5
+Xep cm inp electrode scale=1
+Xen cm inn electrode scale=1.1
+
+Xdut inp inn vref ibias out vdda vssa tiara_bioz
+Xload out vssa load
+
+.control
+op
+let offset_mv = abs(v(out)-v(vref))*1e3
+print offset_mv
+.endc
+.end

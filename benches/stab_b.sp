@@ -1,0 +1,50 @@
+* TIARA-BIOZ loop B stability, opened at out/fb
+.include fixture.spice
+.include ../cells/tiara_bioz.spice
+
+.param vdd=1.8
+
+* supply and bias
+Vsup supply 0 dc {vdd}
+Xgrid supply vdda vssa vddl vssl grid
+Ibias vdda ibias 10u
+Vref vref_src vssa 0.5
+Rref vref_src vref 1k
+
+* quiet inputs
+Vcm cm vssa dc 0.5
+Xep cm inp electrode scale=1
+Xen cm inn electrode scale=1.1
+
+* amplifier as in tiara_bioz, with loop B broken between out and fb
+Xbias ibias nbias vdda vssa bias
+Xcore inp inn s3 s4 d2 d2 nbias vdda vssa input_core
+Xout fb vref s3 s4 e1 e2 nbias vssa gm_out
+Xb e1 e2 out nbias vdda vssa amp_b
+Xservo out vref e1 e2 nbias vdda vssa servo
+Xload out vssa load
+
+* Middlebrook probe, voltage and current injection
+Vprobe fb out dc 0 ac 1
+Iprobe vssa fb dc 0 ac 0
+
+* The servo stays closed around out, so the loop gain falls again below its corner.
+* The plateau above that corner stands in for the DC loop gain.
+.control
+ac dec 20 10 1g
+let tv = -v(out)/v(fb)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 20 10 1g
+let ti = ac2.i(vprobe)/(1-ac2.i(vprobe))
+let loop = (ac1.tv*ti-1)/(ac1.tv+ti+2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*ph(loop)
+meas ac dc_gain_db max loop_db from=1k to=1meg
+meas ac ugf_hz when loop_db=0 fall=last
+meas ac phase_deg find loop_deg when loop_db=0 fall=last
+let pm_deg = 180+phase_deg
+let ugf_mhz = ugf_hz/1e6
+print pm_deg ugf_mhz
+.endc
+.end

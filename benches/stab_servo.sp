@@ -1,0 +1,48 @@
+* TIARA-BIOZ servo loop stability, opened at the servo's sense input
+.include fixture.spice
+.include ../cells/tiara_bioz.spice
+
+.param vdd=1.8
+
+* supply and bias
+Vsup supply 0 dc {vdd}
+Xgrid supply vdda vssa vddl vssl grid
+Ibias vdda ibias 10u
+Vref vref_src vssa 0.5
+Rref vref_src vref 1k
+
+* quiet inputs
+Vcm cm vssa dc 0.5
+Xep cm inp electrode scale=1
+Xen cm inn electrode scale=1.1
+
+* amplifier as in tiara_bioz, with the servo's input taken from a probe on out
+Xbias ibias nbias vdda vssa bias
+Xcore inp inn s3 s4 d2 d2 nbias vdda vssa input_core
+Xout out vref s3 s4 e1 e2 nbias vssa gm_out
+Xb e1 e2 out nbias vdda vssa amp_b
+Xservo sense vref e1 e2 nbias vdda vssa servo
+Xload out vssa load
+
+* Middlebrook probe, voltage and current injection
+Vprobe sense out dc 0 ac 1
+Iprobe vssa sense dc 0 ac 0
+
+.control
+ac dec 20 1m 100meg
+let tv = -v(out)/v(sense)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 20 1m 100meg
+let ti = ac2.i(vprobe)/(1-ac2.i(vprobe))
+let loop = (ac1.tv*ti-1)/(ac1.tv+ti+2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*ph(loop)
+meas ac dc_gain_db find loop_db at=1m
+meas ac ugf_hz when loop_db=0 fall=last
+meas ac phase_deg find loop_deg when loop_db=0 fall=last
+let pm_deg = 180+phase_deg
+let ugf_khz = ugf_hz/1e3
+print pm_deg ugf_khz
+.endc
+.end

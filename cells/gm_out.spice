@@ -1,0 +1,46 @@
+* Output transconductor
+.subckt gm_out fb vref s3 s4 e1 e2 nbias vss
+
+* output pair, wells on the sources
+XMo1 x3 fb s3 s3 sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=32 ad=239.2 as=239.2 pd=1660 ps=1660 $ copy of Mi, weak inversion at 140 uA
+XMo2 x4 vref s4 s4 sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=32 ad=239.2 as=239.2 pd=1660 ps=1660 $ copy of Mi
+
+* bootstrapped drain cascodes
+XMc3 e1 g3 x3 s3 sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=32 ad=239.2 as=239.2 pd=1660 ps=1660 $ same size as Mo, so its Vsg cancels the replica's
+XMc4 e2 g4 x4 s4 sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=32 ad=239.2 as=239.2 pd=1660 ps=1660
+XMr3 g3 g3 s3 s3 sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the input side's replica, about 0.2 V across Mo
+XMr4 g4 g4 s4 s4 sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMk3 g3 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ 10 uA from the bias line, never from the stage's own current, which has a dead state
+XMj3 g3 e1 vss vss sky130_fd_pr__nfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ as on the input side
+XMk4 g4 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+XMj4 g4 e2 vss vss sky130_fd_pr__nfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+
+* diode loads
+XMn3 e1 e1 vss vss sky130_fd_pr__nfet_01v8 w=1280 l=2 nf=32 ad=191.4 as=191.4 pd=1330 ps=1330 $ same as the input mirror, low Vgs leaves room for the cascode
+XMn4 e2 e2 vss vss sky130_fd_pr__nfet_01v8 w=1280 l=2 nf=32 ad=191.4 as=191.4 pd=1330 ps=1330
+
+* R2, five units in series
+XR2a s3 r2a vss sky130_fd_pr__res_high_po_5p73 l=16.3 $ the R1 unit, so R2/R1 is exactly 20
+XR2b r2a r2b vss sky130_fd_pr__res_high_po_5p73 l=16.3
+XR2c r2b r2c vss sky130_fd_pr__res_high_po_5p73 l=16.3
+XR2d r2c r2d vss sky130_fd_pr__res_high_po_5p73 l=16.3
+XR2e r2d s4 vss sky130_fd_pr__res_high_po_5p73 l=16.3
+
+* wire estimates
+Cw_fb fb vss 30f
+Cw_vref vref vss 30f
+Cw_s3 s3 vss 60f
+Cw_s4 s4 vss 60f
+Cw_x3 x3 vss 30f
+Cw_x4 x4 vss 30f
+Cw_g3 g3 vss 10f
+Cw_g4 g4 vss 10f
+Cw_e1 e1 vss 40f
+Cw_e2 e2 vss 40f
+Cw_r2a r2a vss 5f
+Cw_r2b r2b vss 5f
+Cw_r2c r2c vss 5f
+Cw_r2d r2d vss 5f
+Cw_nbias nbias vss 20f
+
+.ends gm_out

@@ -1,0 +1,20 @@
+* Tiny cell kit for the writer tests
+
+.subckt kit__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.subckt kit__mux2_1 A0 A1 S VGND VNB VPB
++ VPWR X
+X0 X A0 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+
+.subckt kit__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
+X0 Q D VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+
+.subckt kit__conb_1 VGND VNB VPB VPWR HI LO
+R0 VPWR HI 0.01
+R1 VGND LO 0.01
+.ends

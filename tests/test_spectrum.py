@@ -1,0 +1,71 @@
+# Tests of the transient spectrum measurement
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
+import spectrum  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_main_gain_and_counter_line():
+    time, (output, source) = spectrum.read_wrdata(CASES / "main_gain20_line0p1pct.txt")
+    figures = spectrum.main_figures(time, output, source)
+    print(figures)
+    assert figures["gain"] == pytest.approx(20.0, rel=1e-3)
+    # the 117 kHz line is 0.1 mV against a 100 mV fundamental
+    assert figures["counter_line_pct"] == pytest.approx(0.1, rel=0.05)
+    assert figures["counter_line_khz"] == pytest.approx(3 * 39.0625, rel=1e-6)
+
+
+def test_main_gain_sees_halved_and_inverted_output():
+    time, (output, source) = spectrum.read_wrdata(CASES / "main_gain20_line0p1pct.txt")
+    halved = spectrum.main_figures(time, 0.5 + (output - 0.5) / 2, source)["gain"]
+    inverted = spectrum.main_figures(time, 1.0 - output, source)["gain"]
+    assert halved == pytest.approx(10.0, rel=2e-3)
+    # a swapped sign keeps the magnitude, and the phase shows it
+    assert inverted == pytest.approx(20.0, rel=1e-3)
+    phase = np.angle(spectrum.tones(time, 1.0 - output, [1e5], 20e-6, time[-1])[0] /
+                     spectrum.tones(time, output, [1e5], 20e-6, time[-1])[0])
+    assert abs(abs(phase) - math.pi) < 1e-3
+
+
+def test_largest_counter_line_is_picked_in_either_order():
+    time, (output, source) = spectrum.read_wrdata(CASES / "main_gain20_line0p1pct.txt")
+    swapped = output + 0.3e-3 * np.sin(2 * math.pi * 11 * spectrum.COUNTER_HZ * time)
+    figures = spectrum.main_figures(time, swapped, source)
+    assert figures["counter_line_khz"] == pytest.approx(11 * 39.0625, rel=1e-6)
+    assert figures["counter_line_pct"] == pytest.approx(0.32, rel=0.05)
+
+
+def test_thd_known_answer():
+    time, (output,) = spectrum.read_wrdata(CASES / "thd_minus59dbc.txt")
+    figures = spectrum.thd_figures(time, output)
+    expected = 20 * math.log10(math.hypot(0.1e-3, 0.05e-3) / 0.1)
+    assert figures["thd_dbc"] == pytest.approx(expected, abs=0.1)
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert spectrum.main(["main", str(tmp_path / "absent.txt")]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_garbled_file_fails(capsys):
+    assert spectrum.main(["thd", str(CASES / "garbled_wave.txt")]) == 1
+    assert "not a row of numbers" in capsys.readouterr().err
+
+
+def test_main_needs_two_columns(capsys):
+    assert spectrum.main(["main", str(CASES / "thd_minus59dbc.txt")]) == 1
+    assert "columns found" in capsys.readouterr().err
+
+
+def test_window_outside_run_fails():
+    time = np.linspace(0, 10e-6, 100)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.tones(time, np.sin(time), [1e5], -1e-6, 10e-6)
