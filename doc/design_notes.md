@@ -24,7 +24,7 @@ The operating point of gm_out settled with no current in Mo1 (e1 at 0.24 V, s3 n
 
 Cause: the replica diodes' current sinks took their gate from the stage's own load diode, so with no current in the stage the cascode gate floated up and held it off.
 
-Fix: every replica sink is a copy of nbias (10 uA). gm_in and gm_out gained an nbias port for it, which the block table of the plan does not have.
+Fix: every replica sink is a copy of nbias (10 uA). gm_in and gm_out gained an nbias port for it.
 
 ## Bias port left open
 
@@ -38,7 +38,7 @@ With a 4/0.2 um replica and 320/2 um NMOS loads, the half circuit of Mi at fs 70
 
 Cause: at fast PMOS and 70 C, Mi's source-gate voltage falls to about 0.44 V, so only 0.30 V lies between s1 and the 0.58 V mirror node, and the replica asked 0.26 V of it for Mi.
 
-Fix: the replica is 8/0.18 um (about 0.2 V across Mi) and the loads are 1280/2 um (38 to 70 mV lower Vgs). The headroom bench gives the least cascode source-drain voltage over a 200 mVpp output period with the common mode at its trough.
+Fix: the replica is 8/0.18 um (about 0.2 V across Mi) and the loads are 1280/2 um (38 to 70 mV lower Vgs). The headroom bench gives the least cascode source-drain voltage over a 200 mVpp output period with the common mode at its trough, 125 mV at fs, 70 C, 1.7 V (run outside CI) and 154 mV at ff_hot (CI run of fcc9fbf).
 
 ## Counter miscounted on transistors
 
@@ -47,3 +47,31 @@ Driven with a 1 ns clock edge through 50 Ohm, the counter skipped counts in 23 o
 Cause: the slow edge at the flip-flops' clock pins races their hold time.
 
 Fix: synthesis drives the clock pins through one sky130_fd_sc_hd__clkbuf_4, as a clock tree would. The counter then counted every cycle through a full wrap (27 us, 2 ns step, and 3 us at 0.5 ns).
+
+## Servo noise and supply rejection
+
+With the first servo in the whole amplifier, noise_100k_nv read 54.8 nV/rtHz and psrr_10k_db 51.2 dB at tt (noise and psrr benches).
+
+Cause: the correction pair turns anything on its fixed gate (vfix) into output current. The 1 uA copy that biases vfix (0.8/1 um) had flicker noise and moved with the supply through its own drain voltage, and the integrator capacitor held only the other gate still.
+
+Fix: the integrator capacitor returns to vfix instead of vss, so noise and ripple on vfix reach both gates of the pair alike. noise_100k_nv fell to 17.1 nV/rtHz and psrr_10k_db rose to 88.2 dB at tt. A 1 MOhm, 10 pF filter on vfix with a self-cascoded bias copy was tried first; it gave 18.6 nV/rtHz and 70.1 dB and was dropped for the simpler fix.
+
+## CMRR under mismatch at ff_hot
+
+cmrr_100k_mismatch missed in one draw, 63.97 dB at ff_hot sample 14, while every other corner stayed above 82 dB (signoff run of the first cut).
+
+Cause, as far as it was traced: a 5 mV threshold shift on single devices at ff_hot (cmrr deck with delvto altered one device at a time) moved CMRR least for the tails and the output side (77 dB) and most for the replica chain of the input cascodes: Mr1 57 dB, Mk1 53.7 dB, Mj1 53.8 dB. Under common mode the cascode gate node g1 moves with the input, so the sinks' source-drain voltage (about 0.2 V) moves too, and their output conductance (3.3 uS for the 8/1 um sink) changes the replica current on each side differently.
+
+Attempt 1: sinks of 32/4 um. They carry about twice the current of the 8/1 um copy, so the operating point moved. CMRR fell to 52.8 dB at ff_hot, and the gain to 19.36 V/V (cmrr and ac benches, mismatch runs). Reverted. A sink of 18/4 um carries the same 10 uA but still shows 1.7 to 5.9 uS at 0.15 to 0.3 V, so a real fix needs more voltage at g1 or a sink that does not see the common mode.
+
+## An operating point with amplifier A latched
+
+In one mismatch draw of a trial netlist (PMOS devices in place of Mj1/Mj2, ff_hot), the second AC analysis of the cmrr deck settled at an operating point with na1 near 0 V, master 1 off and d2 at 6 mV, and printed -5.7 dB. An operating point and a 200 us transient from nodesets near that state both returned to the normal point, and no run of the committed netlist has shown it. The cross-coupled pair in amplifier A's loads is the likely seat of such a state, and the start-up bench covers the supply ramp only.
+
+## Gain high at the fast corners
+
+With Mj1/Mj2 at 40/2 um, the gain at 100 kHz read 20.44 V/V at ff_cold and the mismatch run reached 20.81 V/V there, while ss_cold sat at 20.02 V/V (ac bench through signoff sim, all five corners).
+
+Cause: the drain-following replica current over-corrects where the devices are fast, so the correction that centres tt pushes ff high.
+
+Fix: 26/2 um. The five corners then read 19.90 to 20.03 V/V with their mismatch runs inside 19.71 to 20.33 V/V (same bench), and the CI run of fcc9fbf gave 19.62 to 20.24 V/V over 150 samples. The lowest sample, at ff_hot, leaves little margin.
