@@ -11,12 +11,12 @@ XMi2 x2 inn s2 s2 sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=32 ad=239.2 as=239.2 
 * of the d2 swing. This term, not the loop gain, set the gain error.
 XMc1 d1 g1 x1 s1 sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=32 ad=239.2 as=239.2 pd=1660 ps=1660 $ same size as Mi, so its Vsg cancels the replica's
 XMc2 d2 g2 x2 s2 sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=32 ad=239.2 as=239.2 pd=1660 ps=1660
-XMr1 g1 g1 s1 s1 sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L = 0.18 sets about 0.2 V across Mi, which leaves the cascode 0.14 V at fs 70 C
-XMr2 g2 g2 s2 s2 sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMk1 g1 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ 10 uA from the bias line, never from the stage's own current, which has a dead state
-XMk2 g2 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-XMj1 g1 d1 vss vss sky130_fd_pr__nfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 26 um centres the gain over the five corners, 40 um ran 2% high at ff
-XMj2 g2 d2 vss vss sky130_fd_pr__nfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XMr1 g1 g1 s1 s1 sky130_fd_pr__pfet_01v8 w=32 l=0.22 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45 $ 0.22 um sets about 0.2 V across Mi; 7 um^2 of gate keeps its offset, which CMRR feels, near 2 mV
+XMr2 g2 g2 s2 s2 sky130_fd_pr__pfet_01v8 w=32 l=0.22 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
+XMk1 g1 nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 nf=2 ad=3.915 as=3.915 pd=27.87 ps=27.87 $ 10 uA from the bias line, never from the stage's own current; L = 4 for a low output conductance, since g1 follows the common mode
+XMk2 g2 nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 nf=2 ad=3.915 as=3.915 pd=27.87 ps=27.87
+XMj1 g1 d1 vss vss sky130_fd_pr__nfet_01v8 w=29 l=2 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ 29 um centres the gain over the five corners, 40 um ran 2% high at ff
+XMj2 g2 d2 vss vss sky130_fd_pr__nfet_01v8 w=29 l=2 ad=8.41 as=8.41 pd=58.58 ps=58.58
 
 * mirror load
 XMn1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=1280 l=2 nf=32 ad=191.4 as=191.4 pd=1330 ps=1330 $ wide for a low Vgs, 0.3 V is all that Mi and its cascode get at fs 70 C

@@ -8,12 +8,12 @@ XMo2 x4 vref s4 s4 sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=32 ad=239.2 as=239.2
 * bootstrapped drain cascodes
 XMc3 e1 g3 x3 s3 sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=32 ad=239.2 as=239.2 pd=1660 ps=1660 $ same size as Mo, so its Vsg cancels the replica's
 XMc4 e2 g4 x4 s4 sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=32 ad=239.2 as=239.2 pd=1660 ps=1660
-XMr3 g3 g3 s3 s3 sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the input side's replica, about 0.2 V across Mo
-XMr4 g4 g4 s4 s4 sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMk3 g3 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ 10 uA from the bias line, never from the stage's own current, which has a dead state
-XMj3 g3 e1 vss vss sky130_fd_pr__nfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ as on the input side
-XMk4 g4 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-XMj4 g4 e2 vss vss sky130_fd_pr__nfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XMr3 g3 g3 s3 s3 sky130_fd_pr__pfet_01v8 w=32 l=0.22 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45 $ the input side's replica, about 0.2 V across Mo
+XMr4 g4 g4 s4 s4 sky130_fd_pr__pfet_01v8 w=32 l=0.22 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
+XMk3 g3 nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 nf=2 ad=3.915 as=3.915 pd=27.87 ps=27.87 $ as on the input side, from the bias line
+XMj3 g3 e1 vss vss sky130_fd_pr__nfet_01v8 w=29 l=2 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ as on the input side
+XMk4 g4 nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 nf=2 ad=3.915 as=3.915 pd=27.87 ps=27.87
+XMj4 g4 e2 vss vss sky130_fd_pr__nfet_01v8 w=29 l=2 ad=8.41 as=8.41 pd=58.58 ps=58.58
 
 * diode loads
 XMn3 e1 e1 vss vss sky130_fd_pr__nfet_01v8 w=1280 l=2 nf=32 ad=191.4 as=191.4 pd=1330 ps=1330 $ same as the input mirror, low Vgs leaves room for the cascode

@@ -58,11 +58,13 @@ Fix: the integrator capacitor returns to vfix instead of vss, so noise and rippl
 
 ## CMRR under mismatch at ff_hot
 
-cmrr_100k_mismatch missed in one draw, 63.97 dB at ff_hot sample 14, while every other corner stayed above 82 dB (signoff run of the first cut).
+cmrr_100k_mismatch missed in one draw, 63.99 dB at ff_hot sample 14, while every other corner stayed above 82 dB (CI run of fcc9fbf).
 
 Cause, as far as it was traced: a 5 mV threshold shift on single devices at ff_hot (cmrr deck with delvto altered one device at a time) moved CMRR least for the tails and the output side (77 dB) and most for the replica chain of the input cascodes: Mr1 57 dB, Mk1 53.7 dB, Mj1 53.8 dB. Under common mode the cascode gate node g1 moves with the input, so the sinks' source-drain voltage (about 0.2 V) moves too, and their output conductance (3.3 uS for the 8/1 um sink) changes the replica current on each side differently.
 
-Attempt 1: sinks of 32/4 um. They carry about twice the current of the 8/1 um copy, so the operating point moved. CMRR fell to 52.8 dB at ff_hot, and the gain to 19.36 V/V (cmrr and ac benches, mismatch runs). Reverted. A sink of 18/4 um carries the same 10 uA but still shows 1.7 to 5.9 uS at 0.15 to 0.3 V, so a real fix needs more voltage at g1 or a sink that does not see the common mode.
+Attempt 1: sinks of 32/4 um. They carry about twice the current of the 8/1 um copy, so the operating point moved. CMRR fell to 52.8 dB at ff_hot, and the gain to 19.36 V/V (cmrr and ac benches, mismatch runs). Reverted. A sink of 18/4 um carries the same 10 uA but still shows 1.7 to 5.9 uS at 0.15 to 0.3 V.
+
+Attempt 2: the replica diodes grew from 8/0.18 to 32/0.22 um (four fingers), which keeps their operating point within 11 mV at tt, fs 70 C and ff 70 C (half-circuit deck) and cuts their offset about 2.2 times, and the sinks became 18/4 um at the same 10 uA. The worst mismatch sample at ff_hot rose to 66.5 dB, with the other corners at 82 dB or more, but the gain at ff_hot fell so that its lowest sample read 19.58 V/V. Mj1 to Mj4 went from 26 to 29 um to recentre it: the mismatch runs then read 19.65 to 20.20 V/V over the five corners and 66.0 dB at ff_hot (ac and cmrr benches through signoff sim). At 31 um the gain margin grew to 19.70 V/V but CMRR fell to 65.7 dB, so 29 um was kept. Both rows now pass with thin margins at ff_hot.
 
 ## An operating point with amplifier A latched
 
@@ -74,4 +76,4 @@ With Mj1/Mj2 at 40/2 um, the gain at 100 kHz read 20.44 V/V at ff_cold and the m
 
 Cause: the drain-following replica current over-corrects where the devices are fast, so the correction that centres tt pushes ff high.
 
-Fix: 26/2 um. The five corners then read 19.90 to 20.03 V/V with their mismatch runs inside 19.71 to 20.33 V/V (same bench), and the CI run of fcc9fbf gave 19.62 to 20.24 V/V over 150 samples. The lowest sample, at ff_hot, leaves little margin.
+Fix: 26/2 um. The five corners then read 19.90 to 20.03 V/V with their mismatch runs inside 19.71 to 20.33 V/V (same bench), and the CI run of fcc9fbf gave 19.62 to 20.24 V/V over 150 samples. After the replica change for CMRR (below) the width became 29 um.
