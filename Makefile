@@ -4,7 +4,7 @@ PYTHON ?= python3
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/tiara_bioz.toml
 
-.PHONY: all setup test signoff main-tt sim clean
+.PHONY: all setup test signoff main-tt sim plots clean
 
 all: build/counter.spice
 
@@ -36,6 +36,11 @@ BENCH ?= ac
 CORNER ?= tt
 sim: setup all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Plot the gain curves of the last sign-off run into doc/
+plots: setup
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir matplotlib
+	$(PYTHON) scripts/plot_gain.py
 
 clean:
 	rm -rf build

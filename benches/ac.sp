@@ -33,5 +33,6 @@ meas ac bw_hz when gain=corner fall=last
 let bw_mhz = bw_hz/1e6
 let rej_50hz_db = 20*log10(gain_10k/gain_50)
 print bw_mhz rej_50hz_db
+wrdata ac_gain.txt gain
 .endc
 .end

@@ -13,7 +13,7 @@ XMa1 na1 d1 at at sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=30
 XMa2 na2 d2s at at sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
 XMna1 na1 na1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 XMna2 na2 na2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-XMx1 na1 na2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87 $ 3/4 of the diode, raises the differential gain about sevenfold and stays clear of latching
+XMx1 na1 na2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87 $ 3/4 of the diode, about four times the differential gain, with the ratio well clear of 1 under mismatch
 XMx2 na2 na1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
 
 * turnaround into the masters

@@ -30,32 +30,38 @@ Amplifier A balances the currents of the input pair, so the input difference app
 
 ## Results
 
-All figures are from the schematic, with estimated wire loads, in the CI run of commit fcc9fbf (`signoff run signoff/tiara_bioz.toml`, 2026-12-23). Each is the worst over the five corners (tt; ss at 1.7 V, 0 C and 70 C; ff at 1.9 V, 0 C and 70 C), and over 30 fixed-seed mismatch samples at each corner where the row says so. Nothing is drawn or extracted yet, and the model is not built, so no figure is tagged extracted or model.
+All figures are from the schematic, with estimated wire loads, in the CI run of commit c9625b4 (`signoff run signoff/tiara_bioz.toml`, 2026-12-23). Each is the worst over the five corners (tt; ss at 1.7 V, 0 C and 70 C; ff at 1.9 V, 0 C and 70 C), and over 30 fixed-seed mismatch samples at each corner where the row says so. Nothing is drawn or extracted yet, and the model is not built, so no figure is tagged extracted or model.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| gain at 100 kHz | 19.6 to 20.4 V/V | 19.92 to 20.06 V/V | all corners | met |
-| gain at 100 kHz, mismatch | 19.6 to 20.4 V/V | 19.62 to 20.24 V/V | ff_hot sample 11 lowest | met |
-| upper -3 dB bandwidth | at least 1.5 MHz | 4.98 MHz | ss_hot | met |
+| gain at 100 kHz | 19.6 to 20.4 V/V | 19.95 to 20.03 V/V | all corners | met |
+| gain at 100 kHz, mismatch | 19.6 to 20.4 V/V | 19.65 to 20.20 V/V | ff_hot sample 11 lowest | met |
+| upper -3 dB bandwidth | at least 1.5 MHz | 4.96 MHz | ss_hot | met |
 | gain at 10 kHz over gain at 50 Hz | at least 20 dB | 26.2 dB | ss_hot | met |
-| CMRR at 100 kHz | at least 65 dB | 99.7 dB | ss_hot | met |
-| CMRR at 100 kHz, mismatch | at least 65 dB | 63.99 dB | ff_hot sample 14 | **not met**, 149 of 150 samples pass |
-| PSRR at 10 kHz, input-referred | at least 60 dB | 87.5 dB | ff_cold | met |
-| PSRR at 1 MHz, input-referred | at least 35 dB | 62.3 dB | ss_cold | met |
-| input noise at 100 kHz | at most 25 nV/rtHz | 18.6 nV/rtHz | ff_hot | met |
+| CMRR at 100 kHz | at least 65 dB | 96.9 dB | ff_hot | met |
+| CMRR at 100 kHz, mismatch | at least 65 dB | 66.0 dB | ff_hot sample 14 | met |
+| PSRR at 10 kHz, input-referred | at least 60 dB | 87.4 dB | ff_cold | met |
+| PSRR at 1 MHz, input-referred | at least 35 dB | 62.1 dB | ss_cold | met |
+| input noise at 100 kHz | at most 25 nV/rtHz | 17.2 nV/rtHz | ff_hot | met |
 | supply current | at most 1.2 mA | 0.972 mA | tt | met |
-| loop A phase margin | at least 45 deg | 58.8 deg | ss_cold | met |
-| loop B phase margin | at least 45 deg | 69.7 deg | ff_hot | met |
+| loop A phase margin | at least 45 deg | 59.8 deg | ss_cold | met |
+| loop B phase margin | at least 45 deg | 69.5 deg | ff_hot | met |
 | servo phase margin | at least 45 deg | 89.2 deg | ff_hot | met |
-| start-up, supply ramp to within 10 mV | at most 5 ms | 0.32 ms | ss_cold | met |
-| whole circuit with the counter, tt | 19.6 to 20.4 V/V | 20.02 to 20.04 V/V | both 50 Hz peaks | met |
-| whole circuit with the counter | 19.6 to 20.4 V/V | 19.82 to 20.06 V/V | ff_hot lowest | met |
-| THD at 100 kHz, 200 mVpp (stretch) | at most -60 dBc | -52.3 dBc | ff_hot (-60.0 at tt) | not met |
+| start-up, supply ramp to within 10 mV | at most 5 ms | 0.31 ms | ss_cold | met |
+| whole circuit with the counter, tt | 19.6 to 20.4 V/V | 20.01 to 20.03 V/V | both 50 Hz peaks | met |
+| whole circuit with the counter | 19.6 to 20.4 V/V | 19.74 to 20.03 V/V | ff_hot lowest | met |
+| THD at 100 kHz, 200 mVpp (stretch) | at most -60 dBc | -49.6 dBc | ff_hot | not met |
 | output offset, mismatch at tt (stretch) | at most 5 mV | 12.96 mV | sample 22 | not met |
 | model agreement | at most 0.2 dB | | | model not built |
 | counter bench, reset test and flow | | | | not built |
 
-The project's own rows, from the design review, were met in the same run: the least source-drain voltage of the input and output drain cascodes over a 200 mVpp period with the common mode at its trough (154 mV and 166 mV at ff_hot, against 100 mV), the gain and line rejection with 10 mV of electrode offset of either sign (19.73 to 20.29 V/V, at least 25.5 dB), start-up with that offset (0.54 ms), and the line rejection taken from the high-pass time constant with a 200 mVpp, 100 kHz output present (25.8 dB at ss_cold). The largest counter line at the output was 0.006% of the fundamental (ff_hot), against 0.1%. Everything that is open stands in signoff/pending.
+The project's own rows, from the design review, were met in the same run: the least source-drain voltage of the input and output drain cascodes over a 200 mVpp period with the common mode at its trough (151 mV and 165 mV at ff_hot, against 100 mV), the gain and line rejection with 10 mV of electrode offset of either sign (19.72 to 20.21 V/V, at least 25.5 dB), start-up with that offset (0.54 ms), and the line rejection taken from the high-pass time constant with a 200 mVpp, 100 kHz output present (25.8 dB at ss_cold). The largest counter line at the output was 0.010% of the fundamental, against 0.1%. Everything that is open stands in signoff/pending.
+
+## Frequency response
+
+![Differential gain against frequency at the five corners](doc/gain.png)
+
+The curves are the ac bench at each corner (`signoff sim signoff/tiara_bioz.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` on the cells of commit c9625b4, schematic), drawn by scripts/plot_gain.py, which `make plots` runs on the last sign-off. The high-pass corner sits near 1.2 kHz at tt and the upper -3 dB point between 5.0 and 7.0 MHz.
 
 ## Using the project
 
@@ -72,7 +78,7 @@ On a fresh machine, these two commands do the set-up and run the checks:
 
 ## Run times
 
-On the 8-core machine of that CI run, one 60 us run of the main bench took 687 s at tt and 649 s at ss_cold, with nine other runs beside it, so the bench allows 25 minutes. The whole of `bash .ci/run` took 20.6 minutes. A machine with two cores takes about four times as long for the sign-off, since it is about 95 CPU-minutes of ngspice.
+On the 8-core machine of that CI run, one 60 us run of the main bench took 512 s at tt and 500 s at ss_cold, with nine other runs beside it, so the bench allows 25 minutes. The whole of `bash .ci/run` took 16.2 minutes. The sign-off is about 90 CPU-minutes of ngspice, so a machine with two cores takes about four times as long.
 
 ## Layout of the repository
 
@@ -81,7 +87,7 @@ On the 8-core machine of that CI run, one 60 us run of the main bench took 687 s
 | cells/ | one SPICE subcircuit a block, with the reasons for the sizes beside the devices |
 | benches/ | ngspice decks, the shared fixture (electrodes, supply grid, load) and the spectrum measurement |
 | logic/ | the counter that shares the supply, and its Yosys script |
-| scripts/ | the writer of the counter's SPICE netlist |
+| scripts/ | the writer of the counter's SPICE netlist, and the gain plot |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the project's own measurements and scripts, with self-made inputs in tests/cases/ |
 | doc/ | design notes and the design review |

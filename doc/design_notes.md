@@ -38,7 +38,7 @@ With a 4/0.2 um replica and 320/2 um NMOS loads, the half circuit of Mi at fs 70
 
 Cause: at fast PMOS and 70 C, Mi's source-gate voltage falls to about 0.44 V, so only 0.30 V lies between s1 and the 0.58 V mirror node, and the replica asked 0.26 V of it for Mi.
 
-Fix: the replica is 8/0.18 um (about 0.2 V across Mi) and the loads are 1280/2 um (38 to 70 mV lower Vgs). The headroom bench gives the least cascode source-drain voltage over a 200 mVpp output period with the common mode at its trough, 125 mV at fs, 70 C, 1.7 V (run outside CI) and 154 mV at ff_hot (CI run of fcc9fbf).
+Fix: the replica is 8/0.18 um (about 0.2 V across Mi) and the loads are 1280/2 um (38 to 70 mV lower Vgs). The replica later became 32/0.22 um for CMRR, at nearly the same voltage. The headroom bench gives the least cascode source-drain voltage over a 200 mVpp output period with the common mode at its trough: 137 mV at fs, 70 C, 1.7 V (run outside CI on the cells of c9625b4) and 151 mV at ff_hot (CI run of c9625b4).
 
 ## Counter miscounted on transistors
 
@@ -76,4 +76,4 @@ With Mj1/Mj2 at 40/2 um, the gain at 100 kHz read 20.44 V/V at ff_cold and the m
 
 Cause: the drain-following replica current over-corrects where the devices are fast, so the correction that centres tt pushes ff high.
 
-Fix: 26/2 um. The five corners then read 19.90 to 20.03 V/V with their mismatch runs inside 19.71 to 20.33 V/V (same bench), and the CI run of fcc9fbf gave 19.62 to 20.24 V/V over 150 samples. After the replica change for CMRR (below) the width became 29 um.
+Fix: 26/2 um. The five corners then read 19.90 to 20.03 V/V with their mismatch runs inside 19.71 to 20.33 V/V (same bench), and the CI run of fcc9fbf gave 19.62 to 20.24 V/V over 150 samples. After the replica change for CMRR (above) the width became 29 um.
