@@ -77,3 +77,9 @@ With Mj1/Mj2 at 40/2 um, the gain at 100 kHz read 20.44 V/V at ff_cold and the m
 Cause: the drain-following replica current over-corrects where the devices are fast, so the correction that centres tt pushes ff high.
 
 Fix: 26/2 um. The five corners then read 19.90 to 20.03 V/V with their mismatch runs inside 19.71 to 20.33 V/V (same bench), and the CI run of fcc9fbf gave 19.62 to 20.24 V/V over 150 samples. After the replica change for CMRR (above) the width became 29 um.
+
+## Stretch rows not met
+
+Output offset: the mismatch run at tt reaches 12.96 mV against 5 mV (CI run of c9625b4). The servo holds the output at vref plus its own input offset, so the offset is the servo OTA's. Its offset runs (30 seeds, servo alone) put sigma at 5.2 mV, in roughly equal parts from the NMOS mirror, the PMOS mirror and the pair with its tails. No fix was tried. Doubling the area of those devices would halve it.
+
+Distortion: thd_dbc reads -60.8 dBc at tt but -49.6 dBc at ff_hot (same run). Amplifier B with gm_out alone gave 0.087% (-61 dBc) at ff_hot on its block bench, so most of it comes from elsewhere in the loop. The cause was not traced and no fix was tried.
