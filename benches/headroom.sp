@@ -23,11 +23,11 @@ Xload out vssa load
 
 * The least source-drain voltage of the four drain cascodes over the last period.
 .control
-save v(xdut.xcore.xgm.x1) v(xdut.xcore.d1) v(xdut.xcore.xgm.x2) v(xdut.d2)
+save v(xdut.xcore.x1) v(xdut.xcore.d1) v(xdut.xcore.x2) v(xdut.d2)
 save v(xdut.xout.x3) v(xdut.e1) v(xdut.xout.x4) v(xdut.e2) v(out)
 tran 10n 30u
-let mc1 = v(xdut.xcore.xgm.x1)-v(xdut.xcore.d1)
-let mc2 = v(xdut.xcore.xgm.x2)-v(xdut.d2)
+let mc1 = v(xdut.xcore.x1)-v(xdut.xcore.d1)
+let mc2 = v(xdut.xcore.x2)-v(xdut.d2)
 let mc3 = v(xdut.xout.x3)-v(xdut.e1)
 let mc4 = v(xdut.xout.x4)-v(xdut.e2)
 meas tran mc1_min min mc1 from=20u to=30u

@@ -1,6 +1,7 @@
 * TIARA-BIOZ top level
 .include bias.spice
 .include input_core.spice
+.include comp_a.spice
 .include gm_out.spice
 .include amp_b.spice
 .include servo.spice
@@ -8,6 +9,7 @@
 .subckt tiara_bioz inp inn vref ibias out vdd vss
 Xbias ibias nbias vdd vss bias
 Xcore inp inn s3 s4 d2 d2 nbias vdd vss input_core
+Xcomp d2 vss comp_a
 Xout out vref s3 s4 e1 e2 nbias vss gm_out
 Xb e1 e2 out nbias vdd vss amp_b
 Xservo out vref e1 e2 nbias vdd vss servo
