@@ -20,7 +20,7 @@ Xen cm inn electrode scale=1.1
 Xbias ibias nbias vdda vssa bias
 Xcore inp inn s3 s4 d2 d2s nbias vdda vssa input_core
 Xcomp d2 vssa comp_a
-Xout out vref s3 s4 e1 e2 nbias vssa gm_out
+Xout out vref s3 s4 e1 e2 nbias vdda vssa gm_out
 Xb e1 e2 out nbias vdda vssa amp_b
 Xservo out vref e1 e2 nbias vdda vssa servo
 Xload out vssa load

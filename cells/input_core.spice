@@ -6,17 +6,19 @@ XMi1 x1 inp s1 s1 sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=32 ad=239.2 as=239.2 
 XMi2 x2 inn s2 s2 sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=32 ad=239.2 as=239.2 pd=1660 ps=1660
 
 * bootstrapped drain cascodes
-* Mj1/Mj2 add a little replica current that rises with the drain node. Through the
-* cascode's DIBL the drain would otherwise move x1/x2, and so Mi's Vsg, by about 1/50
-* of the d2 swing. This term, not the loop gain, set the gain error.
+* Through the cascode's DIBL, d2 would move x2 and so Mi2's current by about 1/50 of
+* the d2 swing. The Mj pair cancels it by steering current from g2 to g1 as d2 rises.
+* Its transconductance comes from its tail, so the cancellation holds when electrode
+* offset or signal moves the d2 level (a single NMOS on d2 in weak inversion did not).
 XMc1 d1 g1 x1 s1 sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=32 ad=239.2 as=239.2 pd=1660 ps=1660 $ same size as Mi, so its Vsg cancels the replica's
 XMc2 d2 g2 x2 s2 sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=32 ad=239.2 as=239.2 pd=1660 ps=1660
-XMr1 g1 g1 s1 s1 sky130_fd_pr__pfet_01v8 w=32 l=0.22 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45 $ 0.22 um sets about 0.2 V across Mi; 7 um^2 of gate keeps its offset, which CMRR feels, near 2 mV
-XMr2 g2 g2 s2 s2 sky130_fd_pr__pfet_01v8 w=32 l=0.22 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
-XMk1 g1 nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 nf=2 ad=3.915 as=3.915 pd=27.87 ps=27.87 $ 10 uA from the bias line, never from the stage's own current; L = 4 for a low output conductance, since g1 follows the common mode
-XMk2 g2 nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 nf=2 ad=3.915 as=3.915 pd=27.87 ps=27.87
-XMj1 g1 d1 vss vss sky130_fd_pr__nfet_01v8 w=29 l=2 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ 29 um centres the gain over the five corners, 40 um ran 2% high at ff
-XMj2 g2 d2 vss vss sky130_fd_pr__nfet_01v8 w=29 l=2 ad=8.41 as=8.41 pd=58.58 ps=58.58
+XMr1 g1 g1 s1 s1 sky130_fd_pr__pfet_01v8 w=48 l=0.22 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03 $ sets about 0.2 V across Mi, and leaves g1 room for the sink at the common-mode trough
+XMr2 g2 g2 s2 s2 sky130_fd_pr__pfet_01v8 w=48 l=0.22 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03
+XMk1 g1 vk vss vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=10 ad=31.9 as=31.9 pd=223.2 ps=223.2 $ weak inversion, so it stays saturated with 0.17 V across it at ff 70 C
+XMk2 g2 vk vss vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=10 ad=31.9 as=31.9 pd=223.2 ps=223.2
+XMj1 g1 d1 jt jt sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87 $ PMOS, so its tail fits above the 0.6 V drain level
+XMj2 g2 d2 jt jt sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
+XMjt jt pb vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ 8.5 uA centres the gain over the corners
 
 * mirror load
 XMn1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=1280 l=2 nf=32 ad=191.4 as=191.4 pd=1330 ps=1330 $ wide for a low Vgs, 0.3 V is all that Mi and its cascode get at fs 70 C
@@ -43,6 +45,8 @@ XR1b8 r1m s2 vss sky130_fd_pr__res_high_po_5p73 l=16.3
 * local bias copies
 XMq1 pb nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ 10 uA for the pair's tail
 XMq2 vcp nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ 10 uA for the cascode bias
+XMkp vk pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 uA, the replica current plus the pair share
+XMkd vk vk vss vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=10 ad=31.9 as=31.9 pd=223.2 ps=223.2 $ the sinks' own reference, same size
 XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMcb vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow, so the tails keep about 0.2 V across them
 

@@ -10,7 +10,7 @@
 Xbias ibias nbias vdd vss bias
 Xcore inp inn s3 s4 d2 d2 nbias vdd vss input_core
 Xcomp d2 vss comp_a
-Xout out vref s3 s4 e1 e2 nbias vss gm_out
+Xout out vref s3 s4 e1 e2 nbias vdd vss gm_out
 Xb e1 e2 out nbias vdd vss amp_b
 Xservo out vref e1 e2 nbias vdd vss servo
 

@@ -43,7 +43,7 @@ XMs1 e1 nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=10.44 as=10.44 pd
 XMs2 e2 nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
 
 * loop, opened at fb
-XG fb vref s3 s4 e1 e2 nbias vss gm_out
+XG fb vref s3 s4 e1 e2 nbias vdd vss gm_out
 XA e1 e2 out nbias vdd_b vss amp_b
 Vinj fb out dc 0 ac 1
 Cl out vss 2p
