@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing the first cut, with its cause and the fix. Figures name the deck that gave them. Scratch decks that are not in the repository are described by what they held.
+Each entry is a failure met while designing, with its cause and the fix. Figures name the deck that gave them. Scratch decks that are not in the repository are described by what they held.
 
 ## Loop A gain far below plan
 
@@ -77,6 +77,26 @@ With Mj1/Mj2 at 40/2 um, the gain at 100 kHz read 20.44 V/V at ff_cold and the m
 Cause: the drain-following replica current over-corrects where the devices are fast, so the correction that centres tt pushes ff high.
 
 Fix: 26/2 um. The five corners then read 19.90 to 20.03 V/V with their mismatch runs inside 19.71 to 20.33 V/V (same bench), and the CI run of fcc9fbf gave 19.62 to 20.24 V/V over 150 samples. After the replica change for CMRR (above) the width became 29 um.
+
+## CMRR beyond the first thirty seeds
+
+With the first cut's cells merged into the input_core leaf (commit 5bde280), a 300-sample run of the cmrr bench at ff_hot read 64.46 dB at its worst sample, with 2 samples under 65 dB and 16 under 68 dB (`signoff sim signoff/tiara_bioz.toml cmrr --corner ff_hot --samples 300`). Seeds 1 to 30 had happened to miss the bad tail.
+
+Cause: at ff_hot with the input common mode at its trough, the cascode gate g1 sits at 0.17 V, so the 18/4 um replica sink Mk1 ran in its linear region (9.2 uS at 9.4 uA, operating point of the gain_spread deck at ff_hot, vcm = 0.45 V). The replica current then followed the common mode, Mr1's source-gate voltage and so Mi1's drain voltage followed it, and Mi1 (gm/gds near 5) turned that into current. A mismatch between the two sides in any link of this chain gives a differential error.
+
+Attempt 1: the sinks became 200/4 um in weak inversion, with a diode of the same size fed by a 16 uA copy of amplifier A's PMOS bias, so they stay saturated with 0.17 V across them. Worst of 300 at ff_hot: 69.91 dB, none under 68 dB (same command, cells of 5bde280 with this change alone).
+
+Attempt 2: the drain-following devices became a PMOS pair with its own tail (next entry), and the replica diodes grew from 32/0.22 to 48/0.22 um, which raises g1 by a few tens of mV. Over 300 samples at each corner the worst CMRR is 78.37 dB (tt), 74.84 dB (ss_cold), 75.90 dB (ss_hot), 79.00 dB (ff_cold) and 79.78 dB (ff_hot), and the gain lies within 19.72 to 20.29 V/V (ac and cmrr benches, `--samples 300` at the five corners, cells of 998c7dc). The aims of no sample below 65 dB and none outside 19.7 to 20.3 V/V are met on the schematic.
+
+## Gain moved with electrode offset and common mode
+
+The gain at 100 kHz moved by 2.0% at ff_cold and 2.5% at ff_hot between the ends of the electrode offset (±10 mV) and of the input common mode (0.45 and 0.55 V), against 0.66% at tt (gain_spread bench, cells of 5bde280). THD was -60.8 dBc at tt and -49.6 dBc at ff_hot (CI run of c9625b4).
+
+Attempt 1: the servo's correction was moved from e1/e2 to s3/s4, on the guess that the unequal Mo1/Mo2 currents left by an electrode offset (103 and 177 uA at ff_cold) made their 1/gm unequal. The offset dependence stayed (1.8% at ff_cold), and the gain fell by about 2%, because the correction pair's output conductance then loaded R2. Reverted.
+
+Cause: the drain-following devices Mj1/Mj2 (29/2 um NMOS, gates on d1 and d2) ran in weak inversion at about 3 uA, so their transconductance, which is the strength of the cancellation that centres the gain, followed the d2 level exponentially. An electrode offset of ±10 mV makes amplifier A steer ±40 uA in the tails, which moves d2 by ∓13 mV from d1 at ff_cold, and Mj2's current went from 2.2 to 4.1 uA across that range. The 100 kHz signal at d2 modulated it in the same way, which was the distortion at the fast corners. At ff_hot the replica sinks in their linear region (previous entry) added a common-mode term and a second distortion path on the output side, where g3 follows the 200 mVpp output.
+
+Fix: Mj1/Mj2 became a PMOS pair (20/0.25 um) with gates on d1 and d2, drains on g1 and g2, and an 8.5 uA tail. Its transconductance is set by the tail, and a 13 mV difference changes it by about 4%. gm_out has the same pair (on e1/e2), the same wide sinks and the same 48/0.22 um replicas, and gained a vdd port for their bias. The spread is now 0.09% (tt), 0.19% (ss_cold), 0.04% (ss_hot), 0.16% (ff_cold) and 0.29% (ff_hot), against the 0.5% of the gain_operating_point row, and THD reads -77.2, -63.0, -78.9, -75.5 and -71.0 dBc at the same corners (gain_spread and thd benches, cells of 998c7dc). Loop A's DC gain rose from 36 to 46 to 52 dB, since the pair raises the effective impedance at d2. Supply current at tt rose from 0.97 to 1.03 mA (idd bench).
 
 ## Stretch rows not met
 
