@@ -96,7 +96,7 @@ Attempt 1: the servo's correction was moved from e1/e2 to s3/s4, on the guess th
 
 Cause: the drain-following devices Mj1/Mj2 (29/2 um NMOS, gates on d1 and d2) ran in weak inversion at about 3 uA, so their transconductance, which is the strength of the cancellation that centres the gain, followed the d2 level exponentially. An electrode offset of ±10 mV makes amplifier A steer ±40 uA in the tails, which moves d2 by ∓13 mV from d1 at ff_cold, and Mj2's current went from 2.2 to 4.1 uA across that range. The 100 kHz signal at d2 modulated it in the same way, which was the distortion at the fast corners. At ff_hot the replica sinks in their linear region (previous entry) added a common-mode term and a second distortion path on the output side, where g3 follows the 200 mVpp output.
 
-Fix: Mj1/Mj2 became a PMOS pair (20/0.25 um) with gates on d1 and d2, drains on g1 and g2, and an 8.5 uA tail. Its transconductance is set by the tail, and a 13 mV difference changes it by about 4%. gm_out has the same pair (on e1/e2), the same wide sinks and the same 48/0.22 um replicas, and gained a vdd port for their bias. The spread is now 0.09% (tt), 0.19% (ss_cold), 0.04% (ss_hot), 0.16% (ff_cold) and 0.29% (ff_hot), against the 0.5% of the gain_operating_point row, and THD reads -77.2, -63.0, -78.9, -75.5 and -71.0 dBc at the same corners (gain_spread and thd benches, cells of 998c7dc). Loop A's DC gain rose from 36 to 46 to 52 dB, since the pair raises the effective impedance at d2. Supply current at tt rose from 0.97 to 1.03 mA (idd bench).
+Fix: Mj1/Mj2 became a PMOS pair (20/0.25 um) with gates on d1 and d2, drains on g1 and g2, and an 8.5 uA tail. Its transconductance is set by the tail, and a 13 mV difference changes it by about 4%. gm_out has the same pair (on e1/e2), the same wide sinks and the same 48/0.22 um replicas, and gained a vdd port for their bias. The spread is now 0.09% (tt), 0.19% (ss_cold), 0.04% (ss_hot), 0.16% (ff_cold) and 0.29% (ff_hot), against the 0.5% of the gain_operating_point row, and THD reads -77.2, -63.0, -78.9, -75.5 and -71.0 dBc at the same corners (gain_spread and thd benches, cells of 998c7dc). Loop A's DC gain rose from 36 dB at tt to between 46 and 52 dB over the corners (stab_a), since the pair raises the effective impedance at d2. Supply current at tt rose from 0.97 to 1.03 mA (idd bench).
 
 ## Stretch rows not met
 
