@@ -68,7 +68,33 @@ Attempt 2: the replica diodes grew from 8/0.18 to 32/0.22 um (four fingers), whi
 
 ## An operating point with amplifier A latched
 
-In one mismatch draw of a trial netlist (PMOS devices in place of Mj1/Mj2, ff_hot), the second AC analysis of the cmrr deck settled at an operating point with na1 near 0 V, master 1 off and d2 at 6 mV, and printed -5.7 dB. An operating point and a 200 us transient from nodesets near that state both returned to the normal point, and no run of the committed netlist has shown it. The cross-coupled pair in amplifier A's loads is the likely seat of such a state, and the start-up bench covers the supply ramp only.
+In one mismatch draw of a trial netlist (PMOS devices in place of Mj1/Mj2, ff_hot), the second AC analysis of the cmrr deck settled at an operating point with na1 near 0 V, master 1 off and d2 at 6 mV, and printed -5.7 dB. An operating point and a 200 us transient from nodesets near that state both returned to the normal point, and no run of the committed netlist has shown it. The cross-coupled pair in amplifier A's loads is the likely seat of such a state. The overload bench (next entry) drives A into that latch and back out of it.
+
+## Recovery from overload
+
+The overload bench drives the whole amplifier from its operating point, with line pickup, through a 300 us overload at the electrode sources with 1 us edges. Overload 1 and 2 are 200 mV differential of either sign, and overload 3 is a 0.3 V common-mode step. The output's own level is averaged over the 40 us before the overload, because the servo's offset leaves it anywhere from -16.0 to +18.0 mV off vref (300 samples at ff_hot). Recovery is the time until the output stays within 10 mV of that level, counted from the release of a differential overload and from the first edge of the common-mode step. A run still outside the band at its end reads 10 ms more than its remaining length.
+
+During a differential overload amplifier A's cross-coupled load latches, and the servo integrator winds up. For overload 1, na2 sat at 4 mV at tt and 7 mV in ff_hot samples 25 and 258, and it came back within the release edge. The latch released in every run, since the lower of na1 and na2 sat at 634 mV or more at the end of each (na_low_mv). Recovery is set by the integrator instead. At ff_hot it winds up to 1.89 V, close to the supply, and the correction pair then steers its full current and holds the output 80 to 120 mV below its level. The degenerated OTA sees only that error, so the integrator runs back slowly. The common-mode step never moved the output out of the band.
+
+| overload | five corners | 30 samples, tt, ss_cold, ss_hot, ff_cold | 300 samples at ff_hot |
+|---|---|---|---|
+| 1, +200 mV | 0.62 to 0.80 ms (ss_hot) | 1.03 ms (ss_hot) | 0.65 to 1.70 ms, median 0.78 ms, 9 samples above 1 ms |
+| 2, -200 mV | 0.59 to 0.77 ms (ss_cold) | 0.81 ms (ss_cold) | 0.56 to 0.63 ms |
+| 3, +0.3 V common mode | 0 | not run | 0 |
+
+The slowest sample is 258 (overload 1, ff_hot). Its integrator holds 1.89 V until the release, falls to 1.49 V at 1 ms and 1.08 V at 2 ms, and the output comes back at 2.05 ms, 1.70 ms after the release. A first version of the deck that stopped at 2 ms left this sample outside the band at its end, so the run now lasts 2.5 ms. Seeds 1 to 30 at ff_hot reach 1.32 ms (sample 25).
+
+The limit of both overload rows is 2 ms. It covers the slowest of the 300 samples at ff_hot with 15% to spare and leaves the nominal corners at 2.5 times their figure. The 2.15 ms that follow the release are longer than the limit, so a late recovery is still timed and not only flagged. The mismatch row runs at ff_hot because the integrator winds up furthest there.
+
+A step of -0.3 V in place of +0.3 V also left the output in the band at the five corners (a copy of the deck with the sign changed). Timed from the start of the overload instead of its release, the five corners read 0.9 to 1.1 ms.
+
+The figures come from the cells of 5bde280 (schematic) through these runs:
+
+- `signoff sim signoff/tiara_bioz.toml overload --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at overload=1,2,3`
+- `signoff sim signoff/tiara_bioz.toml overload --corner ff_hot --samples 300 --at overload=1,2,3`
+- `signoff sim signoff/tiara_bioz.toml overload --corner tt,ss_cold,ss_hot,ff_cold --samples 30 --at overload=1,2`
+
+The two rows were then judged by `signoff run --only spec` on a configuration that held only the overload bench and these rows: 0.80 ms at ss_hot and 1.32 ms at ff_hot sample 25.
 
 ## Gain high at the fast corners
 
