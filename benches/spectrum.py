@@ -61,7 +61,9 @@ def tones(time, signal, frequencies, start, stop):
 
 
 def main_figures(time, output, source, periods=4):
-    """Gain at the signal frequency over the last periods, and the largest counter line."""
+    """Gain and phase at the signal frequency over the last periods, and the largest counter line.
+
+    The phase is the magnitude of the output's angle against the source's, 0 to 180 degrees."""
     stop = time[-1]
     counter_periods = math.floor((stop - time[0]) * COUNTER_HZ)
     if counter_periods < 1:
@@ -74,13 +76,14 @@ def main_figures(time, output, source, periods=4):
     lines = [k * COUNTER_HZ for k in range(1, 26)
              if all(abs(k * COUNTER_HZ - harmonic) > 0.5 / window for harmonic in harmonics)]
     start = stop - periods / SIGNAL_HZ
-    gain = abs(tones(time, output, harmonics + lines, start, stop)[0]) / abs(tones(time, source, harmonics, start, stop)[0])
+    transfer = tones(time, output, harmonics + lines, start, stop)[0] / tones(time, source, harmonics, start, stop)[0]
 
     amplitudes = np.abs(tones(time, output, harmonics + lines, stop - window, stop))
     fundamental = amplitudes[0]
     largest = int(np.argmax(amplitudes[len(harmonics):]))
     return {
-        "gain": gain,
+        "gain": abs(transfer),
+        "phase_deg": abs(math.degrees(np.angle(transfer))),
         "counter_line_pct": 100 * amplitudes[len(harmonics) + largest] / fundamental,
         "counter_line_khz": lines[largest] / 1e3,
         "out_amplitude_mv": 1e3 * fundamental,

@@ -35,6 +35,42 @@ def test_main_gain_sees_halved_and_inverted_output():
     assert abs(abs(phase) - math.pi) < 1e-3
 
 
+def test_main_phase_of_straight_output_is_zero():
+    time, (output, source) = spectrum.read_wrdata(CASES / "main_gain20_line0p1pct.txt")
+    phase = spectrum.main_figures(time, output, source)["phase_deg"]
+    print(f"phase {phase:.4f} deg")
+    assert phase == pytest.approx(0.0, abs=0.05)
+
+
+def test_main_phase_of_inverted_output_is_180():
+    time, (output, source) = spectrum.read_wrdata(CASES / "main_gain20_line0p1pct.txt")
+    figures = spectrum.main_figures(time, 1.0 - output, source)
+    print(f"phase {figures['phase_deg']:.4f} deg")
+    assert figures["gain"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["phase_deg"] == pytest.approx(180.0, abs=0.05)
+
+
+@pytest.mark.parametrize("delay, expected", [(0.5e-6, 18.0), (2e-6, 72.0), (7e-6, 108.0)])
+def test_main_phase_of_delayed_output(delay, expected):
+    time, (output, source) = spectrum.read_wrdata(CASES / "main_gain20_line0p1pct.txt")
+
+    # Delay the output. Seven microseconds is 252 degrees of lag, which folds to 108.
+    delayed = np.interp(time - delay, time, output)
+    phase = spectrum.main_figures(time, delayed, source)["phase_deg"]
+    print(f"output {delay * 1e6:g} us late: phase {phase:.4f} deg")
+    assert phase == pytest.approx(expected, abs=0.05)
+
+
+def test_main_phase_of_leading_output():
+    time, (output, source) = spectrum.read_wrdata(CASES / "main_gain20_line0p1pct.txt")
+
+    # Delay the source instead, so the output leads by 18 degrees.
+    delayed = np.interp(time - 0.5e-6, time, source)
+    phase = spectrum.main_figures(time, output, delayed)["phase_deg"]
+    print(f"output 0.5 us early: phase {phase:.4f} deg")
+    assert phase == pytest.approx(18.0, abs=0.05)
+
+
 def test_largest_counter_line_is_picked_in_either_order():
     time, (output, source) = spectrum.read_wrdata(CASES / "main_gain20_line0p1pct.txt")
     swapped = output + 0.3e-3 * np.sin(2 * math.pi * 11 * spectrum.COUNTER_HZ * time)
