@@ -109,3 +109,16 @@ Fix: 26/2 um. The five corners then read 19.90 to 20.03 V/V with their mismatch 
 Output offset: the mismatch run at tt reaches 12.96 mV against 5 mV (CI run of c9625b4). The servo holds the output at vref plus its own input offset, so the offset is the servo OTA's. Its offset runs (30 seeds, servo alone) put sigma at 5.2 mV, in roughly equal parts from the NMOS mirror, the PMOS mirror and the pair with its tails. No fix was tried. Doubling the area of those devices would halve it.
 
 Distortion: thd_dbc reads -60.8 dBc at tt but -49.6 dBc at ff_hot (same run). Amplifier B with gm_out alone gave 0.087% (-61 dBc) at ff_hot on its block bench, so most of it comes from elsewhere in the loop. The cause was not traced and no fix was tried.
+
+## Output polarity
+
+The gain rows read magnitudes, so a swapped input pair would still pass them. The main bench's measurement (benches/spectrum.py) therefore also prints phase_deg, the phase of the output's 100 kHz fundamental against the source's from the same least-squares fit, folded to a magnitude from 0 to 180 degrees. The output_polarity row reads it from the function rows' own runs, at every corner and both line phases.
+
+| run | phase at 100 kHz |
+|---|---|
+| ac deck, five corners | -1.3 to -2.0 degrees (ss_hot) |
+| ac deck, 30 samples at ss_hot and ff_hot | -1.5 to -2.2 degrees |
+| main bench at tt, both line phases | 1.65 degrees |
+| the same waveform with the output inverted | 178.35 degrees |
+
+The ac figures come from a copy of the ac deck that also printed the phase of v(out), and the main figure from `signoff sim signoff/tiara_bioz.toml main --corner tt`, both on the cells of 5bde280. The limit is 10 degrees. A single upper pole would have to fall to about 570 kHz to reach it, far below the 1.5 MHz that the bandwidth row holds, so the row trips on a polarity fault or a gross loss of bandwidth and not on the amplifier's normal phase. The main bench was not run at the other four corners for this row.
