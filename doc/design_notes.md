@@ -74,9 +74,9 @@ In one mismatch draw of a trial netlist (PMOS devices in place of Mj1/Mj2, ff_ho
 
 The overload bench drives the whole amplifier from its operating point, with line pickup, through a 300 us overload at the electrode sources with 1 us edges. Overload 1 and 2 are 200 mV differential of either sign, and overload 3 is a 0.3 V common-mode step. The output's own level is averaged over the 40 us before the overload, because the servo's offset leaves it anywhere from -16.0 to +18.0 mV off vref (300 samples at ff_hot). Recovery is the time until the output stays within 10 mV of that level, counted from the release of a differential overload and from the first edge of the common-mode step. A run still outside the band at its end reads 10 ms more than its remaining length.
 
-During a differential overload amplifier A's cross-coupled load latches, and the servo integrator winds up. For overload 1, na2 sat at 4 mV at tt and 7 mV in ff_hot samples 25 and 258, and it came back within the release edge. The latch released in every run, since the lower of na1 and na2 sat at 634 mV or more at the end of each (na_low_mv). Recovery is set by the integrator instead. At ff_hot it winds up to 1.89 V, close to the supply, and the correction pair then steers its full current and holds the output 80 to 120 mV below its level. The degenerated OTA sees only that error, so the integrator runs back slowly. The common-mode step never moved the output out of the band.
+During a differential overload amplifier A's cross-coupled load latches, and the servo integrator winds up. For overload 1, na2 sat at 4 mV at tt and 7 mV in ff_hot samples 25 and 258, and it came back within 10 us of the release. The latch released in every run, since the lower of na1 and na2 sat at 634 mV or more at the end of each (na_low_mv). Recovery is set by the integrator instead. At ff_hot it winds up to 1.89 V, close to the supply, and the correction pair then steers its full current and holds the output 80 to 120 mV below its level. The degenerated OTA sees only that error, so the integrator runs back slowly. The common-mode step never moved the output out of the band.
 
-| overload | five corners | 30 samples, tt, ss_cold, ss_hot, ff_cold | 300 samples at ff_hot |
+| overload | five corners | worst of 30 samples at tt, ss_cold, ss_hot and ff_cold | 300 samples at ff_hot |
 |---|---|---|---|
 | 1, +200 mV | 0.62 to 0.80 ms (ss_hot) | 1.03 ms (ss_hot) | 0.65 to 1.70 ms, median 0.78 ms, 9 samples above 1 ms |
 | 2, -200 mV | 0.59 to 0.77 ms (ss_cold) | 0.81 ms (ss_cold) | 0.56 to 0.63 ms |
@@ -86,7 +86,7 @@ The slowest sample is 258 (overload 1, ff_hot). Its integrator holds 1.89 V unti
 
 The limit of both overload rows is 2 ms. It covers the slowest of the 300 samples at ff_hot with 15% to spare and leaves the nominal corners at 2.5 times their figure. The 2.15 ms that follow the release are longer than the limit, so a late recovery is still timed and not only flagged. The mismatch row runs at ff_hot because the integrator winds up furthest there.
 
-A step of -0.3 V in place of +0.3 V also left the output in the band at the five corners (a copy of the deck with the sign changed). Timed from the start of the overload instead of its release, the five corners read 0.9 to 1.1 ms.
+A step of -0.3 V in place of +0.3 V also left the output in the band at the five corners (a copy of the deck with the sign changed). Counted from the start of the overload, 300 us before its release, the five corners read 0.9 to 1.1 ms.
 
 The figures come from the cells of 5bde280 (schematic) through these runs:
 
