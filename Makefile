@@ -4,7 +4,7 @@ PYTHON ?= python3
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/tiara_bioz.toml
 
-.PHONY: all setup test signoff main-tt sim plots clean
+.PHONY: all setup test signoff main-tt sim plots layout clean
 
 all: build/counter.spice
 
@@ -36,6 +36,11 @@ BENCH ?= ac
 CORNER ?= tt
 sim: setup all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Input core layout, drawn with the kit's Magic device generators
+layout: build/gds/input_core.gds
+build/gds/input_core.gds: scripts/draw_core.py
+	$(PYTHON) scripts/draw_core.py
 
 # Plot the gain curves of the last sign-off run into doc/
 plots: setup
