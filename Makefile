@@ -4,9 +4,9 @@ PYTHON ?= python3
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/tiara_bioz.toml
 
-.PHONY: all setup test signoff main-tt sim plots layout clean
+.PHONY: all setup test signoff main-tt sim plots layout wiring clean
 
-all: build/counter.spice
+all: build/counter.spice build/gds/input_core.gds
 
 # Python packages that the benches and tests import
 setup: build/.setup
@@ -22,7 +22,7 @@ build/counter_syn.v: logic/counter.sv logic/synth.tcl
 build/counter.spice: build/counter_syn.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py build/counter_syn.v $(KIT_SPICE) -o $@
 
-test: setup all
+test: setup all wiring
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup all
@@ -41,6 +41,10 @@ sim: setup all
 layout: build/gds/input_core.gds
 build/gds/input_core.gds: scripts/draw_core.py
 	$(PYTHON) scripts/draw_core.py
+
+# Wiring in series with R1, at most 0.5 Ohm
+wiring: setup build/gds/input_core.gds
+	$(PYTHON) scripts/r1_wiring.py build/gds/input_core.gds
 
 # Plot the gain curves of the last sign-off run into doc/
 plots: setup
