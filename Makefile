@@ -4,7 +4,7 @@ PYTHON ?= python3
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/tiara_bioz.toml
 
-.PHONY: all setup test signoff main-tt sim plots layout wiring clean
+.PHONY: all setup test signoff main-tt sim plots layout wiring layout-png clean
 
 all: build/counter.spice build/gds/input_core.gds
 
@@ -45,6 +45,10 @@ build/gds/input_core.gds: scripts/draw_core.py
 # Wiring in series with R1, at most 0.5 Ohm
 wiring: setup build/gds/input_core.gds
 	$(PYTHON) scripts/r1_wiring.py build/gds/input_core.gds
+
+# Picture of the input core layout into doc/
+layout-png: build/gds/input_core.gds
+	$(PYTHON) scripts/layout_png.py build/gds/input_core.gds doc/input_core_layout.png
 
 # Plot the gain curves of the last sign-off run into doc/
 plots: setup
