@@ -43,7 +43,7 @@ SMALL = [
 ]
 
 # Matched groups
-QUAD = ("AB" "AB", "BA" "BA")
+QUAD = ("ABAB", "BABA")
 QUAD_NETS = {"A": dict(g="inp", s="s1", x="x1", c="g1", d="d1"), "B": dict(g="inn", s="s2", x="x2", c="g2", d="d2")}
 TAILS = "1234M1234N12341234N1234M"
 TAIL_DRAIN = dict(zip("1234MN", ("xt1", "xt2", "xt3", "xt4", "xm1", "xm2")))
@@ -64,7 +64,7 @@ LAYERS = {name: layout.layer(*number) for name, number in dict(
     mcon=(67, 44), via1=(68, 44), via2=(69, 44), via3=(70, 44), via4=(71, 44)).items()}
 LABELS = {"m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
 
-# cut layer, lower metal, upper metal, cut size, space, enclosure
+# Cuts: lower metal, upper metal, size, spacing, and the enclosure kept on both metals
 VIAS = {
     "mcon": ("li", "m1", 0.17, 0.19, 0.06),
     "via1": ("m1", "m2", 0.15, 0.17, 0.085),
@@ -361,7 +361,6 @@ for entry in SMALL[2:]:
         if net not in channel and entry[0] != "dummy":
             channel.append(net)
 track_y = {net: row_top + 2.0 + 2.0 * index for index, net in enumerate(channel)}
-small_lands = []
 for entry, device, x in cells:
     p = Placed(device, row_x0 + x, row_y)
     xs = {terminal: p.x0 + 0.6 + 0.85 * index for index, terminal in enumerate("gsdb")}

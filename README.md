@@ -30,7 +30,7 @@ Amplifier A balances the currents of the input pair, so the input difference app
 
 ## Results
 
-All figures are from the schematic, with estimated wire loads, in the CI run of commit c9625b4 (`signoff run signoff/tiara_bioz.toml`, 2026-12-23). Each is the worst over the five corners (tt; ss at 1.7 V, 0 C and 70 C; ff at 1.9 V, 0 C and 70 C), and over 30 fixed-seed mismatch samples at each corner where the row says so. Nothing is drawn or extracted yet, and the model is not built, so no figure is tagged extracted or model.
+All figures are from the schematic, with estimated wire loads, in the CI run of commit c9625b4 (`signoff run signoff/tiara_bioz.toml`, 2026-12-23). Each is the worst over the five corners (tt; ss at 1.7 V, 0 C and 70 C; ff at 1.9 V, 0 C and 70 C), and over 30 fixed-seed mismatch samples at each corner where the row says so. The input core is now drawn (see Input core layout), but these rows still simulate its schematic, and the model is not built, so no figure is tagged extracted or model.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
@@ -63,6 +63,44 @@ The project's own rows, from the design review, were met in the same run: the le
 
 The curves are the ac bench at each corner (`signoff sim signoff/tiara_bioz.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` on the cells of commit c9625b4, schematic), drawn by scripts/plot_gain.py, which `make plots` runs on the last sign-off. The high-pass corner sits near 1.2 kHz at tt and the upper -3 dB point between 5.0 and 7.0 MHz.
 
+## Input core layout
+
+![Input core layout, from the row of small devices at the bottom to the tails at the top](doc/input_core_layout.png)
+
+The input core (cells/input_core.spice) is drawn by scripts/draw_core.py. The script has Magic generate each device with the kit's own sky130 procedures, places the devices by hand in rows, and joins them with straight straps: second metal across the fingers of a device, third metal up and down, fourth metal along a block, and fifth metal for the nets that run between blocks (the column on the right) and for the two Kelvin lines. `make layout` writes build/gds/input_core.gds, and `make layout-png` redraws the picture above from it. The GDS is never committed.
+
+| block, bottom to top | devices | arrangement |
+|---|---|---|
+| small devices | Mk, Mj, Mq, Mta, A's loads, Mpb, Mcb, Mat, A's pair | one row with a fourth-metal track for each of its nets above it; A's loads as D Mna1 Mx1 Mx2 Mna2 D and A's pair as D Ma1 Ma2 Ma2 Ma1 D |
+| NMOS mirror | Mn1, Mn2 | 20/2 um fingers in two rows, drains in the order ABBA, the second row reversed, two dummy fingers at each end |
+| input quads | Mi, Mc, Mr | a quarter of Mi and a quarter of its Mc in each well, tied to their source; wells A B A B over B A B A; Mr1 and Mr2 in wells of the first column |
+| R1 | 16 units, 2 dummies | D ABBA ABBA ABBA ABBA D; lower heads joined as r1m, upper heads on one rail for each group |
+| tail cascodes | Mtc1 to Mtc4, Mmc1, Mmc2 | D 1 2 3 4 M N 4 3 2 1 D |
+| tails and masters | Mt1 to Mt4, Mm1, Mm2 | 28/1 um fingers in two rows, the second row the first in reverse, a dummy pair at each end |
+
+Each Kelvin line runs from the bus of its tail cascode down to the bus of its input pair's sources, and meets the rail of its R1 group in a single via4 array, which carries the label s1 or s2. The wire to each Mi source therefore carries only Mi's current, and only R1's straps and rails carry the signal current.
+
+The small devices are one table at the head of the script. A new size, or a new device such as a cascode in series with Mk1, is a one-line edit there, and the row, its tracks and its straps follow from the table.
+
+The drawing departs from the plan in a few places. A tail of five 112 um fingers cannot be centred in one row, so the tails and masters use 28 um fingers in two rows that mirror each other through the centre. The mirror uses 20 um fingers because 40 um fingers leave drain area more than 15 um from a tap (the latch-up rule). Mmc1 and Mmc2 are one unit each, side by side, so they are not common-centroid by themselves. A's pair and loads are interleaved by whole units, each with its own guard ring, rather than finger by finger. Total widths and lengths are the schematic's throughout.
+
+### Checks of the drawn core
+
+signoff/input_core.toml signs the core off as a block of kind analog: DRC in the kit's KLayout deck and Magic's full rules, LVS against the schematic, extraction of capacitance, and loop A's phase margin on the extracted core, loaded by comp_a and gm_out, at tt, ss_cold and ff_hot. While you draw, `signoff extract signoff/input_core.toml input_core` runs the extraction and LVS alone.
+
+Extraction gives capacitance only, so `make wiring` (part of `make test`) checks the wiring in series with R1 instead. scripts/r1_wiring.py follows R1's path in the GDS from the label s1 to the label s2, solves its straps, contacts and vias as a mesh of squares with the typical sheet and cut resistances of the kit's Magic technology file, and fails above 0.5 Ohm (0.2% of gain). It also fails when a contact other than R1's own joins that path, which would break the Kelvin joints.
+
+| check | limit | result |
+|---|---|---|
+| DRC | no error | clean |
+| LVS | match | match |
+| wiring in series with R1 | at most 0.5 Ohm | 0.228 Ohm, 0.10% of gain |
+| loop A phase margin, extracted core | at least 45 deg | 54.9 deg (ss_cold), 59.9 deg (tt), 67.5 deg (ff_hot) |
+| planted fault (s2's Kelvin via left out) | LVS fails | caught |
+| area | | 195.0 x 399.9 um (0.078 mm²) |
+
+The schematic core gives 63.5 deg at tt on the same bench. The whole amplifier's rows above still use the schematic core, because the models configuration has no layout key for input_core yet.
+
 ## Using the project
 
 The sign-off tool `signoff` is needed. It is installed on the project's machines, and only its last line, SIGNOFF PASS, is a sign-off. Every other verdict, SIGNOFF OPEN among them, means that items are still open, and those stand in signoff/pending.
@@ -80,6 +118,8 @@ On a fresh machine, these two commands do the set-up and run the checks:
 
 On the 8-core machine of that CI run, one 60 us run of the main bench took 512 s at tt and 500 s at ss_cold, with nine other runs beside it, so the bench allows 25 minutes. The whole of `bash .ci/run` took 16.2 minutes. The sign-off is about 90 CPU-minutes of ngspice, so a machine with two cores takes about four times as long.
 
+On the same machine, shared with other work, `make layout` takes 4 s, `make wiring` 14 s, `signoff extract signoff/input_core.toml input_core` 14 to 20 s, and the whole `signoff run signoff/input_core.toml` 54 s. These were not yet part of a timed CI run.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -87,7 +127,7 @@ On the 8-core machine of that CI run, one 60 us run of the main bench took 512 s
 | cells/ | one SPICE subcircuit a block, with the reasons for the sizes beside the devices |
 | benches/ | ngspice decks, the shared fixture (electrodes, supply grid, load) and the spectrum measurement |
 | logic/ | the counter that shares the supply, and its Yosys script |
-| scripts/ | the writer of the counter's SPICE netlist, and the gain plot |
+| scripts/ | the writer of the counter's SPICE netlist, the gain plot, and the input core's layout, wiring check and picture |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the project's own measurements and scripts, with self-made inputs in tests/cases/ |
 | doc/ | design notes and the design review |

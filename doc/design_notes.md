@@ -83,3 +83,35 @@ Fix: 26/2 um. The five corners then read 19.90 to 20.03 V/V with their mismatch 
 Output offset: the mismatch run at tt reaches 12.96 mV against 5 mV (CI run of c9625b4). The servo holds the output at vref plus its own input offset, so the offset is the servo OTA's. Its offset runs (30 seeds, servo alone) put sigma at 5.2 mV, in roughly equal parts from the NMOS mirror, the PMOS mirror and the pair with its tails. No fix was tried. Doubling the area of those devices would halve it.
 
 Distortion: thd_dbc reads -60.8 dBc at tt but -49.6 dBc at ff_hot (same run). Amplifier B with gm_out alone gave 0.087% (-61 dBc) at ff_hot on its block bench, so most of it comes from elsewhere in the loop. The cause was not traced and no fix was tried.
+
+## Magic split the contacts under the straps
+
+The first draw of the input core had 832 mcon spacing errors in Magic's full rules, in slivers 0.03 um wide at the gate pads and along the source and drain strips.
+
+Cause: a via1 that covers an mcon of a generated device only in part is read by Magic as a stacked contact over part of that mcon, and the rest of the cut is left as a sliver.
+
+Fix: every via1 on a device's own metal is centred on one of the generator's mcon cuts, with first and second metal 0.085 um beyond it on both sides in one direction.
+
+## Contacts at the corners of a guard ring
+
+With contacts on all four sides of a guard ring, the last mcon of one side lies 0.187 um from the first of the next, under the 0.19 um that Magic checks in its euclidean mode.
+
+Fix: the rings get first metal and contacts on their top and bottom sides only, and every strap to a ring lands there.
+
+## Latch-up distance in the mirror
+
+With 40 um fingers, Magic's full rules reported 55 places in the mirror where drain area lay more than 15 um from a tap (LU.2).
+
+Fix: the mirror's fingers are 20 um, in two rows that mirror each other through the centre, with the same total width.
+
+## Implants of abutted cells
+
+The kit's KLayout deck reported 64 nsdm spacing errors (nsdm.1, 0.38 um) between the guard rings of abutted PMOS cells, whose implants end 0.11 um apart.
+
+Fix: the script fills every gap under 0.38 um between implants of one kind, where no implant of the other kind lies.
+
+## Quarters of the input pair in LVS
+
+The first layout joined each quarter of Mi1 only to the quarter of Mc1 in its own well. LVS then saw four series pairs where the schematic has one Mi1 and one Mc1 sharing the node x1.
+
+Fix: x1 and x2 have tracks and buses of their own, which join the four quarters of each side as the schematic does.
