@@ -99,7 +99,7 @@ Extraction gives capacitance only, so `make wiring` (part of `make test`) checks
 | planted fault (s2's Kelvin via left out) | LVS fails | caught |
 | area | | 195.0 x 399.9 um (0.078 mm²) |
 
-The schematic core gives 63.5 deg at tt on the same bench. The whole amplifier's rows above still use the schematic core, because the models configuration has no layout key for input_core yet.
+These figures come from `signoff run signoff/input_core.toml` (SIGNOFF PASS) and `make wiring`, run outside CI on the layout script of commit 1f4b95a. The schematic core gives 63.5 deg at tt on the same bench. The whole amplifier's rows above still use the schematic core, because the models configuration has no layout key for input_core yet.
 
 ## Using the project
 
