@@ -142,3 +142,35 @@ The gain rows read magnitudes, so a swapped input pair would still pass them. Th
 | the same waveform with the output inverted | 178.35 degrees |
 
 The ac figures come from a copy of the ac deck that also printed the phase of v(out), and the main figure from `signoff sim signoff/tiara_bioz.toml main --corner tt`, both on the cells of 5bde280. The limit is 10 degrees. A single upper pole would have to fall to about 570 kHz to reach it, far below the 1.5 MHz that the bandwidth row holds, so the row trips on a polarity fault or a gross loss of bandwidth and not on the amplifier's normal phase. The main bench was not run at the other four corners for this row.
+
+## Magic split the contacts under the straps
+
+The first draw of the input core had 832 mcon spacing errors in Magic's full rules, in slivers 0.03 um wide at the gate pads and along the source and drain strips.
+
+Cause: a via1 that covers an mcon of a generated device only in part is read by Magic as a stacked contact over part of that mcon, and the rest of the cut is left as a sliver.
+
+Fix: every via1 on a device's own metal is centred on one of the generator's mcon cuts, with first and second metal 0.085 um beyond it on both sides in one direction.
+
+## Contacts at the corners of a guard ring
+
+With contacts on all four sides of a guard ring, the last mcon of one side lies 0.187 um from the first of the next, under the 0.19 um that Magic checks in its euclidean mode.
+
+Fix: the rings get first metal and contacts on their top and bottom sides only, and every strap to a ring lands there.
+
+## Latch-up distance in the mirror
+
+With 40 um fingers, Magic's full rules reported 55 places in the mirror where drain area lay more than 15 um from a tap (LU.2).
+
+Fix: the mirror's fingers are 20 um, in two rows that mirror each other through the centre, with the same total width.
+
+## Implants of abutted cells
+
+The kit's KLayout deck reported 64 nsdm spacing errors (nsdm.1, 0.38 um) between the guard rings of abutted PMOS cells, whose implants end 0.11 um apart.
+
+Fix: the script fills every gap under 0.38 um between implants of one kind, where no implant of the other kind lies.
+
+## Quarters of the input pair in LVS
+
+The first layout joined each quarter of Mi1 only to the quarter of Mc1 in its own well. LVS then saw four series pairs where the schematic has one Mi1 and one Mc1 sharing the node x1.
+
+Fix: x1 and x2 have tracks and buses of their own, which join the four quarters of each side as the schematic does.
