@@ -23,7 +23,7 @@ Xen cm inn electrode scale=1.1
 Xbias ibias nbias vdda vssa bias
 Xcore inp inn s3 s4 d2 d2s nbias vdda vssa input_core
 Xcomp d2 vssa comp_a
-Xout vref vref s3 s4 e1 e2 nbias vssa gm_out
+Xout vref vref s3 s4 e1 e2 nbias vdda vssa gm_out
 
 * Middlebrook probe, voltage and current injection
 Vprobe d2s d2 dc 0 ac 1

@@ -15,12 +15,15 @@ WORK = ROOT / "build/gds/devices"
 # A repeated name is one more unit in parallel, and a dummy has every terminal on one net.
 # Mr1 and Mr2 sit in the input quad, the others in the small row in this order.
 SMALL = [
-    ("Mr1", "pfet", 8, 0.22, 4, "g1", "g1", "s1", "s1"),
-    ("Mr2", "pfet", 8, 0.22, 4, "g2", "g2", "s2", "s2"),
-    ("Mk1", "nfet", 9, 4, 2, "g1", "nbias", "vss", "vss"),
-    ("Mk2", "nfet", 9, 4, 2, "g2", "nbias", "vss", "vss"),
-    ("Mj1", "nfet", 29, 2, 1, "g1", "d1", "vss", "vss"),
-    ("Mj2", "nfet", 29, 2, 1, "g2", "d2", "vss", "vss"),
+    ("Mr1", "pfet", 8, 0.22, 6, "g1", "g1", "s1", "s1"),
+    ("Mr2", "pfet", 8, 0.22, 6, "g2", "g2", "s2", "s2"),
+    ("Mk1", "nfet", 20, 4, 10, "g1", "vk", "vss", "vss"),
+    ("Mkd", "nfet", 20, 4, 10, "vk", "vk", "vss", "vss"),
+    ("Mk2", "nfet", 20, 4, 10, "g2", "vk", "vss", "vss"),
+    ("Mkp", "pfet", 16, 1, 1, "vk", "pb", "vdd", "vdd"),
+    ("Mjt", "pfet", 8.5, 1, 1, "jt", "pb", "vdd", "vdd"),
+    ("Mj1", "pfet", 10, 0.25, 2, "g1", "d1", "jt", "jt"),
+    ("Mj2", "pfet", 10, 0.25, 2, "g2", "d2", "jt", "jt"),
     ("Mq1", "nfet", 4, 1, 2, "pb", "nbias", "vss", "vss"),
     ("Mq2", "nfet", 4, 1, 2, "vcp", "nbias", "vss", "vss"),
     ("Mta1", "nfet", 14, 1, 3, "pg1", "na1", "vss", "vss"),
