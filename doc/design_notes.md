@@ -80,6 +80,28 @@ Fix: 26/2 um. The five corners then read 19.90 to 20.03 V/V with their mismatch 
 
 ## Stretch rows not met
 
-Output offset: the mismatch run at tt reaches 12.96 mV against 5 mV (CI run of c9625b4). The servo holds the output at vref plus its own input offset, so the offset is the servo OTA's. Its offset runs (30 seeds, servo alone) put sigma at 5.2 mV, in roughly equal parts from the NMOS mirror, the PMOS mirror and the pair with its tails. No fix was tried. Doubling the area of those devices would halve it.
+Output offset: the mismatch run at tt reaches 12.96 mV against 5 mV (CI run of c9625b4). On the cells of 5bde280 the 300-sample run (`signoff sim signoff/tiara_bioz.toml offset --corner tt --samples 300`) reaches 19.22 mV at sample 112, with an rms of 6.06 mV. The servo holds the output at vref plus its own input offset, so the offset is the servo OTA's.
+
+The split was measured on the whole amplifier at tt by shifting the threshold of one servo device at a time by 1 mV (delvto, no mismatch) and reading the output (scratch copy of the offset deck). Multiplied by each device's threshold sigma in the kit (3.356 mV·um for nfet_01v8 and 5.856 mV·um for pfet_01v8, over the root of the gate area), the shifts predict 5.97 mV rms against the 6.06 mV measured.
+
+| group | output shift per mV of threshold | share of the rms before |
+|---|---|---|
+| tails Mt1, Mt2 | 2.15 mV | 2.2 mV |
+| pair Mi1, Mi2 | 0.98 mV | 2.6 mV |
+| NMOS mirror Mn1 to Mn4 | 5.5 mV | 3.1 mV |
+| PMOS mirror Mp5, Mp6 | 4.1 mV | 3.8 mV |
+
+A current error ε in a tail or a mirror moves the input by ε·I·(R + 2/gm)/2, which is ε·I/(N·Gm_i) with I the tail current and N = 8. Since Gm_i is fixed by the high-pass corner, only the tail current and the device areas can be traded.
+
+Attempt 1, not kept. Each tail became a series stack of four 8/16 um devices (0.11 uA at eight times the old area), the degeneration went from 17 to 14 units to hold Gm_i (0.111 against 0.109 uS on the servo_ota bench at tt), and Mi1/Mi2 grew to 600/0.25 um. Three mirror sizings were simulated on top of this, each with the offset bench over 300 samples at tt and with the ac, carrier, stab_servo, startup, noise, psrr and idd benches at the five corners (`signoff sim signoff/tiara_bioz.toml ac carrier stab_servo startup noise psrr idd --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`).
+
+| sizing | mirrors | offset, worst of 300 (rms) | what else moved |
+|---|---|---|---|
+| before | Mn1 32/20, Mn3 4/20, Mp5 4/20 um | 19.22 mV (6.06 mV) | gain 19.80 to 19.97 V/V at 10 kHz and at most 20.11 V/V below 100 kHz |
+| A | Mn1 128/10, Mn3 32/20, Mp5 64/20 um | 2.99 mV (1.06 mV) | gain peaks at 21.5 to 21.9 V/V near 4 to 5 kHz and reads 20.7 to 21.2 V/V at 10 kHz, psrr_10k falls to 78.9 dB (87.4 dB before), servo phase margin 79.5 deg |
+| B | Mn1 70/7, Mn3 25/20, Mp5 128/10 um, with a PMOS follower (32/0.15 um, 0.44 uA) driving the Mp5/Mp6 gates and ncas lowered to make room for it | 3.41 mV, worst of 30 at each of the five corners | the follower's local loop rings near 100 kHz, and gain_100k (20.65 V/V at ss_cold), startup_electrode_offset (5.99 ms at ff_hot) and line_rejection_carrier (19.6 dB at ff_hot) miss |
+| C | Mn1 34/7, Mn3 12/20, Mp5 2.5/20 um | 8.89 mV (2.51 mV) | every row met at the five corners, but the gain is 0.2 to 0.4% higher at 100 kHz and up to 1.4% higher near 25 kHz, and the 300-sample gain run at ff_cold reaches 20.38 V/V against 20.4 (20.29 V/V before, `signoff sim signoff/tiara_bioz.toml ac --corner ff_cold,tt --samples 300`) |
+
+The mirror devices are part of the servo loop and run at 14 to 110 nA, so once their area grows their gate capacitance puts poles near the loop's 1 to 1.6 kHz crossover. Sizing A moved the PMOS mirror pole to about 6 kHz and the dr1/dr2 pole to about 58 kHz (servo_ota bench with an AC drive on out). The gain at 100 kHz already carries about +0.8% from the servo's phase there (stab_servo loop gain at tt), so any extra lag moves the gain rows too. For a mirror pole that must stay where it is, the mirror's share of the offset falls only with the root of the tail current, and sizing alone did not reach 5 mV without changing the in-band gain. The servo cell is unchanged. A servo with no mirror in its signal path (a fully differential integrator with common-mode feedback), or a larger integrator capacitor with a proportionally larger Gm_i, would be the next attempt.
 
 Distortion: thd_dbc reads -60.8 dBc at tt but -49.6 dBc at ff_hot (same run). Amplifier B with gm_out alone gave 0.087% (-61 dBc) at ff_hot on its block bench, so most of it comes from elsewhere in the loop. The cause was not traced and no fix was tried.
