@@ -4,7 +4,7 @@ PYTHON ?= python3
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/tiara_bioz.toml
 
-.PHONY: all setup test signoff main-tt sim plots clean
+.PHONY: all setup test signoff main-tt sim plots crossings clean
 
 all: build/counter.spice
 
@@ -41,6 +41,11 @@ sim: setup all
 plots: setup
 	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir matplotlib
 	$(PYTHON) scripts/plot_gain.py
+
+# Run the short benches at the crossing corners and write doc/crossings.md
+JOBS ?= 3
+crossings:
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
 
 clean:
 	rm -rf build
