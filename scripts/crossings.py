@@ -169,7 +169,7 @@ def commit_of_cells():
 def write_document(path, command, commit, table, verdicts, status):
     corners = ["| corner | process | supply | temperature | resistors and capacitors | benches |", "|---|---|---|---|---|---|"]
     for name, process, vdd, temp, passives in MOS_CORNERS:
-        corners.append(f"| {name} | {process} | {vdd:g} V | {temp:g} C | typical | every bench below, and {SAMPLES} mismatch samples of ac and cmrr |")
+        corners.append(f"| {name} | {process} | {vdd:g} V | {temp:g} C | typical | every bench of the command, and {SAMPLES} mismatch samples of ac and cmrr |")
     for name, process, vdd, temp, passives in PASSIVE_CORNERS:
         corners.append(f"| {name} | {process} | {vdd:g} V | {temp:g} C | {passives} | {', '.join(PASSIVE_BENCHES)} |")
     skipped = "\n".join(f"- {bench}: {reason}." for bench, reason in LONG_BENCHES.items())
@@ -187,7 +187,7 @@ The configuration is written to {FOLDER}/crossings.toml and is not part of CI. s
 |---|---|
 | cells | commit {commit} |
 | command | `{command}` |
-| exit status | {status} |
+| exit status of signoff sim | {status}, {"every row met" if status == 0 else "a row missed or a run failed"} |
 
 ## Corners
 

@@ -74,7 +74,7 @@ On a fresh machine, these two commands do the set-up and run the checks:
 | `make main-tt` | builds the counter netlist and runs the whole circuit with the counter at tt |
 | `make test` | builds everything and runs the project's tests |
 
-`make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off as CI does (`bash .ci/run`).
+`make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off as CI does (`bash .ci/run`). `make crossings` runs the short benches outside CI at the corners that cross process against supply, temperature and the passives, and writes the results, misses included, to doc/crossings.md.
 
 ## Run times
 
@@ -87,7 +87,7 @@ On the 8-core machine of that CI run, one 60 us run of the main bench took 512 s
 | cells/ | one SPICE subcircuit a block, with the reasons for the sizes beside the devices |
 | benches/ | ngspice decks, the shared fixture (electrodes, supply grid, load) and the spectrum measurement |
 | logic/ | the counter that shares the supply, and its Yosys script |
-| scripts/ | the writer of the counter's SPICE netlist, and the gain plot |
+| scripts/ | the writer of the counter's SPICE netlist, the gain plot and the crossing runs |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the project's own measurements and scripts, with self-made inputs in tests/cases/ |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review and the crossing record |
