@@ -78,6 +78,14 @@ Cause: the drain-following replica current over-corrects where the devices are f
 
 Fix: 26/2 um. The five corners then read 19.90 to 20.03 V/V with their mismatch runs inside 19.71 to 20.33 V/V (same bench), and the CI run of fcc9fbf gave 19.62 to 20.24 V/V over 150 samples. After the replica change for CMRR (above) the width became 29 um.
 
+## Servo headroom at fast, hot corners with high resistors
+
+At ff, 1.9 V and 70 C with the resistors and capacitors high, line_rejection_electrode_offset reads 0.14 dB against 20 dB with +10 mV of electrode offset, and gain_electrode_offset reads 19.56 V/V against 19.6 V/V with -10 mV (`make crossings` on the cells of 5bde280, doc/crossings.md). Every other row held at the six crossing corners.
+
+Cause, from the operating point of the +10 mV case: the correction pair runs out of drain headroom. vint sits at 1.84 V on a 1.9 V supply, while Ms1 carries 93.8 uA and Ms2 68.3 uA. e1 sits at 0.470 V and cs1 at 0.469 V, so Ms1 has about 1 mV across it. The drain level that gm_out's diode loads set at fast, hot corners is low, and the high resistors raise the drop across Rs1 and Rs2, so the pair's sources reach its drains. The same case at the sign-off corner ff_hot, with nominal resistors, reads 25.9 dB. The cause of the -10 mV gain miss was not traced.
+
+No fix was made. A smaller Rs, or pair sources placed lower by the fixed-gate replica (Rr), would give the drains more room, at the cost of the tail's room at ss_cold and a shift of Gm_s, so either needs the five corners and the crossings rerun.
+
 ## Stretch rows not met
 
 Output offset: the mismatch run at tt reaches 12.96 mV against 5 mV (CI run of c9625b4). On the cells of 5bde280 the 300-sample run (`signoff sim signoff/tiara_bioz.toml offset --corner tt --samples 300`) reaches 19.22 mV at sample 112, with an rms of 6.06 mV. The servo holds the output at vref plus its own input offset, so the offset is the servo OTA's.
