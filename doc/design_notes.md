@@ -110,6 +110,6 @@ Attempt 1, not kept. Each tail became a series stack of four 8/16 um devices (0.
 | B | Mn1 70/7, Mn3 25/20, Mp5 128/10 um, with a PMOS follower (32/0.15 um, 0.44 uA) driving the Mp5/Mp6 gates and ncas lowered to make room for it | 3.41 mV, worst of 30 at each of the five corners | the follower's local loop rings near 100 kHz, and gain_100k (20.65 V/V at ss_cold), startup_electrode_offset (5.99 ms at ff_hot) and line_rejection_carrier (19.6 dB at ff_hot) miss |
 | C | Mn1 34/7, Mn3 12/20, Mp5 2.5/20 um | 8.89 mV (2.51 mV) | every row met at the five corners, but the gain is 0.2 to 0.4% higher at 100 kHz and up to 1.4% higher near 25 kHz, and the 300-sample gain run at ff_cold reaches 20.38 V/V against 20.4 (20.29 V/V before, `signoff sim signoff/tiara_bioz.toml ac --corner ff_cold,tt --samples 300`) |
 
-The mirror devices are part of the servo loop and run at 14 to 110 nA, so once their area grows their gate capacitance puts poles near the loop's 1 to 1.6 kHz crossover. Sizing A moved the PMOS mirror pole to about 6 kHz and the dr1/dr2 pole to about 58 kHz (servo_ota bench with an AC drive on out). The gain at 100 kHz already carries about +0.8% from the servo's phase there (stab_servo loop gain at tt), so any extra lag moves the gain rows too. For a mirror pole that must stay where it is, the mirror's share of the offset falls only with the root of the tail current, and sizing alone did not reach 5 mV without changing the in-band gain. The servo cell is unchanged. A servo with no mirror in its signal path (a fully differential integrator with common-mode feedback), or a larger integrator capacitor with a proportionally larger Gm_i, would be the next attempt.
+The mirror devices are part of the servo loop and run at 14 to 110 nA, so once their area grows their gate capacitance puts poles near the loop's 1 to 1.6 kHz crossover. Sizing A moved the PMOS mirror pole to about 6 kHz and the dr1/dr2 pole to about 58 kHz (scratch copy of the servo_ota bench with an AC drive on out). The gain at 100 kHz already carries about +0.8% from the servo's phase there (stab_servo loop gain at tt), so any extra lag moves the gain rows too. For a mirror pole that must stay where it is, the mirror's share of the offset falls only with the root of the tail current, and sizing alone did not reach 5 mV without changing the in-band gain. The servo cell is unchanged. A servo with no mirror in its signal path (a fully differential integrator with common-mode feedback), or a larger integrator capacitor with a proportionally larger Gm_i, would be the next attempt.
 
 Distortion: thd_dbc reads -60.8 dBc at tt but -49.6 dBc at ff_hot (same run). Amplifier B with gm_out alone gave 0.087% (-61 dBc) at ff_hot on its block bench, so most of it comes from elsewhere in the loop. The cause was not traced and no fix was tried.
