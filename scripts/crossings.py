@@ -66,7 +66,7 @@ def typical_only(row, limits):
 
 
 def crossing_row(row, limits):
-    """The row as it is judged at the crossings, or None where its bench is not run there."""
+    """The row as it is judged at the crossings."""
     bench = row["figure"].partition(".")[0]
     mos = [name for name, *_ in MOS_CORNERS]
     every = mos + [name for name, *_ in PASSIVE_CORNERS]
@@ -75,7 +75,7 @@ def crossing_row(row, limits):
     if row.get("samples"):
         if bench in SAMPLED_BENCHES:
             return kept | {"samples": row["samples"], "corners": mos}
-        # Judge a sampled stretch row on one plain run, since only the gain and CMRR runs are sampled here.
+        # Judge any other sampled row on one plain run, since only the gain and CMRR runs are sampled here.
         about = kept.get("about", "").split(", worst of")[0]
         return kept | {"corners": mos, "about": about + ", one run without mismatch"}
 
