@@ -79,7 +79,7 @@ XMst ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=8 ad=20.88 as=20.8
 * fixed gate
 XMr1 vfix pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=16 nf=10 ad=6.38 as=6.38 pd=47.19 ps=47.19 $ ten tail units, 2.5 uA
 XMr2 vfix vfix vfs vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 1/32 of Ms2 at 1/32 of its 80 uA
-XRr vfs vss vss sky130_fd_pr__res_high_po_0p35 l=135 $ places the pair sources midway between the tail and drain limits
+XRr vfs vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ pair sources low enough for the drains at ff 70 C with high resistors, high enough for the tail at ss 0 C with low ones
 
 * wire estimates
 Cw_pbias pbias vss 20f

@@ -130,7 +130,7 @@ At ff, 1.9 V and 70 C with the resistors and capacitors high, line_rejection_ele
 
 Cause, from the operating point of the +10 mV case: the correction pair runs out of drain headroom. vint sits at 1.84 V on a 1.9 V supply, while Ms1 carries 93.8 uA and Ms2 68.3 uA. e1 sits at 0.470 V and cs1 at 0.469 V, so Ms1 has about 1 mV across it. The drain level that gm_out's diode loads set at fast, hot corners is low, and the high resistors raise the drop across Rs1 and Rs2, so the pair's sources reach its drains. The same case at the sign-off corner ff_hot, with nominal resistors, reads 25.9 dB. The cause of the -10 mV gain miss was not traced.
 
-No fix was made. A smaller Rs, or pair sources placed lower by the fixed-gate replica (Rr), would give the drains more room, at the cost of the tail's room at ss_cold and a shift of Gm_s, so either needs the five corners and the crossings rerun.
+The fixed-gate replica's resistor Rr sets the pair's source level (vfs, 0.447 V in that case). Fix: Rr went from 135 to 100 um, which lowers vfs by about a quarter. The same case then reads 23.1 dB with +10 mV and 19.88 V/V, and the other three passive crossings read at least 23.0 dB and 19.85 V/V, the lowest at ss 0 C with low resistors and -10 mV, where the tail has least room (`signoff sim build/crossings/crossings.toml ac` at the four passive crossings, written by `scripts/crossings.py --config-only`, cells of a51dea0 with this change). At the five sign-off corners the ac, carrier, stab_servo, startup, noise and psrr rows all hold, the least line rejection being 24.1 dB (ss_cold, -10 mV) and the slowest start-up 0.54 ms.
 
 ## Stretch rows not met
 
