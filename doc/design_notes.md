@@ -96,6 +96,8 @@ The figures come from the cells of 5bde280 (schematic) through these runs:
 
 The two rows were then judged by `signoff run --only spec` on a configuration that held only the overload bench and these rows: 0.80 ms at ss_hot and 1.32 ms at ff_hot sample 25.
 
+After the replica and drain-following changes (cells of 998c7dc, schematic) the same bench reads 0.59 to 0.80 ms over the five corners (ss_hot slowest) and at most 1.22 ms over 300 samples at ff_hot for the three overloads together, and na_low_mv stays at 644 mV or more at ff_hot.
+
 ## Gain high at the fast corners
 
 With Mj1/Mj2 at 40/2 um, the gain at 100 kHz read 20.44 V/V at ff_cold and the mismatch run reached 20.81 V/V there, while ss_cold sat at 20.02 V/V (ac bench through signoff sim, all five corners).
@@ -158,7 +160,7 @@ Attempt 1, not kept. Each tail became a series stack of four 8/16 um devices (0.
 
 The mirror devices are part of the servo loop and run at 14 to 110 nA, so once their area grows their gate capacitance puts poles near the loop's 1 to 1.6 kHz crossover. Sizing A moved the PMOS mirror pole to about 6 kHz and the dr1/dr2 pole to about 58 kHz (scratch copy of the servo_ota bench with an AC drive on out). The gain at 100 kHz already carries about +0.8% from the servo's phase there (stab_servo loop gain at tt), so any extra lag moves the gain rows too. For a mirror pole that must stay where it is, the mirror's share of the offset falls only with the root of the tail current, and sizing alone did not reach 5 mV without changing the in-band gain. The servo cell is unchanged. A servo with no mirror in its signal path (a fully differential integrator with common-mode feedback), or a larger integrator capacitor with a proportionally larger Gm_i, would be the next attempt.
 
-Distortion: thd_dbc reads -60.8 dBc at tt but -49.6 dBc at ff_hot (same run). Amplifier B with gm_out alone gave 0.087% (-61 dBc) at ff_hot on its block bench, so most of it comes from elsewhere in the loop. The cause was not traced and no fix was tried.
+Distortion was the other stretch miss, -49.6 dBc at ff_hot in the CI run of c9625b4. It shared its cause with the gain's dependence on the operating point and was fixed with it (Gain moved with electrode offset and common mode).
 
 ## Output polarity
 
