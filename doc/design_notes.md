@@ -96,7 +96,7 @@ The figures come from the cells of 5bde280 (schematic) through these runs:
 
 The two rows were then judged by `signoff run --only spec` on a configuration that held only the overload bench and these rows: 0.80 ms at ss_hot and 1.32 ms at ff_hot sample 25.
 
-After the replica and drain-following changes (cells of 998c7dc, schematic) the same bench reads 0.59 to 0.80 ms over the five corners (ss_hot slowest) and at most 1.22 ms over 300 samples at ff_hot for the three overloads together, and na_low_mv stays at 644 mV or more at ff_hot.
+After the replica and drain-following changes (cells of 998c7dc, schematic) the same bench reads 0.59 to 0.80 ms over the five corners (ss_hot slowest) and at most 1.22 ms over 300 samples at ff_hot for the three overloads together, and na_low_mv stays at 636 mV or more over those 900 runs.
 
 ## Gain high at the fast corners
 
