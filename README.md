@@ -5,18 +5,21 @@ TIARA-BIOZ is the voltage-sense instrumentation amplifier of a wearable bioimped
 ## Block diagram
 
 ```
- inp ──► gm_in (Mi1/Mi2, R1 = 250 Ohm) ──d1,d2──► amp_a ──► tails I1..I4
- inn ──►      ▲                                             │      │
-              └──────────── I1, I2 ◄────────────────────────┘      │ I3, I4
-                                                                    ▼
+ inp ──► input core: Mi1/Mi2, R1 = 250 Ohm ──d1,d2──► amplifier A ──► tails I1..I4
+ inn ──►      ▲                                                      │      │
+              └──────────────── I1, I2 ◄─────────────────────────────┘      │ I3, I4
+                                                                             ▼
  vref ─────────────────────────► gm_out (Mo1/Mo2, R2 = 5 kOhm) ──e1,e2──► amp_b ──► out
                                         ▲ fb                       ▲                 │
                                         └──────────────────────────┼─────────────────┤
                                                                    └── servo ◄───────┘
  ibias ──► bias ──► nbias (every block)
 ```
-
 Amplifier A balances the currents of the input pair, so the input difference appears across R1 and the tails I1/I2 differ by 2·Vin/R1. The matched tails I3/I4 carry the same difference into the output transconductor, and amplifier B drives the output until Mo1 and Mo2 balance. The gain is therefore R2/R1 = 20, set by a ratio of identical resistor units. The servo integrates the output against the reference and steers a correction current into e1/e2, which sets a high-pass corner near 1 kHz.
+
+Each of Mi1, Mi2, Mo1 and Mo2 has a drain cascode whose gate follows its source through a replica diode, so its drain voltage stays fixed under signal and common mode. A small PMOS pair on the drain nodes (d1/d2, and e1/e2 on the output side) steers replica current between the two sides and cancels what the remaining drain swing does through the cascode. Its tail sets its strength, so the gain does not move with electrode offset, common mode or signal level.
+
+The input core (Mi1/Mi2 with their cascodes and replicas, the NMOS mirror, R1, amplifier A and the four tails) is one drawn, common-centroid cell. Every bench simulates it from its extracted layout. The other blocks are schematics with estimated wire loads.
 
 ## Ports
 

@@ -134,6 +134,26 @@ Cause, from the operating point of the +10 mV case: the correction pair runs out
 
 The fixed-gate replica's resistor Rr sets the pair's source level (vfs, 0.447 V in that case). Fix: Rr went from 135 to 100 um, which lowers vfs by about a quarter. The same case then reads 23.1 dB with +10 mV and 19.88 V/V, and the other three passive crossings read at least 23.0 dB and 19.85 V/V, the lowest at ss 0 C with low resistors and -10 mV, where the tail has least room (`signoff sim build/crossings/crossings.toml ac` at the four passive crossings, written by `scripts/crossings.py --config-only`, cells of a51dea0 with this change). At the five sign-off corners the ac, carrier, stab_servo, startup, noise and psrr rows all hold, the least line rejection being 24.1 dB (ss_cold, -10 mV) and the slowest start-up 0.54 ms.
 
+## Extracted core against the schematic
+
+Once every bench simulated the extracted core, the 300-sample runs were repeated at the five corners (`signoff sim signoff/tiara_bioz.toml cmrr --samples 300` on the cells of a51dea0, `ac` on e22210e, extracted core, every finger with its own mismatch draw).
+
+| figure, worst of 300 | schematic (998c7dc) | extracted |
+|---|---|---|
+| CMRR at 100 kHz, tt | 78.37 dB | 76.48 dB |
+| CMRR, ss_cold | 74.84 dB | 73.75 dB |
+| CMRR, ss_hot | 75.90 dB | 74.63 dB |
+| CMRR, ff_cold | 79.00 dB | 77.30 dB |
+| CMRR, ff_hot | 79.78 dB | 76.87 dB |
+| CMRR without mismatch | 106.7 to 108.6 dB | 86.0 to 90.6 dB |
+| gain at 100 kHz, lowest (corner) | 19.72 V/V (ss_cold) | 19.64 V/V (ss_cold) |
+| gain at 100 kHz, highest (corner) | 20.29 V/V (ff_cold) | 20.33 V/V (ff_cold) |
+| gain samples outside 19.7 to 20.3 V/V | 0 of 1500 | 5 of 1500 |
+
+The CMRR aim (no sample under 65 dB) holds on the extracted core with 8.7 dB to spare. The layout's own asymmetry, which the schematic does not have, sets the CMRR without mismatch near 88 dB, and the mismatch samples lie 1 to 3 dB below the schematic's.
+
+The gain aim of 19.7 to 20.3 V/V holds on the schematic but not on the extracted core, where 2 samples at ss_cold, 1 at ss_hot, 1 at ff_cold and 1 at ff_hot fall outside it. The binding limits of 19.6 to 20.4 V/V hold with at least 0.04 V/V to spare. Two things set the width. The medians move from 19.92 V/V at ss_cold to 20.06 V/V at ff_hot, mostly with the servo's high-pass corner (0.98 kHz at ss_cold, 1.5 kHz at ff), whose phase lifts the gain at 100 kHz by a corner-dependent fraction of a percent. The spread about each median is set by the tails' copy match (I3/I1, I4/I2), as the gain budget of the plan expects, and is slightly wider with one draw a finger. Centring alone can't bring a 0.69 V/V total spread into a 0.6 V/V window, and no change was made. Larger tails would narrow it at the cost of loop A's master pole, and a servo corner that tracks the process would narrow the medians.
+
 ## Stretch rows not met
 
 Output offset: the mismatch run at tt reaches 12.96 mV against 5 mV (CI run of c9625b4). On the cells of 5bde280 the 300-sample run (`signoff sim signoff/tiara_bioz.toml offset --corner tt --samples 300`) reaches 19.22 mV at sample 112, with an rms of 6.06 mV. The servo holds the output at vref plus its own input offset, so the offset is the servo OTA's.
