@@ -152,7 +152,7 @@ Once every bench simulated the extracted core, the 300-sample runs were repeated
 
 The CMRR aim (no sample under 65 dB) holds on the extracted core with 8.7 dB to spare. The layout's own asymmetry, which the schematic does not have, sets the CMRR without mismatch near 88 dB, and the mismatch samples lie 1 to 3 dB below the schematic's.
 
-The gain aim of 19.7 to 20.3 V/V holds on the schematic but not on the extracted core, where 2 samples at ss_cold, 1 at ss_hot, 1 at ff_cold and 1 at ff_hot fall outside it. The binding limits of 19.6 to 20.4 V/V hold with at least 0.04 V/V to spare. Two things set the width. The medians move from 19.92 V/V at ss_cold to 20.06 V/V at ff_hot, mostly with the servo's high-pass corner (0.98 kHz at ss_cold, 1.5 kHz at ff), whose phase lifts the gain at 100 kHz by a corner-dependent fraction of a percent. The spread about each median is set by the tails' copy match (I3/I1, I4/I2), as the gain budget of the plan expects, and is slightly wider with one draw a finger. Centring alone can't bring a 0.69 V/V total spread into a 0.6 V/V window, and no change was made. Larger tails would narrow it at the cost of loop A's master pole, and a servo corner that tracks the process would narrow the medians.
+The gain aim of 19.7 to 20.3 V/V holds on the schematic but not on the extracted core, where 2 samples at ss_cold, 1 at ss_hot, 1 at ff_cold and 1 at ff_hot fall outside it. The binding limits of 19.6 to 20.4 V/V hold with at least 0.04 V/V to spare. Two things set the width. The medians move from 19.92 V/V at ss_cold to 20.06 V/V at ff_hot. Part of that can follow the servo's high-pass corner (0.98 kHz at ss_cold, 1.5 kHz at ff), since the servo lifts the gain at 100 kHz by about 0.8% at tt, but the split was not measured. The spread about each median is set by the tails' copy match (I3/I1, I4/I2), as the gain budget of the plan expects, and is slightly wider with one draw a finger. Centring alone can't bring a 0.69 V/V total spread into a 0.6 V/V window, and no change was made. Larger tails would narrow it at the cost of loop A's master pole, and a servo corner that tracks the process would narrow the medians.
 
 ## Stretch rows not met
 
