@@ -40,7 +40,7 @@ Cq7 q7 vssl 5f
 
 .control
 save v(out) v(vssa) v(srcp) v(srcn) v(q7)
-tran 2n 60u
+tran 5n 45u
 let output = v(out)-v(vssa)
 let source = v(srcp)-v(srcn)
 wrdata main_wave.txt output source

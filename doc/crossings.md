@@ -8,8 +8,8 @@ The configuration is written to build/crossings/crossings.toml and is not part o
 
 | item | value |
 |---|---|
-| cells | commit 5bde280 |
-| command | `signoff sim build/crossings/crossings.toml ac cmrr psrr noise idd stab_a stab_b stab_servo startup offset headroom carrier loop_b servo_ota -j 3 --out build/crossings/run` |
+| cells | commit e22210e |
+| command | `signoff sim build/crossings/crossings.toml ac cmrr psrr noise idd stab_a stab_b stab_servo startup offset headroom gain_spread carrier overload loop_b servo_ota -j 3 --out build/crossings/run` |
 | exit status of signoff sim | 1, a row missed or a run failed |
 
 ## Corners
@@ -25,43 +25,48 @@ The configuration is written to build/crossings/crossings.toml and is not part o
 
 ## Results
 
-The table is signoff's own (spec/table.md of the run). Every figure is from the schematic with estimated wire loads.
+The table is signoff's own (spec/table.md of the run). The drawn input_core is simulated from its extracted layout, and the other blocks from their schematics with estimated wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential gain at 100 kHz, through the electrodes into 2 pF | at least 19.6, at most 20.4 | 19.759 | V/V | ff_hot_rc_high | 19.759 | 20.095 | met on the schematic |
-| differential gain at 100 kHz, worst of 30 mismatch samples | at least 19.6, at most 20.4 | 20.209 | V/V | sf_cold sample 16 | 19.825 | 20.209 | met on the schematic |
-| upper -3 dB frequency, relative to the gain at 100 kHz | at least 1.5 | 3.3194 | MHz | ff_hot_rc_high | 3.3194 | 10.232 | met on the schematic |
-| gain at 10 kHz over gain at 50 Hz | at least 20 | 22.935 | dB | ff_hot_rc_high | 22.935 | 29.726 | met on the schematic |
-| common-mode rejection at 100 kHz with electrodes 10% apart | at least 65 | 95.117 | dB | ff_hot_rc_high | 95.117 | 111.37 | met on the schematic |
-| common-mode rejection at 100 kHz, worst of 30 mismatch samples | at least 65 | 71.316 | dB | fs_hot sample 9 | 71.316 | 107.93 | met on the schematic |
-| input-referred rejection of the supply at 10 kHz | at least 60 | 82.388 | dB | sf_cold | 82.388 | 90.451 | met on the schematic |
-| input-referred rejection of the supply at 1 MHz | at least 35 | 66.247 | dB | sf_cold | 66.247 | 67.099 | met on the schematic |
-| input-referred noise density at 100 kHz from .noise, amplifier alone | at most 25 | 16.924 | nV/rtHz | fs_hot | 15.332 | 16.924 | met on the schematic |
-| settled supply current of the amplifier, from a transient; printed only, bound at typical | no limit | 0.92647 | mA | sf_cold | 0.92647 | 0.97855 | measured on the schematic (stretch) |
-| phase margin of the input loop through amplifier A | at least 45 | 63.412 | deg | sf_cold | 63.412 | 67.562 | met on the schematic |
-| phase margin of the output loop through amplifier B | at least 45 | 74.698 | deg | fs_hot | 74.698 | 74.762 | met on the schematic |
-| phase margin of the Gm-C servo loop | at least 45 | 89.217 | deg | fs_hot | 89.217 | 89.313 | met on the schematic |
-| time from the start of a supply ramp from zero until the output stays within 10 mV of the reference | at most 5 | 0.26869 | ms | fs_hot | 0.25582 | 0.26869 | met on the schematic |
-| magnitude of the settled output offset from the reference, one run without mismatch | at most 5 | 0.072732 | mV | sf_cold | 0.018532 | 0.072732 | met on the schematic (stretch) |
-| least source-drain voltage of the input drain cascodes over a 200 mVpp output period, common mode at its trough | at least 100 | 136.81 | mV | fs_hot | 136.81 | 503.68 | met on the schematic |
-| least source-drain voltage of the output drain cascodes over a 200 mVpp output period, common mode at its trough | at least 100 | 147.53 | mV | fs_hot | 147.53 | 507.99 | met on the schematic |
-| differential gain at 100 kHz with 10 mV of DC offset between the electrodes, either sign | at least 19.6, at most 20.4 | 19.558 | V/V | ff_hot_rc_high electrode_offset=-0.01 | 19.558 | 20.14 | missed on the schematic |
-| gain at 10 kHz over gain at 50 Hz with 10 mV of DC offset between the electrodes, either sign | at least 20 | 0.13866 | dB | ff_hot_rc_high electrode_offset=0.01 | 0.13866 | 29.435 | missed on the schematic |
-| start-up from a supply ramp with 10 mV of DC offset between the electrodes, either sign | at most 5 | 0.45542 | ms | fs_hot electrode_offset=0.01 | 0.30976 | 0.45542 | met on the schematic |
-| 50 Hz rejection from the high-pass corner measured in a transient with a 200 mVpp, 100 kHz output present | at least 20 | 21.439 | dB | ff_hot_rc_high | 21.439 | 28.971 | met on the schematic |
+| differential gain at 100 kHz, through the electrodes into 2 pF | at least 19.6, at most 20.4 | 19.851 | V/V | ff_hot_rc_high | 19.851 | 20.129 | met on the schematic |
+| differential gain at 100 kHz, worst of 30 mismatch samples | at least 19.6, at most 20.4 | 20.2 | V/V | fs_hot sample 4 | 19.884 | 20.2 | met on the schematic |
+| upper -3 dB frequency, relative to the gain at 100 kHz | at least 1.5 | 3.8611 | MHz | ff_hot_rc_high | 3.8611 | 9.8275 | met on the schematic |
+| gain at 10 kHz over gain at 50 Hz | at least 20 | 26.32 | dB | ff_hot_rc_high | 26.32 | 29.373 | met on the schematic |
+| common-mode rejection at 100 kHz with electrodes 10% apart | at least 65 | 86.371 | dB | ss_hot_rc_low | 86.371 | 89.98 | met on the schematic |
+| common-mode rejection at 100 kHz, worst of 30 mismatch samples | at least 65 | 78.523 | dB | sf_cold sample 7 | 78.523 | 90.72 | met on the schematic |
+| input-referred rejection of the supply at 10 kHz | at least 60 | 86.54 | dB | sf_cold | 86.54 | 97.24 | met on the schematic |
+| input-referred rejection of the supply at 1 MHz | at least 35 | 66.258 | dB | sf_cold | 66.258 | 67.477 | met on the schematic |
+| input-referred noise density at 100 kHz from .noise, amplifier alone | at most 25 | 17.482 | nV/rtHz | fs_hot | 15.633 | 17.482 | met on the schematic |
+| settled supply current of the amplifier, from a transient; printed only, bound at typical | no limit | 0.98398 | mA | sf_cold | 0.98398 | 1.0338 | measured on the schematic (stretch) |
+| phase margin of the input loop through amplifier A | at least 45 | 56.955 | deg | sf_cold | 56.955 | 61.126 | met on the schematic |
+| phase margin of the output loop through amplifier B | at least 45 | 76.866 | deg | sf_cold | 76.866 | 77.488 | met on the schematic |
+| phase margin of the Gm-C servo loop | at least 45 | 89.244 | deg | fs_hot | 89.244 | 89.33 | met on the schematic |
+| time from the start of a supply ramp from zero until the output stays within 10 mV of the reference | at most 5 | 0.26775 | ms | fs_hot | 0.25322 | 0.26775 | met on the schematic |
+| magnitude of the settled output offset from the reference, one run without mismatch | at most 5 | 0.054339 | mV | sf_cold | 0.0058633 | 0.054339 | met on the schematic (stretch) |
+| least source-drain voltage of the input drain cascodes over a 200 mVpp output period, common mode at its trough | at least 100 | 171.96 | mV | fs_hot | 171.96 | 532.61 | met on the schematic |
+| least source-drain voltage of the output drain cascodes over a 200 mVpp output period, common mode at its trough | at least 100 | 165.41 | mV | fs_hot | 165.41 | 527.82 | met on the schematic |
+| differential gain at 100 kHz with 10 mV of DC offset between the electrodes, either sign | at least 19.6, at most 20.4 | 19.846 | V/V | ff_cold_rc_high electrode_offset=0.01 | 19.846 | 20.113 | met on the schematic |
+| gain at 10 kHz over gain at 50 Hz with 10 mV of DC offset between the electrodes, either sign | at least 20 | 23.047 | dB | ss_cold_rc_low electrode_offset=-0.01 | 23.047 | 29.384 | met on the schematic |
+| start-up from a supply ramp with 10 mV of DC offset between the electrodes, either sign | at most 5 | 0.45726 | ms | fs_hot electrode_offset=0.01 | 0.32831 | 0.45726 | met on the schematic |
+| 50 Hz rejection from the high-pass corner measured in a transient with a 200 mVpp, 100 kHz output present | at least 20 | 25.919 | dB | ff_hot_rc_high | 25.919 | 28.739 | met on the schematic |
+| spread of the gain at 100 kHz over the input common-mode ends (0.45 and 0.55 V) and 10 mV of electrode offset of either sign, relative to the nominal gain | at most 0.5 | 0.28476 | % | sf_cold | 0.2041 | 0.28476 | met on the schematic |
+| time until the output stays within 10 mV of its own level before the overload, from the release of a 300 us, 200 mV differential overload of either sign (overload 1, 2), or from the first edge of a 300 us, 0.3 V common-mode step (overload 3) | at most 2 | 0.74148 | ms | fs_hot overload=2 | 0 | 0.74148 | met on the schematic |
+| overload recovery as in overload_recovery, one run without mismatch | at most 2 | 0.74148 | ms | fs_hot overload=2 | 0 | 0.74148 | met on the schematic |
 | loop_b bench, dc_gain_db, printed only | no limit | 77.577 |  | sf_cold | 76.65 | 77.577 | measured on the schematic (stretch) |
-| loop_b bench, pm_deg, printed only | no limit | 77.522 |  | sf_cold | 72.719 | 77.522 | measured on the schematic (stretch) |
-| loop_b bench, thd_pct, printed only | no limit | 0.077892 |  | sf_cold | 0.03601 | 0.077892 | measured on the schematic (stretch) |
-| servo_ota bench, ota_gain_min_db, printed only | no limit | 74.151 |  | sf_cold | 74.151 | 76.121 | measured on the schematic (stretch) |
-| servo_ota bench, gm_i_us, printed only | no limit | 0.115 |  | sf_cold | 0.10226 | 0.115 | measured on the schematic (stretch) |
-| servo_ota bench, gm_s_us, printed only | no limit | 519.68 |  | sf_cold | 481.88 | 519.68 | measured on the schematic (stretch) |
-| servo_ota bench, fhp_khz, printed only | no limit | 1.226 |  | sf_cold | 1.0104 | 1.226 | measured on the schematic (stretch) |
+| loop_b bench, pm_deg, printed only | no limit | 78.459 |  | sf_cold | 73.941 | 78.459 | measured on the schematic (stretch) |
+| loop_b bench, thd_pct, printed only | no limit | 0.062566 |  | sf_cold | 0.062566 | 0.071868 | measured on the schematic (stretch) |
+| servo_ota bench, ota_gain_min_db, printed only | no limit |  |  |  |  |  | not measured (stretch) |
+| servo_ota bench, gm_i_us, printed only | no limit |  |  |  |  |  | not measured (stretch) |
+| servo_ota bench, gm_s_us, printed only | no limit |  |  |  |  |  | not measured (stretch) |
+| servo_ota bench, fhp_khz, printed only | no limit |  |  |  |  |  | not measured (stretch) |
 
 ## Misses and failed runs
 
-- `row gain_electrode_offset, missed on the schematic: 19.55813 V/V (at least 19.6, at most 20.4) at ff_hot_rc_high electrode_offset=-0.01; 12 values from 19.558 to 20.14, 1 outside`
-- `row line_rejection_electrode_offset, missed on the schematic: 0.1386643 dB (at least 20) at ff_hot_rc_high electrode_offset=0.01; 12 values from 0.13866 to 29.435, 1 outside`
+- `row servo_ota_ota_gain_min_db, not measured: 1 of 2 runs gave no value: at fs_hot, ngspice: Error: meas failed due to missing token in; see build/crossings/run/spec/servo_ota/fs_hot/run.log`
+- `row servo_ota_gm_i_us, not measured: 1 of 2 runs gave no value: at fs_hot, ngspice: Error: meas failed due to missing token in; see build/crossings/run/spec/servo_ota/fs_hot/run.log`
+- `row servo_ota_gm_s_us, not measured: 1 of 2 runs gave no value: at fs_hot, ngspice: Error: meas failed due to missing token in; see build/crossings/run/spec/servo_ota/fs_hot/run.log`
+- `row servo_ota_fhp_khz, not measured: 1 of 2 runs gave no value: at fs_hot, ngspice: Error: meas failed due to missing token in; see build/crossings/run/spec/servo_ota/fs_hot/run.log`
 
 ## Not run
 

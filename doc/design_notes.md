@@ -132,7 +132,7 @@ At ff, 1.9 V and 70 C with the resistors and capacitors high, line_rejection_ele
 
 Cause, from the operating point of the +10 mV case: the correction pair runs out of drain headroom. vint sits at 1.84 V on a 1.9 V supply, while Ms1 carries 93.8 uA and Ms2 68.3 uA. e1 sits at 0.470 V and cs1 at 0.469 V, so Ms1 has about 1 mV across it. The drain level that gm_out's diode loads set at fast, hot corners is low, and the high resistors raise the drop across Rs1 and Rs2, so the pair's sources reach its drains. The same case at the sign-off corner ff_hot, with nominal resistors, reads 25.9 dB. The cause of the -10 mV gain miss was not traced.
 
-The fixed-gate replica's resistor Rr sets the pair's source level (vfs, 0.447 V in that case). Fix: Rr went from 135 to 100 um, which lowers vfs by about a quarter. The same case then reads 23.1 dB with +10 mV and 19.88 V/V, and the other three passive crossings read at least 23.0 dB and 19.85 V/V, the lowest at ss 0 C with low resistors and -10 mV, where the tail has least room (`signoff sim build/crossings/crossings.toml ac` at the four passive crossings, written by `scripts/crossings.py --config-only`, cells of a51dea0 with this change). At the five sign-off corners the ac, carrier, stab_servo, startup, noise and psrr rows all hold, the least line rejection being 24.1 dB (ss_cold, -10 mV) and the slowest start-up 0.54 ms.
+The fixed-gate replica's resistor Rr sets the pair's source level (vfs, 0.447 V in that case). Fix: Rr went from 135 to 100 um, which lowers vfs by about a quarter. The same case then reads 23.1 dB with +10 mV and 19.88 V/V, and the other three passive crossings read at least 23.0 dB and 19.85 V/V, the lowest at ss 0 C with low resistors and -10 mV, where the tail has least room (`signoff sim build/crossings/crossings.toml ac` at the four passive crossings, written by `scripts/crossings.py --config-only`, cells of a51dea0 with this change). At the five sign-off corners the ac, carrier, stab_servo, startup, noise and psrr rows all hold, the least line rejection being 24.1 dB (ss_cold, -10 mV) and the slowest start-up 0.54 ms. The whole `make crossings` then met every row of the whole amplifier (doc/crossings.md, cells of e22210e), but the servo_ota block bench at fs 70 C no longer reaches -110 uA of steering, since the lower sources leave the tail less room with slow NMOS. Rr at 115 um lost the ff 70 C high-resistor case again (0.05 dB with +10 mV), so 100 um was kept and the block bench's miss is listed.
 
 ## Extracted core against the schematic
 
@@ -153,6 +153,16 @@ Once every bench simulated the extracted core, the 300-sample runs were repeated
 The CMRR aim (no sample under 65 dB) holds on the extracted core with 8.7 dB to spare. The layout's own asymmetry, which the schematic does not have, sets the CMRR without mismatch near 88 dB, and the mismatch samples lie 1 to 3 dB below the schematic's.
 
 The gain aim of 19.7 to 20.3 V/V holds on the schematic but not on the extracted core, where 2 samples at ss_cold, 1 at ss_hot, 1 at ff_cold and 1 at ff_hot fall outside it. The binding limits of 19.6 to 20.4 V/V hold with at least 0.04 V/V to spare. Two things set the width. The medians move from 19.92 V/V at ss_cold to 20.06 V/V at ff_hot. Part of that can follow the servo's high-pass corner (0.98 kHz at ss_cold, 1.5 kHz at ff), since the servo lifts the gain at 100 kHz by about 0.8% at tt, but the split was not measured. The spread about each median is set by the tails' copy match (I3/I1, I4/I2), as the gain budget of the plan expects, and is slightly wider with one draw a finger. Centring alone can't bring a 0.69 V/V total spread into a 0.6 V/V window, and no change was made. Larger tails would narrow it at the cost of loop A's master pole, and a servo corner that tracks the process would narrow the medians.
+
+## Main bench time with the extracted core
+
+The extracted core has one device for each finger, about 450 transistors in place of 45. One extracted main run at ss_cold (60 us at a 2 ns step, both line phases side by side, beside a 300-sample ac run for most of its length) took 25.0 minutes of wall time, the bench's whole time limit, and read 19.91 and 19.92 V/V (`signoff sim signoff/tiara_bioz.toml main --corner ss_cold` on a clean clone of e22210e). Ten such runs would take CI well past 30 minutes, and a loaded machine could time one out.
+
+The bench was revisited in the order that the review asked for.
+
+- Time step. A 12 us slice of the same ss_cold deck took 234 s at a 2 ns step, 189 s at 5 ns and 204 s at 10 ns, three runs side by side, and the three fits agree to six digits in gain (19.8807 V/V) and to 0.001 degree in phase. The counter's edges, not the step limit, set most of the time steps. The bench now runs at 5 ns.
+- Length. The gain window starts at 5 us in place of 20 us, since the amplifier's loops settle within 1 us of the operating point and the fit takes out offset and drift. The run is 45 us long, four signal periods after 5 us, and the counter-line window is one counter period (25.6 us).
+- Order. The main bench is listed first in the configuration, and its time limit is 30 minutes.
 
 ## Stretch rows not met
 
