@@ -74,7 +74,7 @@ The input core (cells/input_core.spice) is drawn by scripts/draw_core.py. The sc
 
 | block, bottom to top | devices | arrangement |
 |---|---|---|
-| small devices | Mk, Mj, Mq, Mta, A's loads, Mpb, Mcb, Mat, A's pair | one row with a fourth-metal track for each of its nets above it; A's loads as D Mna1 Mx1 Mx2 Mna2 D and A's pair as D Ma1 Ma2 Ma2 Ma1 D |
+| small devices | the replica sinks Mk1, Mkd, Mk2, their bias Mkp, the drain-following pair Mj1/Mj2 with its tail Mjt, Mq, Mta, A's loads, Mpb, Mcb, Mat, A's pair | one row with a fourth-metal track for each of its nets above it; the sinks as Mk1 Mkd Mk2, A's loads as D Mna1 Mx1 Mx2 Mna2 D and A's pair as D Ma1 Ma2 Ma2 Ma1 D |
 | NMOS mirror | Mn1, Mn2 | 20/2 um fingers in two rows, drains in the order ABBA, the second row reversed, two dummy fingers at each end |
 | input quads | Mi, Mc, Mr | a quarter of Mi and a quarter of its Mc in each well, tied to their source; wells A B A B over B A B A; Mr1 and Mr2 in wells of the first column |
 | R1 | 16 units, 2 dummies | D ABBA ABBA ABBA ABBA D; lower heads joined as r1m, upper heads on one rail for each group |
@@ -98,11 +98,11 @@ Extraction gives capacitance only, so `make wiring` (part of `make test`) checks
 | DRC | no error | clean |
 | LVS | match | match |
 | wiring in series with R1 | at most 0.5 Ohm | 0.228 Ohm, 0.10% of gain |
-| loop A phase margin, extracted core | at least 45 deg | 54.9 deg (ss_cold), 59.9 deg (tt), 67.5 deg (ff_hot) |
+| loop A phase margin, extracted core | at least 45 deg | 52.7 deg (ss_cold), 57.8 deg (tt), 65.7 deg (ff_hot) |
 | planted fault (s2's Kelvin via left out) | LVS fails | caught |
-| area | | 195.0 x 399.9 um (0.078 mm²) |
+| area | | 282.3 x 395.1 um (0.112 mm²) |
 
-These figures come from `signoff run signoff/input_core.toml` (SIGNOFF PASS) and `make wiring`, run outside CI on the layout script of commit 1f4b95a. The schematic core gives 63.5 deg at tt on the same bench. The whole amplifier's rows above still use the schematic core, because the models configuration has no layout key for input_core yet.
+These figures come from `signoff run signoff/input_core.toml` (SIGNOFF PASS) and `make wiring` on the layout script of commit a51dea0, run outside CI. The models configuration lists the core's layout, so every bench of the whole amplifier simulates the extracted core, one device for each finger, each with its own mismatch draw.
 
 ## Using the project
 
