@@ -162,7 +162,9 @@ The bench was revisited in the order that the review asked for.
 
 - Time step. A 12 us slice of the same ss_cold deck took 234 s at a 2 ns step, 189 s at 5 ns and 204 s at 10 ns, three runs side by side, and the three fits agree to six digits in gain (19.8807 V/V) and to 0.001 degree in phase. The counter's edges, not the step limit, set most of the time steps. The bench now runs at 5 ns.
 - Length. The gain window starts at 5 us in place of 20 us, since the amplifier's loops settle within 1 us of the operating point and the fit takes out offset and drift. The run is 45 us long, four signal periods after 5 us, and the counter-line window is one counter period (25.6 us).
-- Order. The main bench is listed first in the configuration, and its time limit is 30 minutes.
+- Order. The main bench is listed first in the configuration, but signoff starts its runs in the order of the rows, so the function rows' runs still start after the rows above them. The main bench's time limit is 30 minutes.
+
+With these changes the extracted main runs at tt and ff_hot, four side by side, took 16.7 minutes of wall time and read 20.03 and 20.03 V/V at tt and 20.07 and 20.01 V/V at ff_hot (`signoff sim signoff/tiara_bioz.toml main --corner tt,ff_hot` on 32c41f3). The 60 us schematic run at tt had read 20.04 and 20.03 V/V (998c7dc).
 
 ## Stretch rows not met
 
