@@ -33,38 +33,54 @@ The input core (Mi1/Mi2 with their cascodes and replicas, the NMOS mirror, R1, a
 
 ## Results
 
-All figures are from the schematic, with estimated wire loads, in the CI run of commit c9625b4 (`signoff run signoff/tiara_bioz.toml`, 2026-12-23). Each is the worst over the five corners (tt; ss at 1.7 V, 0 C and 70 C; ff at 1.9 V, 0 C and 70 C), and over 30 fixed-seed mismatch samples at each corner where the row says so. The input core is now drawn (see Input core layout), but these rows still simulate its schematic, and the model is not built, so no figure is tagged extracted or model.
+The figures below come from the CI run of commit f4882cd (`bash .ci/run` on a clean clone, which runs `signoff run` on signoff/input_core.toml and signoff/tiara_bioz.toml, 2026-12-23). Every bench simulates the input core from its extracted layout, one device for each finger with its own mismatch draw, and the other blocks from their schematics with estimated wire loads. signoff labels such a mixed run "schematic" in its own tables. Each figure is the worst over the five corners (tt; ss at 1.7 V, 0 C and 70 C; ff at 1.9 V, 0 C and 70 C), and over 30 fixed-seed mismatch samples at each corner where the row says so. The model is not built, so no figure is tagged model.
 
-| row | limit | result | where | status |
-|---|---|---|---|---|
-| gain at 100 kHz | 19.6 to 20.4 V/V | 19.95 to 20.03 V/V | all corners | met |
-| gain at 100 kHz, mismatch | 19.6 to 20.4 V/V | 19.65 to 20.20 V/V | ff_hot sample 11 lowest | met |
-| upper -3 dB bandwidth | at least 1.5 MHz | 4.96 MHz | ss_hot | met |
-| gain at 10 kHz over gain at 50 Hz | at least 20 dB | 26.2 dB | ss_hot | met |
-| CMRR at 100 kHz | at least 65 dB | 96.9 dB | ff_hot | met |
-| CMRR at 100 kHz, mismatch | at least 65 dB | 66.0 dB | ff_hot sample 14 | met |
-| PSRR at 10 kHz, input-referred | at least 60 dB | 87.4 dB | ff_cold | met |
-| PSRR at 1 MHz, input-referred | at least 35 dB | 62.1 dB | ss_cold | met |
-| input noise at 100 kHz | at most 25 nV/rtHz | 17.2 nV/rtHz | ff_hot | met |
-| supply current | at most 1.2 mA | 0.972 mA | tt | met |
-| loop A phase margin | at least 45 deg | 59.8 deg | ss_cold | met |
-| loop B phase margin | at least 45 deg | 69.5 deg | ff_hot | met |
-| servo phase margin | at least 45 deg | 89.2 deg | ff_hot | met |
-| start-up, supply ramp to within 10 mV | at most 5 ms | 0.31 ms | ss_cold | met |
-| whole circuit with the counter, tt | 19.6 to 20.4 V/V | 20.01 to 20.03 V/V | both 50 Hz peaks | met |
-| whole circuit with the counter | 19.6 to 20.4 V/V | 19.74 to 20.03 V/V | ff_hot lowest | met |
-| THD at 100 kHz, 200 mVpp (stretch) | at most -60 dBc | -49.6 dBc | ff_hot | not met |
-| output offset, mismatch at tt (stretch) | at most 5 mV | 12.96 mV | sample 22 | not met |
-| model agreement | at most 0.2 dB | | | model not built |
-| counter bench, reset test and flow | | | | not built |
+| row | limit | result | where | netlist | status |
+|---|---|---|---|---|---|
+| gain at 100 kHz | 19.6 to 20.4 V/V | 19.93 to 20.06 V/V | all corners | extracted core | met |
+| gain at 100 kHz, mismatch | 19.6 to 20.4 V/V | 19.80 to 20.28 V/V | ff_cold sample 4 highest | extracted core | met |
+| upper -3 dB bandwidth | at least 1.5 MHz | 4.66 MHz | ss_cold | extracted core | met |
+| gain at 10 kHz over gain at 50 Hz | at least 20 dB | 26.0 dB | ss_cold | extracted core | met |
+| CMRR at 100 kHz | at least 65 dB | 86.0 dB | ss_hot | extracted core | met |
+| CMRR at 100 kHz, mismatch | at least 65 dB | 75.6 dB | ss_cold sample 30 | extracted core | met |
+| PSRR at 10 kHz, input-referred | at least 60 dB | 93.6 dB | ff_cold | extracted core | met |
+| PSRR at 1 MHz, input-referred | at least 35 dB | 62.1 dB | ss_cold | extracted core | met |
+| input noise at 100 kHz | at most 25 nV/rtHz | 17.7 nV/rtHz | ss_hot | extracted core | met |
+| supply current | at most 1.2 mA | 1.029 mA | tt | extracted core | met |
+| loop A phase margin | at least 45 deg | 52.8 deg | ss_cold | extracted core | met |
+| loop B phase margin | at least 45 deg | 71.3 deg | ff_hot | extracted core | met |
+| servo phase margin | at least 45 deg | 89.2 deg | ff_hot | extracted core | met |
+| start-up, supply ramp to within 10 mV | at most 5 ms | 0.31 ms | ss_cold | extracted core | met |
+| whole circuit with the counter, tt | 19.6 to 20.4 V/V | 20.03 to 20.03 V/V | both 50 Hz peaks | extracted core | met |
+| whole circuit with the counter | 19.6 to 20.4 V/V | 19.91 to 20.07 V/V | ss_cold lowest | extracted core | met |
+| THD at 100 kHz, 200 mVpp (stretch) | at most -60 dBc | -63.5 dBc | ss_cold | extracted core | met |
+| output offset, mismatch at tt (stretch) | at most 5 mV | 14.91 mV | sample 25 | extracted core | not met |
+| model agreement | at most 0.2 dB | | | | model not built |
+| counter bench, reset test and flow | | | | | not built |
 
-The project's own rows, from the design review, were met in the same run: the least source-drain voltage of the input and output drain cascodes over a 200 mVpp period with the common mode at its trough (151 mV and 165 mV at ff_hot, against 100 mV), the gain and line rejection with 10 mV of electrode offset of either sign (19.72 to 20.21 V/V, at least 25.5 dB), start-up with that offset (0.54 ms), and the line rejection taken from the high-pass time constant with a 200 mVpp, 100 kHz output present (25.8 dB at ss_cold). The largest counter line at the output was 0.010% of the fundamental, against 0.1%. Everything that is open stands in signoff/pending.
+The project's own rows were met in the same run.
+
+| row | limit | result | where |
+|---|---|---|---|
+| least source-drain voltage of the input and output drain cascodes over a 200 mVpp period, common mode at its trough | at least 100 mV | 182 mV and 180 mV | ff_hot |
+| gain with 10 mV of electrode offset of either sign | 19.6 to 20.4 V/V | 19.90 to 20.06 V/V | ss_cold lowest |
+| line rejection with that offset | at least 20 dB | 24.1 dB | ss_cold |
+| start-up with that offset | at most 5 ms | 0.54 ms | ss_cold |
+| line rejection from the high-pass time constant with a 200 mVpp, 100 kHz output | at least 20 dB | 25.6 dB | ss_cold |
+| spread of the gain over the input common-mode ends (0.45, 0.55 V) and ±10 mV of electrode offset | at most 0.5% | 0.29% | ff_hot |
+| phase of the output against the source at 100 kHz, main bench | at most 10 deg | 2.2 deg | ss_hot |
+| recovery after a 200 mV, 300 us overload of either sign or a 0.3 V common-mode step | at most 2 ms | 0.83 ms | ss_cold, -200 mV |
+| the same, 30 mismatch samples at ff_hot | at most 2 ms | 0.71 ms | sample 28 |
+
+The largest counter line at the output was 0.0095% of the fundamental (ss_cold), against 0.1%. The planted R2 fault in that run failed to apply, because the patch had not followed a change to gm_out's netlist. The patch was rebased in the next commit, and the faulty copy reads 16.03 V/V at tt (`signoff sim signoff/tiara_bioz.toml ac --corner tt` on a patched copy). signoff/input_core.toml passed whole in the same run (DRC, LVS, extraction, loop A's phase margin on the core, and the layout fault caught).
+
+Margins are judged on 300 samples a corner, not on the 30 of CI. On the extracted core the worst CMRR of 1500 samples is 73.8 dB (ss_cold) and the gain lies within 19.64 to 20.33 V/V (doc/design_notes.md, extracted core against the schematic). Everything that is open stands in signoff/pending, and the runs at the crossing corners are in doc/crossings.md.
 
 ## Frequency response
 
 ![Differential gain against frequency at the five corners](doc/gain.png)
 
-The curves are the ac bench at each corner (`signoff sim signoff/tiara_bioz.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` on the cells of commit c9625b4, schematic), drawn by scripts/plot_gain.py, which `make plots` runs on the last sign-off. The high-pass corner sits near 1.2 kHz at tt and the upper -3 dB point between 5.0 and 7.0 MHz.
+The curves are the ac bench at each corner in the CI run of commit f4882cd, with the extracted core, drawn by scripts/plot_gain.py (`python3 scripts/plot_gain.py --runs DIR`, or `make plots` on the last sign-off in build/). The high-pass corner sits near 1.2 kHz at tt, 1.0 kHz at ss and 1.5 kHz at ff (carrier bench), and the upper -3 dB point between 4.7 and 7.0 MHz.
 
 ## Input core layout
 
@@ -119,9 +135,9 @@ On a fresh machine, these two commands do the set-up and run the checks:
 
 ## Run times
 
-On the 8-core machine of that CI run, one 60 us run of the main bench took 512 s at tt and 500 s at ss_cold, with nine other runs beside it, so the bench allows 25 minutes. The whole of `bash .ci/run` took 16.2 minutes. The sign-off is about 90 CPU-minutes of ngspice, so a machine with two cores takes about four times as long.
+In that CI run on the 8-core machine, `bash .ci/run` took 36.0 minutes of wall time. Each 45 us run of the main bench took 15 to 17 minutes, with ten of them sharing the machine, so the bench allows 30 minutes. The extracted core has about 450 transistors where the schematic had 45, which is most of the time. The sign-off is about 200 CPU-minutes of ngspice, so a machine with two cores takes about four times as long. The design notes (main bench time with the extracted core) say what was tried to shorten it.
 
-On the same machine, shared with other work, `make layout` takes 4 s, `make wiring` 14 s, `signoff extract signoff/input_core.toml input_core` 14 to 20 s, and the whole `signoff run signoff/input_core.toml` 54 s. These were not yet part of a timed CI run.
+On the same machine `make layout` takes 4 s, `make wiring` 14 s, `signoff extract signoff/input_core.toml input_core` 14 to 20 s, and the whole `signoff run signoff/input_core.toml` about a minute.
 
 ## Layout of the repository
 

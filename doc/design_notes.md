@@ -168,7 +168,7 @@ With these changes the extracted main runs at tt and ff_hot, four side by side, 
 
 ## Stretch rows not met
 
-Output offset: the mismatch run at tt reaches 12.96 mV against 5 mV (CI run of c9625b4). On the cells of 5bde280 the 300-sample run (`signoff sim signoff/tiara_bioz.toml offset --corner tt --samples 300`) reaches 19.22 mV at sample 112, with an rms of 6.06 mV. The servo holds the output at vref plus its own input offset, so the offset is the servo OTA's.
+Output offset: the mismatch run at tt reaches 12.96 mV against 5 mV (CI run of c9625b4). On the cells of 5bde280 the 300-sample run (`signoff sim signoff/tiara_bioz.toml offset --corner tt --samples 300`) reaches 19.22 mV at sample 112, with an rms of 6.06 mV. In the CI run of f4882cd, with the new replica circuit and the extracted core, the 30 samples at tt reach 14.91 mV (sample 25). The servo holds the output at vref plus its own input offset, so the offset is the servo OTA's.
 
 The split was measured on the whole amplifier at tt by shifting the threshold of one servo device at a time by 1 mV (delvto, no mismatch) and reading the output (scratch copy of the offset deck). Multiplied by each device's threshold sigma in the kit (3.356 mV·um for nfet_01v8 and 5.856 mV·um for pfet_01v8, over the root of the gate area), the shifts predict 5.97 mV rms against the 6.06 mV measured.
 
