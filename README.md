@@ -72,7 +72,7 @@ The project's own rows were met in the same run.
 | recovery after a 200 mV, 300 us overload of either sign or a 0.3 V common-mode step | at most 2 ms | 0.83 ms | ss_cold, -200 mV |
 | the same, 30 mismatch samples at ff_hot | at most 2 ms | 0.71 ms | sample 28 |
 
-The largest counter line at the output was 0.0095% of the fundamental (ss_cold), against 0.1%. The planted R2 fault in that run failed to apply, because the patch had not followed a change to gm_out's netlist. The patch was rebased in the next commit, and the faulty copy reads 16.03 V/V at tt (`signoff sim signoff/tiara_bioz.toml ac --corner tt` on a patched copy). signoff/input_core.toml passed whole in the same run (DRC, LVS, extraction, loop A's phase margin on the core, and the layout fault caught).
+The largest counter line at the output was 0.0095% of the fundamental (ss_cold), against 0.1%. The planted R2 fault in that run failed to apply, because the patch had not followed a change to gm_out's netlist. The patch was rebased in the next commit, and the CI run of 99a8575 caught it: gain_100k read 15.96 to 16.05 V/V at the five corners. signoff/input_core.toml passed whole in the same run (DRC, LVS, extraction, loop A's phase margin on the core, and the layout fault caught).
 
 Margins are judged on 300 samples a corner, not on the 30 of CI. On the extracted core the worst CMRR of 1500 samples is 73.8 dB (ss_cold) and the gain lies within 19.64 to 20.33 V/V (doc/design_notes.md, extracted core against the schematic). Everything that is open stands in signoff/pending, and the runs at the crossing corners are in doc/crossings.md.
 
@@ -135,7 +135,7 @@ On a fresh machine, these two commands do the set-up and run the checks:
 
 ## Run times
 
-In that CI run on the 8-core machine, `bash .ci/run` took 36.0 minutes of wall time. Each 45 us run of the main bench took 15 to 17 minutes, with ten of them sharing the machine, so the bench allows 30 minutes. The extracted core has about 450 transistors where the schematic had 45, which is most of the time. The sign-off is about 200 CPU-minutes of ngspice, so a machine with two cores takes about four times as long. The design notes (main bench time with the extracted core) say what was tried to shorten it.
+In the CI run of commit 99a8575 on the 8-core machine, which gave the same figures and caught the R2 fault, `bash .ci/run` took 33.1 minutes of wall time (36.0 minutes for f4882cd). That is over the 30-minute aim, and signoff/pending lists it. Each 45 us run of the main bench took 15 to 17 minutes, with ten of them sharing the machine, so the bench allows 30 minutes. The extracted core has about 450 transistors where the schematic had 45, which is most of the time. The sign-off is about 200 CPU-minutes of ngspice, so a machine with two cores takes about four times as long. The design notes (main bench time with the extracted core) say what was tried to shorten it.
 
 On the same machine `make layout` takes 4 s, `make wiring` 14 s, `signoff extract signoff/input_core.toml input_core` 14 to 20 s, and the whole `signoff run signoff/input_core.toml` about a minute.
 
