@@ -238,3 +238,15 @@ Fix: the script fills every gap under 0.38 um between implants of one kind, wher
 The first layout joined each quarter of Mi1 only to the quarter of Mc1 in its own well. LVS then saw four series pairs where the schematic has one Mi1 and one Mc1 sharing the node x1.
 
 Fix: x1 and x2 have tracks and buses of their own, which join the four quarters of each side as the schematic does.
+
+## Long dummies in the small row
+
+When the small row was redrawn for the wide replica sinks, 20/4 um dummies at both ends of Mk1 Mkd Mk2 left LVS with two unmatched nets, the dummies' source and drain, because the script ties off only the dummy shapes it was written for (`signoff extract signoff/input_core.toml input_core` on a trial of a51dea0).
+
+Fix: the long dummies were dropped. The sinks sit as Mk1 Mkd Mk2, so the two matched sinks still flank their shared reference.
+
+## R2 fault patch after the gm_out change
+
+The CI run of f4882cd reported the R2 fault as an error, because the patch's second hunk no longer matched gm_out once the replica bias lines were added. The fault was not caught, and the patch was not judged at all.
+
+Fix: the patch was rebased on the current netlist (975c0f6), and the CI run of 99a8575 caught it with gain_100k at 15.96 to 16.05 V/V.
