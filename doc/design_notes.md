@@ -241,7 +241,7 @@ Fix: x1 and x2 have tracks and buses of their own, which join the four quarters 
 
 ## Long dummies in the small row
 
-When the small row was redrawn for the wide replica sinks, 20/4 um dummies at both ends of Mk1 Mkd Mk2 left LVS with two unmatched nets, the dummies' source and drain, because the script ties off only the dummy shapes it was written for (`signoff extract signoff/input_core.toml input_core` on a trial of a51dea0).
+When the small row was redrawn for the wide replica sinks, 20/4 um dummies at both ends of Mk1 Mkd Mk2 left LVS with two unmatched nets, the dummies' source and drain, because the script's tie-off did not reach their source and drain at that size (`signoff extract signoff/input_core.toml input_core` on a trial of a51dea0). The cause inside the script was not traced.
 
 Fix: the long dummies were dropped. The sinks sit as Mk1 Mkd Mk2, so the two matched sinks still flank their shared reference.
 
