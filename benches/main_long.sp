@@ -1,0 +1,52 @@
+* TIARA-BIOZ whole circuit with the counter running, long window
+.include fixture.spice
+.include ../cells/tiara_bioz.spice
+.include ../build/counter.spice
+
+.param vdd=1.8
+.param line_phase=90
+
+* supply and bias
+Vsup supply 0 dc {vdd}
+Xgrid supply vdda vssa vddl vssl grid
+Ibias vdda ibias 10u
+Vref vref_src vssa 0.5
+Rref vref_src vref 1k
+
+* line pickup at one of its peaks, and 200 mVpp of signal at the output
+Vcm cm 0 dc 0.5 sin(0.5 0.05 50 0 0 {line_phase})
+Vdp srcp cm dc 0 sin(0 2.5m 100k)
+Vdn srcn cm dc 0 sin(0 2.5m 100k 0 0 180)
+Xep srcp inp electrode scale=1
+Xen srcn inn electrode scale=1.1
+
+Xdut inp inn vref ibias out vdda vssa tiara_bioz
+Xload out vssa load
+
+* counter at 10 MHz, held in reset through the operating point
+Vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+Rclk clk_src clk 50
+Vrst rst_src 0 pwl(0 0 200n 0 202n {vdd})
+Rrst rst_src rst_n 1k
+Xcount clk rst_n q0 q1 q2 q3 q4 q5 q6 q7 vddl vssl counter
+Cq0 q0 vssl 5f
+Cq1 q1 vssl 5f
+Cq2 q2 vssl 5f
+Cq3 q3 vssl 5f
+Cq4 q4 vssl 5f
+Cq5 q5 vssl 5f
+Cq6 q6 vssl 5f
+Cq7 q7 vssl 5f
+
+.control
+save v(out) v(vssa) v(srcp) v(srcn) v(q7)
+* 20 us to settle, then 25 counter periods (640 us) for the spectrum
+tran 5n 660u
+let output = v(out)-v(vssa)
+let source = v(srcp)-v(srcn)
+wrdata long_wave.txt output source
+meas tran q7_rise when v(q7)=0.9 rise=1
+let q7_rise_us = q7_rise*1e6
+print q7_rise_us
+.endc
+.end
