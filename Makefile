@@ -4,7 +4,7 @@ PYTHON ?= python3
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/tiara_bioz.toml
 
-.PHONY: all setup test signoff main-tt sim plots layout wiring layout-png crossings clean
+.PHONY: all setup test signoff main-tt sim plots layout wiring layout-png crossings logic flow clean
 
 all: build/counter.spice build/gds/input_core.gds
 
@@ -36,6 +36,14 @@ BENCH ?= ac
 CORNER ?= tt
 sim: setup all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Counter bench and reset test in Icarus
+logic:
+	$(PYTHON) scripts/logic_bench.py
+
+# Counter through the OpenROAD flow at the slow and fast corners
+flow:
+	$(PYTHON) scripts/counter_flow.py
 
 # Input core layout, drawn with the kit's Magic device generators
 layout: build/gds/input_core.gds

@@ -89,7 +89,8 @@ def crossing_row(row, limits):
 
 def build(project, limits):
     """The configuration of the crossing runs, as a dictionary."""
-    benches = [bench for bench in project.get("bench", []) if bench["name"] not in LONG_BENCHES]
+    benches = [bench for bench in project.get("bench", [])
+               if bench["name"] not in LONG_BENCHES and "no_corners" not in bench]
     names = {bench["name"] for bench in benches}
 
     rows, plain = [], []
@@ -167,13 +168,15 @@ def commit_of_cells():
     return head.stdout.strip() + (" with local changes in cells/" if changed else "")
 
 
-def write_document(path, command, commit, table, verdicts, status, drawn=()):
+def write_document(path, command, commit, table, verdicts, status, drawn=(), cornerless=()):
     corners = ["| corner | process | supply | temperature | resistors and capacitors | benches |", "|---|---|---|---|---|---|"]
     for name, process, vdd, temp, passives in MOS_CORNERS:
         corners.append(f"| {name} | {process} | {vdd:g} V | {temp:g} C | typical | every bench of the command, and {SAMPLES} mismatch samples of ac and cmrr |")
     for name, process, vdd, temp, passives in PASSIVE_CORNERS:
         corners.append(f"| {name} | {process} | {vdd:g} V | {temp:g} C | {passives} | {', '.join(PASSIVE_BENCHES)} |")
     skipped = "\n".join(f"- {bench}: {reason}." for bench, reason in LONG_BENCHES.items())
+    if cornerless:
+        skipped += f"\n\nThe benches {', '.join(cornerless)} are left out as well, because no corner bears on them."
     failed = [line for line in verdicts if any(word in line for word in ("missed", "not measured", "failed"))]
     failures = "\n".join(f"- `{line}`" for line in failed) or "None."
     if drawn:
@@ -257,7 +260,9 @@ def main(argv=None):
         return process.returncode or 1
     verdicts = [line for line in lines if line.startswith("row ") or " runs failed" in line]
     drawn = [cell["name"] for cell in configuration.get("cell", []) if cell.get("layout")]
-    write_document(arguments.document, " ".join(command), commit_of_cells(), table.read_text(), verdicts, process.returncode, drawn)
+    cornerless = [bench["name"] for bench in project.get("bench", []) if "no_corners" in bench]
+    write_document(arguments.document, " ".join(command), commit_of_cells(), table.read_text(), verdicts, process.returncode,
+                   drawn, cornerless)
     print(f"crossings: wrote {arguments.document}")
     return process.returncode
 

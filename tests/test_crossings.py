@@ -45,7 +45,7 @@ def test_rows_keep_their_limits(tmp_path):
     originals, _ = project_rows()
     rows = {row["name"]: row for row in configuration["spec"]}
     assert {"function", "function_typical", "thd_100k", "model_agreement"}.isdisjoint(rows)
-    assert {bench["name"] for bench in configuration["bench"]}.isdisjoint({"main", "thd"})
+    assert {bench["name"] for bench in configuration["bench"]}.isdisjoint({"main", "thd", "logic", "flow"})
     for name, row in rows.items():
         if name in originals and name != "supply_current":
             assert (row.get("min"), row.get("max")) == (originals[name].get("min"), originals[name].get("max")), name
