@@ -4,7 +4,7 @@ PYTHON ?= python3
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/tiara_bioz.toml
 
-.PHONY: all setup test signoff main-tt sim plots layout wiring layout-png crossings clean
+.PHONY: all setup test signoff main-tt sim plots layout wiring layout-png crossings area clean
 
 all: build/counter.spice build/gds/input_core.gds
 
@@ -54,6 +54,32 @@ layout-png: build/gds/input_core.gds
 plots: setup
 	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir matplotlib
 	$(PYTHON) scripts/plot_gain.py
+
+# Sweep rejection and noise at the five corners, then plot them and write doc/curves.md
+CURVE_BENCHES = cmrr_sweep psrr_sweep noise_sweep
+CORNERS = tt ss_cold ss_hot ff_cold ff_hot
+CURVES = build/curves
+SWEEPS = $(addprefix sweep-,$(CURVE_BENCHES))
+.PHONY: curves $(SWEEPS)
+
+curves: $(SWEEPS)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir matplotlib
+	$(PYTHON) scripts/plot_curves.py --runs $(CURVES)
+
+# Copy each run out of signoff's folder, because its next corner replaces it
+$(SWEEPS): sweep-%: setup all
+	@set -e; for corner in $(CORNERS); do \
+	  run=build/signoff/tiara_bioz.sim.$*/spec/$*/$$corner; kept=$(CURVES)/$*/$$corner; \
+	  rm -rf $$kept; start=$$(date +%s); \
+	  signoff sim $(CONFIG) $* --corner $$corner; \
+	  mkdir -p $$kept; cp $$run/$*.txt $$run/run.log $$kept/; \
+	  echo $$(( $$(date +%s) - start )) > $$kept/seconds; \
+	  git describe --always --dirty --abbrev=7 > $$kept/commit; \
+	done
+
+# Estimate the amplifier's area and write doc/area.md
+area: build/gds/input_core.gds
+	$(PYTHON) scripts/area.py --gds build/gds/input_core.gds
 
 # Run the short benches at the crossing corners and write doc/crossings.md
 JOBS ?= 3
