@@ -12,7 +12,7 @@ all: build/counter.spice build/gds/input_core.gds
 setup: build/.setup
 build/.setup:
 	@mkdir -p build
-	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir numpy scipy pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir numpy scipy pytest matplotlib
 	@touch $@
 
 build/counter_syn.v: logic/counter.sv logic/synth.tcl

@@ -26,6 +26,8 @@ PASSIVE_CORNERS = [
 
 LONG_BENCHES = {"main": "a 60 us transient of the whole circuit with the counter, up to 25 minutes a run",
                 "thd": "a 60 us transient at a 5 ns step"}
+# Datasheet sweeps, whose spot figures the named benches give
+SWEEP_BENCHES = {"cmrr_sweep": "cmrr", "psrr_sweep": "psrr", "noise_sweep": "noise"}
 PASSIVE_BENCHES = ("ac", "cmrr", "carrier")
 SAMPLED_BENCHES = ("ac", "cmrr")
 SAMPLES = 30
@@ -89,7 +91,7 @@ def crossing_row(row, limits):
 
 def build(project, limits):
     """The configuration of the crossing runs, as a dictionary."""
-    benches = [bench for bench in project.get("bench", []) if bench["name"] not in LONG_BENCHES]
+    benches = [bench for bench in project.get("bench", []) if bench["name"] not in LONG_BENCHES | SWEEP_BENCHES]
     names = {bench["name"] for bench in benches}
 
     rows, plain = [], []
@@ -212,6 +214,8 @@ The table is signoff's own (spec/table.md of the run). {netlists}
 
 These benches are left out because each run is long:
 {skipped}
+
+The sweeps {", ".join(SWEEP_BENCHES)} are left out too, because they only draw the curves for the datasheet, and the {", ".join(SWEEP_BENCHES.values())} benches give their spot figures here.
 
 Full logs are in {FOLDER}/run/ after `make crossings`.
 """
