@@ -133,6 +133,8 @@ On a fresh machine, these two commands do the set-up and run the checks:
 
 `make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off as CI does (`bash .ci/run`). `make crossings` runs the short benches outside CI at the corners that cross process against supply, temperature and the passives, and writes the results, misses included, to doc/crossings.md.
 
+`make curves` runs the sweeps in benches/curves/ (CMRR, input-referred PSRR and input noise from 10 Hz to 100 MHz) at the five corners, each run in about 20 s, and then scripts/plot_curves.py draws doc/cmrr.png, doc/psrr.png and doc/noise.png and writes the datasheet figures to doc/curves.md. With `make -j2 curves` the fifteen runs take about 3 minutes. `make area` writes the area estimate to doc/area.md, from the input core's layout and the device areas of the other cells.
+
 ## Run times
 
 In the CI run of commit 99a8575 on the 8-core machine, which gave the same figures and caught the R2 fault, `bash .ci/run` took 33.1 minutes of wall time (36.0 minutes for f4882cd). That is over the 30-minute aim, and signoff/pending lists it. Each 45 us run of the main bench took 15 to 17 minutes, with ten of them sharing the machine, so the bench allows 30 minutes. The extracted core has about 450 transistors where the schematic had 45, which is most of the time. The sign-off is about 200 CPU-minutes of ngspice, so a machine with two cores takes about four times as long. The design notes (main bench time with the extracted core) say what was tried to shorten it.
@@ -144,9 +146,9 @@ On the same machine `make layout` takes 4 s, `make wiring` 14 s, `signoff extrac
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, with the reasons for the sizes beside the devices |
-| benches/ | ngspice decks, the shared fixture (electrodes, supply grid, load) and the spectrum measurement |
+| benches/ | ngspice decks, the shared fixture (electrodes, supply grid, load), the spectrum measurement, and the datasheet sweeps in benches/curves/ |
 | logic/ | the counter that shares the supply, and its Yosys script |
-| scripts/ | the writer of the counter's SPICE netlist, the gain plot, the crossing runs, and the input core's layout, wiring check and picture |
+| scripts/ | the writer of the counter's SPICE netlist, the gain, rejection and noise plots, the area estimate, the crossing runs, and the input core's layout, wiring check and picture |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the project's own measurements and scripts, with self-made inputs in tests/cases/ |
-| doc/ | design notes, the design review and the crossing record |
+| doc/ | design notes, the design review, the crossing record, the curves and the area estimate |
