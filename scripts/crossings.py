@@ -24,8 +24,12 @@ PASSIVE_CORNERS = [
     ("ss_hot_rc_low", "ss", 1.7, 70, "low"),
 ]
 
-LONG_BENCHES = {"main": "a 60 us transient of the whole circuit with the counter, up to 25 minutes a run",
-                "thd": "a 60 us transient at a 5 ns step"}
+SKIPPED_BENCHES = {"main": "a 60 us transient of the whole circuit with the counter, up to 25 minutes a run",
+                "thd": "a 60 us transient at a 5 ns step",
+                "main_long": "the 660 us transient of make long-spectrum, hours a run",
+                "model": "the model's block fits and its comparison with the whole amplifier, which is no block's own bench"}
+# Datasheet sweeps, whose spot figures the named benches give
+SWEEP_BENCHES = {"cmrr_sweep": "cmrr", "psrr_sweep": "psrr", "noise_sweep": "noise"}
 PASSIVE_BENCHES = ("ac", "cmrr", "carrier")
 SAMPLED_BENCHES = ("ac", "cmrr")
 SAMPLES = 30
@@ -90,7 +94,7 @@ def crossing_row(row, limits):
 def build(project, limits):
     """The configuration of the crossing runs, as a dictionary."""
     benches = [bench for bench in project.get("bench", [])
-               if bench["name"] not in LONG_BENCHES and "no_corners" not in bench]
+               if bench["name"] not in SKIPPED_BENCHES | SWEEP_BENCHES and "no_corners" not in bench]
     names = {bench["name"] for bench in benches}
 
     rows, plain = [], []
@@ -174,7 +178,7 @@ def write_document(path, command, commit, table, verdicts, status, drawn=(), cor
         corners.append(f"| {name} | {process} | {vdd:g} V | {temp:g} C | typical | every bench of the command, and {SAMPLES} mismatch samples of ac and cmrr |")
     for name, process, vdd, temp, passives in PASSIVE_CORNERS:
         corners.append(f"| {name} | {process} | {vdd:g} V | {temp:g} C | {passives} | {', '.join(PASSIVE_BENCHES)} |")
-    skipped = "\n".join(f"- {bench}: {reason}." for bench, reason in LONG_BENCHES.items())
+    skipped = "\n".join(f"- {bench}: {reason}." for bench, reason in SKIPPED_BENCHES.items())
     if cornerless:
         skipped += f"\n\nThe benches {', '.join(cornerless)} are left out as well, because no corner bears on them."
     failed = [line for line in verdicts if any(word in line for word in ("missed", "not measured", "failed"))]
@@ -215,6 +219,8 @@ The table is signoff's own (spec/table.md of the run). {netlists}
 
 These benches are left out because each run is long:
 {skipped}
+
+The sweeps {", ".join(SWEEP_BENCHES)} are left out too, because they only draw the curves for the datasheet, and the {", ".join(SWEEP_BENCHES.values())} benches give their spot figures here.
 
 Full logs are in {FOLDER}/run/ after `make crossings`.
 """
