@@ -4,7 +4,7 @@ PYTHON ?= python3
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/tiara_bioz.toml
 
-.PHONY: all setup test signoff main-tt sim plots layout wiring layout-png crossings logic flow area clean
+.PHONY: all setup test signoff main-tt sim plots layout wiring layout-png crossings logic flow area model-records long-spectrum clean
 
 all: build/counter.spice build/gds/input_core.gds
 
@@ -88,6 +88,24 @@ $(SWEEPS): sweep-%: setup all
 # Estimate the amplifier's area and write doc/area.md
 area: build/gds/input_core.gds
 	$(PYTHON) scripts/area.py --gds build/gds/input_core.gds
+
+# Model records at the five corners into doc/model.md and doc/model_gain.png
+MODEL_RUNS = build/model
+model-records: setup all
+	@for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) model_records --corner $$corner || exit 1; \
+	    mkdir -p $(MODEL_RUNS)/$$corner; \
+	    cp build/signoff/tiara_bioz.sim.model_records/spec/model_records/$$corner/model.json $(MODEL_RUNS)/$$corner/ || exit 1; \
+	done
+	$(PYTHON) model/records.py $(MODEL_RUNS) --source "runs at $$(git describe --always --dirty)"
+
+# Long spectrum of the whole circuit with the counter at tt, a 640 us window.
+# It takes hours; LONG_FLAGS = --schematic simulates the core's schematic in about half the time.
+LONG_FLAGS ?=
+LONG_RUN = build/signoff/tiara_bioz.sim.main_long/spec/main_long/tt
+long-spectrum: setup all
+	signoff sim $(CONFIG) main_long --corner tt $(LONG_FLAGS)
+	$(PYTHON) scripts/plot_spectrum.py $(LONG_RUN)/long_wave.txt --out doc/long_spectrum.png
 
 # Run the short benches at the crossing corners and write doc/crossings.md
 JOBS ?= 3

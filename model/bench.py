@@ -292,6 +292,54 @@ wrdata noise_output.txt inoise_spectrum
     return first, second
 
 
+def linearity_decks(vdd, s3, s4, tail):
+    """DC transfer of each stage over the output range, for the records."""
+    first = preamble("TIARA-BIOZ model, input stage transfer", vdd) + f"""
+Vsup vdd 0 dc {{vdd}}
+Ibias vdd ibias 10u
+Xbias ibias nbias vdd 0 bias
+Vcm cm 0 dc 0.5
+Vdiff srcp cm dc 0
+Xep srcp inp electrode scale=1
+Xen cm inn electrode scale=1.1
+Xcore inp inn s3 s4 d2 d2 nbias vdd 0 input_core
+Xcomp d2 0 comp_a
+Vs3 s3 0 dc {s3}
+Vs4 s4 0 dc {s4}
+
+.control
+dc vdiff -15m 15m 0.25m
+let di = i(vs3)-i(vs4)
+wrdata transfer_input.txt di
+.endc
+.end
+"""
+    second = preamble("TIARA-BIOZ model, output stage transfer", vdd) + f"""
+Vsup vdd 0 dc {{vdd}}
+Ibias vdd ibias 10u
+Xbias ibias nbias vdd 0 bias
+Vref vref_src 0 0.5
+Rref vref_src vref 1k
+It3 vdd s3 dc {tail}
+It4 vdd s4 dc {tail}
+Idiff s4 s3 dc 0
+Xout out vref s3 s4 e1 e2 nbias vdd 0 gm_out
+Xb e1 e2 out nbias vdd 0 amp_b
+Xservo out vref e1 e2 nbias vdd 0 servo
+Xload out 0 load
+Ehold hold 0 xservo.vfix 0 1
+Vhold hold xservo.vint dc 0
+
+.control
+dc idiff -130u 130u 2u
+let vout = v(out)
+wrdata transfer_output.txt vout
+.endc
+.end
+"""
+    return first, second
+
+
 # running and reading
 def run(folder, name, deck):
     path = folder / f"{name}.sp"
@@ -361,7 +409,7 @@ def at(frequency, values, point):
 
 
 # the bench
-def characterise(folder, vdd):
+def characterise(folder, vdd, records=False):
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     # whole amplifier, for its operating point and the comparison
@@ -392,6 +440,17 @@ def characterise(folder, vdd):
     f_noise_out, noise_out = read_real(folder / "noise_output.txt")
     if not np.allclose(f_noise, f_noise_out):
         raise BenchError("the two noise sweeps have different frequencies")
+
+    transfer = {}
+    if records:
+        first, second = linearity_decks(vdd, point["s3"], point["s4"], tail)
+        run(folder, "transfer_input", first)
+        run(folder, "transfer_output", second)
+        vin, di = read_real(folder / "transfer_input.txt")
+        steered, vout = read_real(folder / "transfer_output.txt")
+        # Idiff adds to I3 what it takes from I4
+        di_out = 2 * steered
+        transfer = {"vin": vin.tolist(), "di": di.tolist(), "di_out": di_out.tolist(), "vout": vout.tolist()}
 
     for name, values in (("input", f_in), ("output", f_out), ("servo", f_servo)):
         if not np.allclose(values, frequency):
@@ -440,7 +499,21 @@ def characterise(folder, vdd):
             tiara.Parameters(**{**parameters.__dict__, "g_tail": 0.0}), 1e5)) - 1),
         "input_gm_error_pct": 100 * (abs(at(frequency, gm, 1e5)) / abs(tiara.input_transconductance(parameters, 1e5)) - 1),
     }
+    curves["transfer"] = transfer
     return parameters, curves, checks
+
+
+def upper_corner(frequency, response):
+    """Last frequency where the magnitude falls through the gain at 100 kHz over root 2."""
+    magnitude = np.abs(response)
+    target = abs(at(frequency, response, 1e5)) / math.sqrt(2)
+    above = np.nonzero(magnitude >= target)[0]
+    last = above[-1]
+    if last + 1 >= len(frequency):
+        raise BenchError("the whole amplifier's gain stays up to the end of the sweep")
+    x0, x1 = math.log10(frequency[last]), math.log10(frequency[last + 1])
+    y0, y1 = magnitude[last], magnitude[last + 1]
+    return 10 ** (x0 + (target - y0) * (x1 - x0) / (y1 - y0))
 
 
 def figures(parameters, curves):
@@ -462,9 +535,11 @@ def figures(parameters, curves):
         "gain_10k": abs(tiara.gain(p, 1e4)),
         "transistor_gain_10k": abs(at(frequency, whole, 1e4)),
         "rej_50hz_db": 20 * math.log10(abs(tiara.gain(p, 1e4)) / abs(tiara.gain(p, 50))),
+        "transistor_rej_50hz_db": 20 * math.log10(abs(at(frequency, whole, 1e4)) / abs(at(frequency, whole, 50))),
         "hp_corner_hz": tiara.highpass_corner_hz(p),
         "lower_corner_hz": tiara.lower_corner_hz(p),
         "bw_mhz": tiara.upper_corner_hz(p) / 1e6,
+        "transistor_bw_mhz": upper_corner(frequency, whole) / 1e6,
         "integrator_gain_db": 20 * math.log10(tiara.integrator_gain(p)),
         "loop_a_dc_gain": p.loop_a.dc_gain,
         "loop_b_dc_gain": p.loop_b.dc_gain,
@@ -485,8 +560,12 @@ def main():
         print(f"model: {', '.join(missing)} not set; run it through signoff", file=sys.stderr)
         return 2
     folder = Path(os.environ["SIGNOFF_DIR"])
+    records = sys.argv[1:] == ["--records"]
+    if sys.argv[1:] and not records:
+        print(f"model: unknown arguments {sys.argv[1:]}; the only one is --records", file=sys.stderr)
+        return 2
     try:
-        parameters, curves, checks = characterise(folder, float(os.environ["SIGNOFF_VDD"]))
+        parameters, curves, checks = characterise(folder, float(os.environ["SIGNOFF_VDD"]), records)
         results = figures(parameters, curves)
     except (BenchError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
