@@ -24,6 +24,8 @@ Xload out vssa load
 
 * The servo pulls the 40 mV output step back with the high-pass time constant.
 * Sampling at the same carrier phase every period leaves the step's decay alone.
+* KLU gives the same waveform as the default solver, sooner
+.options klu
 .tran 10n 200u 0 20n
 .meas tran base find v(out) at=15u
 .meas tran early find v(out) at=45u

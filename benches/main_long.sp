@@ -38,6 +38,8 @@ Cq5 q5 vssl 5f
 Cq6 q6 vssl 5f
 Cq7 q7 vssl 5f
 
+* KLU gives the same waveform as the default solver, sooner
+.options klu
 .control
 save v(out) v(vssa) v(srcp) v(srcn) v(q7)
 * 20 us to settle, then 25 counter periods (640 us) for the spectrum

@@ -33,6 +33,8 @@ Xload out vssa load
 .csparam t_off={t_off}
 .csparam cm_step={cm_step}
 
+* KLU gives the same waveform as the default solver, sooner
+.options klu
 .control
 save v(out) v(xdut.xcore.na1) v(xdut.xcore.na2)
 tran 1u 2.5m

@@ -21,6 +21,8 @@ Xen srcn inn electrode scale=1.1
 Xdut inp inn vref ibias out vdda vssa tiara_bioz
 Xload out vssa load
 
+* KLU gives the same waveform as the default solver, sooner
+.options klu
 .control
 save v(out) v(vssa)
 tran 5n 60u 0 5n

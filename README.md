@@ -120,6 +120,31 @@ Extraction gives capacitance only, so `make wiring` (part of `make test`) checks
 
 These figures come from `signoff run signoff/input_core.toml` (SIGNOFF PASS) and `make wiring` on the layout script of commit a51dea0, run outside CI. The models configuration lists the core's layout, so every bench of the whole amplifier simulates the extracted core, one device for each finger, each with its own mismatch draw.
 
+## Model
+
+model/tiara.py is a small-signal model of the whole amplifier, written as its equations. The gain is
+
+    G(s) = [2·k·t_in/R1 · T_A/(1 + T_A)] · [R2/2 · r_out · T_B/(1 + T_B) / (1 + g_t·R2/2 · r_out · T_B/(1 + T_B))] / (1 + T_S)
+
+where T_A and T_B are the loop gains of loops A and B (a DC gain with real poles and zeros), k the copy ratio of the tails, t_in the share of the input that appears across R1, r_out the output stage's ratio of output to (I3 − I4)·R2/2, and g_t the output conductance of one cascoded output tail. The servo closes T_S = −Gm_s·Gm_i·(R2/2 + 1/gm_Mo)·T_B/(1 + T_B)·H(s)/(G + sC), with the OTA's transconductance Gm_s, the integrator node's conductance G and capacitance C (the OTA's finite gain is Gm_s/G), the correction pair's Gm_i, and a fitted shape H(s) for the OTA's own poles and feedthrough. The high-pass corner is therefore Gm_s·Gm_i·(R2/2 + 1/gm_Mo)/(2πC). The model also gives CMRR from the input stage's common-mode conversion, input-referred PSRR from each stage's supply response, and the input noise density from each stage's own.
+
+The model bench (model/bench.py, bench `model`) writes its own decks through signoff's header and netlist, simulates the input stage, the output stage, the servo and one resistor unit at the corner, fits every parameter, sweeps 1 Hz to 100 MHz, and compares the gain at 100 kHz with the whole amplifier's ac deck, which it also runs. It prints model.gain_diff_db (row model_agreement) and the model's own figures, among them model.gain_10k, which the project's row gain_10k_model holds within 19.6 to 20.4 V/V. The planted fault tests/faults/integrator_cap_slip.patch cuts the integrator capacitor to a tenth, and that row catches it.
+
+`make model-records` runs the same bench with the stages' DC transfers at the five corners and writes doc/model.md (parameters, the gain from 1 Hz to 100 MHz against the transistors, CMRR, PSRR and noise against frequency, and linearity over the output range) and doc/model_gain.png.
+
+![Gain and phase against frequency, model and transistors](doc/model_gain.png)
+
+## Counter
+
+The 8-bit counter in logic/counter.sv runs at 10 MHz on the same supply grid as the amplifier, and the main bench simulates its transistors. Its logic has three checks of its own, all run by signoff in CI.
+
+| bench | what it does | figures |
+|---|---|---|
+| logic (scripts/logic_bench.py) | logic/counter_tb.sv checks every output against a reference count every cycle through eleven wraps, with reset asserted at random points from a fixed seed; logic/counter_reset_tb.sv starts from an unknown state and fails on any unknown output after reset | logic.failures, logic.unknowns |
+| flow (scripts/counter_flow.py) | runs the kit's stock OpenROAD flow (sky130hd) with logic/config.mk and logic/counter.sdc: a 100 ns clock, a 5% derate, CORNERS = slow fast with ss_n40C_1v60 and ff_n40C_1v95 | flow.setup_slack_slow_ns, _fast_ns, flow.hold_slack_slow_ns, _fast_ns, flow.violations |
+
+`make logic` and `make flow` run them outside signoff. The flow's per-corner slacks come from a report written inside the flow's own final step (logic/counter_corners.tcl), because its stock metrics give only the worst over both corners, and the script checks them against those metrics. The planted fault tests/faults/counter_reset_slip.patch leaves the top bit out of the reset, and the reset test catches it.
+
 ## Using the project
 
 The sign-off tool `signoff` is needed. It is installed on the project's machines, and only its last line, SIGNOFF PASS, is a sign-off. Every other verdict, SIGNOFF OPEN among them, means that items are still open, and those stand in signoff/pending.

@@ -250,3 +250,25 @@ Fix: the long dummies were dropped. The sinks sit as Mk1 Mkd Mk2, so the two mat
 The CI run of f4882cd reported the R2 fault as an error, because the patch's second hunk no longer matched gm_out once the replica bias lines were added. The fault was not caught, and the patch was not judged at all.
 
 Fix: the patch was rebased on the current netlist (975c0f6), and the CI run of 99a8575 caught it with gain_100k at 15.96 to 16.05 V/V.
+
+## Model against the transistors
+
+The model bench (model/bench.py) simulates four blocks at each corner and fits the model's parameters to them: the input stage (bias, input core, loop A's capacitor) with s3 and s4 held where the whole amplifier holds them, the output stage (gm_out, amplifier B and the servo with its integrator held) fed by ideal tails, the servo alone, and one resistor unit. It also runs the whole amplifier's ac deck, which is the comparison.
+
+The first cut took the midband gain as R2/R1 times the closed-loop shares of loops A and B, and the servo as a plain integrator. It read 19.72 V/V at tt against 20.03 V/V on the transistors, 0.14 dB apart (`signoff sim signoff/tiara_bioz.toml model --corner tt` on a draft of 48e10c7). Three terms were missing.
+
+- The input stage gives 1.3% less current than 2/R1 per input volt, and the output stage 0.9% more output than R2/2 per amp. The sources of Mi and Mo do not follow their gates exactly, and the drain-following replica current shares s1 to s4 with R1 and R2. Both stages have the same structure, so most of it cancels in the whole amplifier. The model now carries the input tracking (the voltage across R1 per input volt, read on the core's s1 and s2 nets), the tail copy ratio, and the output ratio, each fitted from the block runs between 1 and 10 kHz.
+- The servo path is not a plain integrator at 100 kHz. Its OTA has a pole near 110 kHz and a right-half-plane zero near 750 kHz, from feedthrough, so at 100 kHz the servo raises the gain by 0.75% instead of taking out 0.01%. This was found by holding the integrator node in the whole amplifier, which brought the output stage's transimpedance from 2528.5 to 2509.8 Ohm, the output stage's own value. The model now multiplies the integrator by a fitted shape with a pole and two signed zeros.
+- The poly unit was then checked at the level of R1 and R2 (1.14 V) against 0 V. It read 996.02 Ohm at both, so the kit's res_high_po model has no dependence on the substrate bias, and none of the 1% comes from the resistors.
+
+With these, the model is within 0.0003 to 0.0015 dB of the transistors at 100 kHz at the five corners, and within 0.09% at 10 kHz (doc/model.md, `make model-records`). The agreement is set by the fits. The loop fits miss by up to 1.1% (loop A) and 2.6% (loop B, ss_hot) below 1 MHz, which moves the gain at 100 kHz by under 0.05%. The servo path's fit misses by up to 3.8% below 200 kHz, on a term worth about 1% of the gain at 100 kHz. The composition of blocks costs nothing measurable, because the ideal tails of the output stage take the tails' conductance from the input stage's run. Above 1 MHz the model is only a guide. It leaves out the input capacitance and the poles beyond the fitted range of the loops, so its upper -3 dB corner is 5 to 30% off the transistors' and is not quoted.
+
+## Planted faults of the model and the counter
+
+A tenth of the integrator capacitor (tests/faults/integrator_cap_slip.patch, each 29 x 29 um unit drawn 2.9 um long) raises the high-pass corner from 1.25 kHz to 9.7 kHz at tt and 12.3 kHz at ff_hot. The model's gain at 10 kHz then reads 15.05 V/V at tt, 13.13 V/V at ff_hot and 16.76 V/V at ss_cold, against 19.6 V/V, and the transistors agree within 0.04 V/V (`signoff sim signoff/tiara_bioz.toml model` at those corners on a patched copy of 48e10c7). The plan expected no locked row to see this slip. With a tenth of the capacitor, though, the servo path's pole and zero near 100 kHz lift the gain at 100 kHz to 21.07 V/V at tt and 21.33 V/V at ff_hot, so gain_100k would catch it as well. The fault is aimed at the model's row, which signoff reruns alone.
+
+The counter's reset slip (tests/faults/counter_reset_slip.patch, the clear written seven bits wide) leaves q[7] unknown after reset. On a patched copy the reset test printed 2569 unknown bits and the self-checking bench 4217 failures, against 0 and 0 on the counter as it is.
+
+## Main bench time with the KLU solver
+
+CI took 33.1 minutes (CI run of 99a8575), over its 30-minute aim, and the ten extracted main runs set that time. The transient benches now use ngspice's KLU solver in place of its default. A 12 us slice of the main bench at ss_cold took 188.5 s with KLU and 228.1 s without, two side by side, and the two outputs differ by at most 7.7 uV over the slice, about 5e-5 of the swing (`signoff sim` of both decks on 2d58962). The idd, startup, carrier, headroom and overload decks gave the same figures to every printed digit with either solver at tt. Only the transient decks use KLU, since it breaks .noise. The time that CI saves is in the README.
