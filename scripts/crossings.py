@@ -27,7 +27,8 @@ PASSIVE_CORNERS = [
 SKIPPED_BENCHES = {"main": "a 60 us transient of the whole circuit with the counter, up to 25 minutes a run",
                 "thd": "a 60 us transient at a 5 ns step",
                 "main_long": "the 660 us transient of make long-spectrum, hours a run",
-                "model": "the model's block fits and its comparison with the whole amplifier, which is no block's own bench"}
+                "model": "the model's block fits and its comparison with the whole amplifier, which is no block's own bench",
+                "model_records": "the model bench with the stages' DC transfers, for make model-records"}
 # Datasheet sweeps, whose spot figures the named benches give
 SWEEP_BENCHES = {"cmrr_sweep": "cmrr", "psrr_sweep": "psrr", "noise_sweep": "noise"}
 PASSIVE_BENCHES = ("ac", "cmrr", "carrier")
