@@ -4,7 +4,7 @@ PYTHON ?= python3
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/tiara_bioz.toml
 
-.PHONY: all setup test signoff main-tt sim plots layout wiring layout-png crossings logic flow area clean
+.PHONY: all setup test signoff main-tt sim plots layout wiring layout-png crossings logic flow area corner-figures clean
 
 all: build/counter.spice build/gds/input_core.gds
 
@@ -93,6 +93,10 @@ area: build/gds/input_core.gds
 JOBS ?= 3
 crossings:
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# Run the short benches at the five corners, two at a time, and write doc/corner_figures.md
+corner-figures: setup all
+	$(PYTHON) scripts/corner_figures.py
 
 clean:
 	rm -rf build
