@@ -45,7 +45,7 @@ The testbenches model each electrode as 1 kOhm in series with 51 kOhm parallel 4
 
 ## Electrical characteristics
 
-The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.7 V, 0 and 70 C, passives high) and ff_cold and ff_hot (ff, 1.9 V, 0 and 70 C, passives low). Min and max are taken over the five corners, and typical is tt. Where a row is marked as a mismatch run, its figure is the worst of 30 fixed-seed samples at each of its corners. The limits are the specification's, and the project's own for the gain spread, the headroom, the overload recovery and the rows with electrode offset.
+The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.7 V, 0 and 70 C, passives high) and ff_cold and ff_hot (ff, 1.9 V, 0 and 70 C, passives low). Min and max are taken over the five corners, and typical is tt. Where a row is marked as a mismatch run, its figure is the worst of 30 fixed-seed samples at each of its corners. The limits are the specification's, and the project's own for the gain spread, the headroom, the overload recovery, the rejection with a 100 kHz output and the rows with electrode offset. The 0.1% for the counter line is a design aim that no row judges.
 
 Every figure comes from the whole amplifier with the input core simulated from its extracted layout and the other blocks from their schematics with estimated wire loads. The table tags these "extracted core". signoff prints "schematic" for such runs in its own output, because not every block is extracted. The run column names where each figure was made:
 
