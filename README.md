@@ -2,6 +2,8 @@
 
 TIARA-BIOZ is the voltage-sense instrumentation amplifier of a wearable bioimpedance (EIT) chip in SKY130. It reads two skin electrodes from 10 kHz to 1 MHz with a gain of 20 and drives a 2 pF sampling capacitor with a single-ended output about a 0.5 V reference. It uses indirect current feedback, so its common-mode rejection comes from matched transconductors rather than from matched resistor dividers, and a Gm-C servo rejects electrode offset and 50 Hz line pickup.
 
+The [datasheet](doc/datasheet.md) is the user's guide to the amplifier: its ports, operating conditions, electrical characteristics over the corners, area and curves. This page describes the design and the project.
+
 ## Block diagram
 
 ```

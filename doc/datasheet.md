@@ -52,6 +52,7 @@ Every figure comes from the whole amplifier with the input core simulated from i
 - CI run of f4882cd: the project's `bash .ci/run`, whose figures are in the README (the CI run of 99a8575 gave the same figures).
 - make corner-figures at dd96608: doc/corner_figures.md, nominal runs at the five corners.
 - make curves at 273e9da: doc/curves.md, sweeps from 10 Hz to 100 MHz at the five corners.
+- make model-records at afc2886: doc/model.md, the model fitted to block simulations at the five corners.
 
 | parameter | conditions | min | typ | max | unit | limit | netlist | run |
 |---|---|---|---|---|---|---|---|---|
@@ -66,7 +67,9 @@ Every figure comes from the whole amplifier with the input core simulated from i
 | 50 Hz rejection | ±10 mV electrode offset | 24.1 | 26.7, 27.9 | 29.8 | dB | at least 20 | extracted core | make corner-figures at dd96608 |
 | 50 Hz rejection | from the high-pass time constant, 200 mVpp output at 100 kHz | 25.6 | | | dB | at least 20 | extracted core | CI run of f4882cd |
 | high-pass corner | carrier bench | 1.0 | 1.2 | 1.5 | kHz | | extracted core | CI run of f4882cd |
-| model figures | gain at 10 kHz, high-pass corner, agreement with the transistors at 100 kHz | | model figures follow | | | agreement within 0.2 dB | model | |
+| gain, model | 10 kHz | 19.89 | 19.99 | 19.99 | V/V | 19.6 to 20.4 | model | make model-records at afc2886 |
+| high-pass corner, model | Gm_s·Gm_i·(R2/2 + 1/gm_Mo)/(2πC) | 0.99 | 1.25 | 1.61 | kHz | | model | make model-records at afc2886 |
+| model against transistors | magnitude of the gain difference at 100 kHz | 0.0003 | 0.0015 | 0.0015 | dB | at most 0.2 | model | make model-records at afc2886 |
 | CMRR | 10 kHz | 106.0 | 107.7 | 110.6 | dB | | extracted core | make curves at 273e9da |
 | CMRR | 100 kHz | 86.0 | 87.7 | 90.6 | dB | at least 65 | extracted core | make corner-figures at dd96608 |
 | CMRR, mismatch run | 100 kHz | 75.6 | | | dB | at least 65 | extracted core | CI run of f4882cd |
@@ -90,10 +93,11 @@ Every figure comes from the whole amplifier with the input core simulated from i
 | overload recovery | 200 mV differential of either sign or 0.3 V common-mode step, 300 us | | | 0.83 | ms | at most 2 | extracted core | CI run of f4882cd |
 | overload recovery, mismatch run | ff_hot only | | | 0.71 | ms | at most 2 | extracted core | CI run of f4882cd |
 | output range | linear, about vref | 0.3 | | 0.7 | V | | | design range, see below |
+| static nonlinearity, model | 0.3 to 0.7 V out, largest deviation from a straight line | 0.06 | 0.16 | 0.94 | mV | | model | make model-records at afc2886 |
 | drain cascode headroom | 200 mVpp output, common mode at its trough | 180 | | | mV | at least 100 | extracted core | CI run of f4882cd |
 | counter line at the output | largest line, relative to the 100 kHz fundamental | | | 0.0095 | % | at most 0.1 | extracted core | CI run of f4882cd |
 
-Where a typical entry holds two figures, they are for -10 mV and +10 mV of electrode offset. The high-pass corner is 1.0 kHz at both ss corners, 1.2 kHz at tt and 1.5 kHz at both ff corners. Overload recovery is counted from the release of a differential overload and from the first edge of the common-mode step, until the output stays within 10 mV of its own level before the overload. No bench drives the whole output range of 0.3 to 0.7 V. The distortion, headroom and counter rows are measured at 200 mVpp (0.4 to 0.6 V), and the full range is the design's estimate.
+Where a typical entry holds two figures, they are for -10 mV and +10 mV of electrode offset. The high-pass corner is 1.0 kHz at both ss corners, 1.2 kHz at tt and 1.5 kHz at both ff corners. Overload recovery is counted from the release of a differential overload and from the first edge of the common-mode step, until the output stays within 10 mV of its own level before the overload. No transistor bench drives the whole output range of 0.3 to 0.7 V. The distortion, headroom and counter rows are measured at 200 mVpp (0.4 to 0.6 V). Over the whole range, the model composes the DC transfers of the input and output stages, and their largest deviation from a straight line is 0.94 mV at ff_hot (0.23% of the range). That figure is static and leaves out the servo and every dynamic term.
 
 ## Limits of use
 
@@ -120,6 +124,10 @@ The input core is drawn, and its layout measures 282.3 x 395.1 um (0.112 mm²). 
 Note that the drawn core is 8.3 times its own device area, because it has a guard ring around every device, dummies and common-centroid arrays. The factor of 2 is therefore likely low for the other cells once they are drawn in the same way. With the core's own ratio on their MOS and resistor area, the total would be 0.265 mm².
 
 ## Plots
+
+![Gain and phase against frequency, model and transistors](model_gain.png)
+
+Gain and phase from 1 Hz to 100 MHz at the five corners, the model as lines and the transistors as dots, drawn by model/records.py from make model-records at afc2886 (extracted core). Above about 2 MHz the model leaves out the input capacitance and the poles past the fitted range of its loops.
 
 ![Differential gain against frequency at the five corners](gain.png)
 
