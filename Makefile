@@ -92,12 +92,13 @@ area: build/gds/input_core.gds
 # Model records at the five corners into doc/model.md and doc/model_gain.png
 MODEL_RUNS = build/model
 model-records: setup all
-	@for corner in $(CORNERS); do \
+	@commit=$$(git describe --always --dirty); \
+	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) model_records --corner $$corner || exit 1; \
 	    mkdir -p $(MODEL_RUNS)/$$corner; \
 	    cp build/signoff/tiara_bioz.sim.model_records/spec/model_records/$$corner/model.json $(MODEL_RUNS)/$$corner/ || exit 1; \
-	done
-	$(PYTHON) model/records.py $(MODEL_RUNS) --source "runs at $$(git describe --always --dirty)"
+	done; \
+	$(PYTHON) model/records.py $(MODEL_RUNS) --source "runs at $$commit"
 
 # Long spectrum of the whole circuit with the counter at tt, a 640 us window.
 # It takes hours; LONG_FLAGS = --schematic simulates the core's schematic in about half the time.
