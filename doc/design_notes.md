@@ -271,4 +271,6 @@ The counter's reset slip (tests/faults/counter_reset_slip.patch, the clear writt
 
 ## Main bench time with the KLU solver
 
-CI took 33.1 minutes (CI run of 99a8575), over its 30-minute aim, and the ten extracted main runs set that time. The transient benches now use ngspice's KLU solver in place of its default. A 12 us slice of the main bench at ss_cold took 188.5 s with KLU and 228.1 s without, two side by side, and the two outputs differ by at most 7.7 uV over the slice, about 5e-5 of the swing (`signoff sim` of both decks on 2d58962). The idd, startup, carrier, headroom and overload decks gave the same figures to every printed digit with either solver at tt. Only the transient decks use KLU, since it breaks .noise. The time that CI saves is in the README.
+CI took 33.1 minutes (CI run of 99a8575), over its 30-minute aim, and the ten extracted main runs set that time. The transient benches now use ngspice's KLU solver in place of its default. A 12 us slice of the main bench at ss_cold took 188.5 s with KLU and 228.1 s without, two side by side, and the two outputs differ by at most 7.7 uV over the slice, about 5e-5 of the swing (`signoff sim` of both decks on 2d58962). The idd, startup, carrier, headroom and overload decks gave the same figures to every printed digit with either solver at tt. Only the transient decks use KLU, since it breaks .noise. A whole 45 us main run at tt with KLU took 467 s and read 20.032 V/V, 1.77 degrees and a largest counter line of 0.0020% (`signoff sim` on b7d3fff, two runs side by side). The time that CI saves is in the README.
+
+A looser tolerance was tried as well and not kept. With reltol = 1e-3 in the main deck, the same run took 254 s and read the same gain and phase to five digits, but the counter's top bit rose at 11.45 us instead of 12.95 us. The counter had lost 15 counts, so the transistor-level logic is not simulated faithfully at that tolerance, and the bench keeps the project's 1e-4.
