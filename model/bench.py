@@ -36,6 +36,45 @@ def preamble(title, vdd):
             f".include {ROOT / 'benches' / 'fixture.spice'}\n.param vdd={vdd}\n")
 
 
+def supply():
+    return "Vsup vdd 0 dc {vdd} ac 0\nIbias vdd ibias 10u\nXbias ibias nbias vdd 0 bias\n"
+
+
+def reference(noisy=True):
+    return "Vref vref_src 0 0.5\nRref vref_src vref 1k" + ("" if noisy else " noisy=0") + "\n"
+
+
+def input_stage(s3, s4, negative="srcn", loop="d2", noisy=True):
+    """Electrodes, the input core and loop A's capacitor, with s3 and s4 held at the given levels."""
+    quiet = "" if noisy else " noisy=0"
+    return f"""Xep srcp inp electrode scale=1{quiet}
+Xen {negative} inn electrode scale=1.1{quiet}
+Xcore inp inn s3 s4 d2 {loop} nbias vdd 0 input_core
+Xcomp d2 0 comp_a
+Cw_d2 d2 0 30f
+Vs3 s3 0 dc {s3} ac 0
+Vs4 s4 0 dc {s4} ac 0 180
+"""
+
+
+def output_stage(feedback="out", noisy=True):
+    """gm_out, amplifier B and the servo, with the integrator held so that the servo only loads e1 and e2."""
+    return reference(noisy) + f"""Xout {feedback} vref s3 s4 e1 e2 nbias vdd 0 gm_out
+Xb e1 e2 out nbias vdd 0 amp_b
+Xservo out vref e1 e2 nbias vdd 0 servo
+Xload out 0 load
+Ehold hold 0 xservo.vfix 0 1
+Vhold hold xservo.vint dc 0
+Cw_s3 s3 0 100f
+Cw_s4 s4 0 100f
+Cw_e1 e1 0 60f
+Cw_e2 e2 0 60f
+Cw_out out 0 80f
+Cw_vref vref 0 80f
+Cw_nbias nbias 0 100f
+"""
+
+
 def top_level():
     """The tiara_bioz subcircuit without its includes, since the netlist brings the leaves."""
     lines = (ROOT / "cells" / "tiara_bioz.spice").read_text().splitlines()
@@ -74,29 +113,17 @@ wrdata whole.txt h
 
 
 def input_deck(vdd, s3, s4):
-    return preamble("TIARA-BIOZ model, input stage", vdd) + f"""
-Vsup vdd 0 dc {{vdd}} ac 0
-Ibias vdd ibias 10u
-Xbias ibias nbias vdd 0 bias
+    return preamble("TIARA-BIOZ model, input stage", vdd) + supply() + input_stage(s3, s4, loop="d2s") + """
 Vcm cm 0 dc 0.5 ac 0
 Vdp srcp cm dc 0 ac 0.5
 Vdn srcn cm dc 0 ac 0.5 180
-Xep srcp inp electrode scale=1
-Xen srcn inn electrode scale=1.1
-Xcore inp inn s3 s4 d2 d2s nbias vdd 0 input_core
-Xcomp d2 0 comp_a
-Cw_d2 d2 0 30f
 
 * loop A opened between d2 and d2s
 Vprobe d2s d2 dc 0 ac 0
 Iprobe 0 d2s dc 0 ac 0
 
-* output tails held where the whole amplifier holds them
-Vs3 s3 0 dc {s3} ac 0
-Vs4 s4 0 dc {s4} ac 0 180
-
-* one resistor unit at the level of R1 and R2, since the poly's resistance follows its bias to the substrate
-Vru ru 0 dc {s3 + 0.005}
+* one resistor unit at the level of R1 and R2, in case the poly's resistance follows its bias to the substrate
+""" + f"""Vru ru 0 dc {s3 + 0.005}
 Vrl rl 0 dc {s3 - 0.005}
 XRu ru rl 0 sky130_fd_pr__res_high_po_5p73 l=16.3
 
@@ -139,41 +166,17 @@ wrdata input.txt ac1.gm ac3.loop ac4.gcm ac5.gsup ac6.gtail ac1.track
 
 
 def output_deck(vdd, tail):
-    return preamble("TIARA-BIOZ model, output stage", vdd) + f"""
-Vsup vdd 0 dc {{vdd}} ac 0
-Ibias vdd ibias 10u
-Xbias ibias nbias vdd 0 bias
-Vref vref_src 0 0.5
-Rref vref_src vref 1k
-
+    return preamble("TIARA-BIOZ model, output stage", vdd) + supply() + output_stage(feedback="fb") + f"""
 * output tails as ideal sources, their conductance comes from the input stage
 It3 vdd s3 dc {tail} ac 0.5
 It4 vdd s4 dc {tail} ac 0.5 180
 
-Xout fb vref s3 s4 e1 e2 nbias vdd 0 gm_out
-Xb e1 e2 out nbias vdd 0 amp_b
-Xservo out vref e1 e2 nbias vdd 0 servo
-Xload out 0 load
-
 * loop B opened at fb
 Vinj fb out dc 0 ac 0
-
-* integrator held at the fixed gate, so the servo only loads e1 and e2
-Ehold hold 0 xservo.vfix 0 1
-Vhold hold xservo.vint dc 0
 
 * current steered from e1 to e2
 Ie1 e1 0 dc 0 ac 0
 Ie2 e2 0 dc 0 ac 0 180
-
-* wire estimates as in tiara_bioz
-Cw_s3 s3 0 100f
-Cw_s4 s4 0 100f
-Cw_e1 e1 0 60f
-Cw_e2 e2 0 60f
-Cw_out out 0 80f
-Cw_vref vref 0 80f
-Cw_nbias nbias 0 100f
 
 .control
 op
@@ -206,12 +209,7 @@ wrdata output.txt ac1.zs ac2.loop ac3.ze ac4.psup ac1.track
 
 
 def servo_deck(vdd, e1, e2, out):
-    return preamble("TIARA-BIOZ model, servo", vdd) + f"""
-Vsup vdd 0 dc {{vdd}}
-Ibias vdd ibias 10u
-Xbias ibias nbias vdd 0 bias
-Vref vref_src 0 0.5
-Rref vref_src vref 1k
+    return preamble("TIARA-BIOZ model, servo", vdd) + supply() + reference() + f"""
 Vout out 0 dc {out} ac 1
 Ve1 e1 0 dc {e1}
 Ve2 e2 0 dc {e2}
@@ -238,19 +236,9 @@ wrdata servo.txt ac1.gms ac2.y ac2.gmi
 
 def noise_decks(vdd, s3, s4, tail):
     """Input-referred noise of each stage; .noise keeps the default solver."""
-    first = preamble("TIARA-BIOZ model, input stage noise", vdd) + f"""
-Vsup vdd 0 dc {{vdd}}
-Ibias vdd ibias 10u
-Xbias ibias nbias vdd 0 bias
+    first = preamble("TIARA-BIOZ model, input stage noise", vdd) + supply() + input_stage(s3, s4, negative="cm", noisy=False) + f"""
 Vcm cm 0 dc 0.5
 Vdiff srcp cm dc 0 ac 1
-Xep srcp inp electrode scale=1 noisy=0
-Xen cm inn electrode scale=1.1 noisy=0
-Xcore inp inn s3 s4 d2 d2 nbias vdd 0 input_core
-Xcomp d2 0 comp_a
-Cw_d2 d2 0 30f
-Vs3 s3 0 dc {s3}
-Vs4 s4 0 dc {s4}
 
 * tail current difference as a voltage
 H3 h3 0 Vs3 1
@@ -263,24 +251,9 @@ wrdata noise_input.txt inoise_spectrum
 .endc
 .end
 """
-    second = preamble("TIARA-BIOZ model, output stage noise", vdd) + f"""
-Vsup vdd 0 dc {{vdd}}
-Ibias vdd ibias 10u
-Xbias ibias nbias vdd 0 bias
-Vref vref_src 0 0.5
-Rref vref_src vref 1k noisy=0
+    second = preamble("TIARA-BIOZ model, output stage noise", vdd) + supply() + output_stage(noisy=False) + f"""
 It3 vdd s3 dc {tail} ac 1
 It4 vdd s4 dc {tail}
-Xout out vref s3 s4 e1 e2 nbias vdd 0 gm_out
-Xb e1 e2 out nbias vdd 0 amp_b
-Xservo out vref e1 e2 nbias vdd 0 servo
-Xload out 0 load
-Ehold hold 0 xservo.vfix 0 1
-Vhold hold xservo.vint dc 0
-Cw_s3 s3 0 100f
-Cw_s4 s4 0 100f
-Cw_e1 e1 0 60f
-Cw_e2 e2 0 60f
 
 .control
 noise v(out) it3 {NOISE_SWEEP}
@@ -294,18 +267,9 @@ wrdata noise_output.txt inoise_spectrum
 
 def linearity_decks(vdd, s3, s4, tail):
     """DC transfer of each stage over the output range, for the records."""
-    first = preamble("TIARA-BIOZ model, input stage transfer", vdd) + f"""
-Vsup vdd 0 dc {{vdd}}
-Ibias vdd ibias 10u
-Xbias ibias nbias vdd 0 bias
+    first = preamble("TIARA-BIOZ model, input stage transfer", vdd) + supply() + input_stage(s3, s4, negative="cm") + """
 Vcm cm 0 dc 0.5
 Vdiff srcp cm dc 0
-Xep srcp inp electrode scale=1
-Xen cm inn electrode scale=1.1
-Xcore inp inn s3 s4 d2 d2 nbias vdd 0 input_core
-Xcomp d2 0 comp_a
-Vs3 s3 0 dc {s3}
-Vs4 s4 0 dc {s4}
 
 .control
 dc vdiff -15m 15m 0.25m
@@ -314,21 +278,10 @@ wrdata transfer_input.txt di
 .endc
 .end
 """
-    second = preamble("TIARA-BIOZ model, output stage transfer", vdd) + f"""
-Vsup vdd 0 dc {{vdd}}
-Ibias vdd ibias 10u
-Xbias ibias nbias vdd 0 bias
-Vref vref_src 0 0.5
-Rref vref_src vref 1k
+    second = preamble("TIARA-BIOZ model, output stage transfer", vdd) + supply() + output_stage() + f"""
 It3 vdd s3 dc {tail}
 It4 vdd s4 dc {tail}
 Idiff s4 s3 dc 0
-Xout out vref s3 s4 e1 e2 nbias vdd 0 gm_out
-Xb e1 e2 out nbias vdd 0 amp_b
-Xservo out vref e1 e2 nbias vdd 0 servo
-Xload out 0 load
-Ehold hold 0 xservo.vfix 0 1
-Vhold hold xservo.vint dc 0
 
 .control
 dc idiff -130u 130u 2u

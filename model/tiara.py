@@ -145,32 +145,26 @@ def input_noise(p, frequency, noise_in, noise_out):
     return np.sqrt(noise_in ** 2 + (noise_out / np.abs(input_transconductance(p, frequency))) ** 2)
 
 
-def lower_corner_hz(p, low=0.1, high=1e6):
-    """Frequency below the band where the gain falls 3 dB under its value at 100 kHz."""
+def band_edge_hz(p, inside, outside):
+    """Where the gain falls 3 dB under its value at 100 kHz, between a frequency in the band and one outside it."""
     target = abs(gain(p, 1e5)) / math.sqrt(2)
-    if abs(gain(p, low)) >= target:
-        return low
+    if abs(gain(p, outside)) >= target:
+        return outside
     for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(gain(p, middle)) < target:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
-
-
-def upper_corner_hz(p, low=1e5, high=1e9):
-    """Upper -3 dB frequency, relative to the gain at 100 kHz."""
-    target = abs(gain(p, 1e5)) / math.sqrt(2)
-    if abs(gain(p, high)) >= target:
-        return high
-    for _ in range(200):
-        middle = math.sqrt(low * high)
+        middle = math.sqrt(inside * outside)
         if abs(gain(p, middle)) >= target:
-            low = middle
+            inside = middle
         else:
-            high = middle
-    return math.sqrt(low * high)
+            outside = middle
+    return math.sqrt(inside * outside)
+
+
+def lower_corner_hz(p):
+    return band_edge_hz(p, inside=1e5, outside=0.1)
+
+
+def upper_corner_hz(p):
+    return band_edge_hz(p, inside=1e5, outside=1e9)
 
 
 def fit_loop(frequency, loop, poles=3, zeros=1, floor=0.3, top=None):
