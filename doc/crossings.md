@@ -73,5 +73,12 @@ The table is signoff's own (spec/table.md of the run). The drawn input_core is s
 These benches are left out because each run is long:
 - main: a 60 us transient of the whole circuit with the counter, up to 25 minutes a run.
 - thd: a 60 us transient at a 5 ns step.
+- main_long: the 660 us transient of make long-spectrum, hours a run.
+- model: the model's block fits and its comparison with the whole amplifier, which is no block's own bench.
+- model_records: the model bench with the stages' DC transfers, for make model-records.
+
+The benches logic, flow are left out as well, because no corner bears on them.
+
+The sweeps cmrr_sweep, psrr_sweep, noise_sweep are left out too, because they only draw the curves for the datasheet, and the cmrr, psrr, noise benches give their spot figures here.
 
 Full logs are in build/crossings/run/ after `make crossings`.
