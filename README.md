@@ -160,6 +160,15 @@ On a fresh machine, these two commands do the set-up and run the checks:
 
 `make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off as CI does (`bash .ci/run`). `make crossings` runs the short benches outside CI at the corners that cross process against supply, temperature and the passives, and writes the results, misses included, to doc/crossings.md.
 
+The records that are too long for CI have make targets of their own, and their results are committed.
+
+| command | writes | time |
+|---|---|---|
+| `make model-records` | doc/model.md and doc/model_gain.png, the model at the five corners | about 6 minutes |
+| `make long-spectrum` | doc/long_spectrum.png, the whole circuit with the counter over a 640 us window at tt | about 2 hours |
+| `make corner-figures` | doc/corner_figures.md, the short benches at the five corners | about 10 minutes, two runs at a time |
+| `make crossings` | doc/crossings.md | about 6 minutes, three runs at a time |
+
 `make curves` runs the sweeps in benches/curves/ (CMRR, input-referred PSRR and input noise from 10 Hz to 100 MHz) at the five corners, each run in about 20 s, and then scripts/plot_curves.py draws doc/cmrr.png, doc/psrr.png and doc/noise.png and writes the datasheet figures to doc/curves.md. With `make -j2 curves` the fifteen runs take about 3 minutes. `make area` writes the area estimate to doc/area.md, from the input core's layout and the device areas of the other cells.
 
 ## Run times
@@ -174,8 +183,9 @@ On the same machine `make layout` takes 4 s, `make wiring` 14 s, `signoff extrac
 |---|---|
 | cells/ | one SPICE subcircuit a block, with the reasons for the sizes beside the devices |
 | benches/ | ngspice decks, the shared fixture (electrodes, supply grid, load), the spectrum measurement, and the datasheet sweeps in benches/curves/ |
-| logic/ | the counter that shares the supply, and its Yosys script |
-| scripts/ | the writer of the counter's SPICE netlist, the gain, rejection and noise plots, the area estimate, the crossing runs, and the input core's layout, wiring check and picture |
+| logic/ | the counter that shares the supply, its Yosys script, its testbench and reset test, and its OpenROAD flow settings |
+| model/ | the small-signal model, its bench and its records |
+| scripts/ | the writer of the counter's SPICE netlist, the counter's bench and flow scripts, the gain, rejection, noise and spectrum plots, the per-corner figures, the area estimate, the crossing runs, and the input core's layout, wiring check and picture |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the project's own measurements and scripts, with self-made inputs in tests/cases/ |
-| doc/ | design notes, the design review, the crossing record, the curves and the area estimate |
+| doc/ | the datasheet, design notes, the design review, the model records, the crossing record, the curves, the per-corner figures and the area estimate |
