@@ -18,7 +18,8 @@ def spectrum(time, output, periods=COUNTER_PERIODS):
     """Frequencies and peak amplitudes of the output over the last whole counter periods.
 
     The window holds whole periods of the counter and the signal alike, so every line
-    falls on a bin and no window function is needed."""
+    falls on a bin. A Hann window still keeps the servo's slow settling, which is not
+    periodic in the window, from leaking into the counter's lines."""
     window = periods / COUNTER_HZ
     stop = time[-1]
     start = stop - window
@@ -27,7 +28,8 @@ def spectrum(time, output, periods=COUNTER_PERIODS):
     count = 2 ** int(math.ceil(math.log2(window / 2e-9)))
     grid = start + np.arange(count) * window / count
     values = np.interp(grid, time, output)
-    amplitudes = np.abs(np.fft.rfft(values - values.mean())) * 2 / count
+    weights = np.hanning(count + 1)[:-1]
+    amplitudes = np.abs(np.fft.rfft((values - values.mean()) * weights)) * 2 / weights.sum()
     return np.arange(len(amplitudes)) / window, amplitudes
 
 
@@ -41,14 +43,17 @@ def figures(frequency, amplitudes):
     harmonics = {round(SIGNAL_HZ * n / resolution) for n in range(1, 11)}
     counter = [k * COUNTER_HZ for k in range(1, 52) if round(k * COUNTER_HZ / resolution) not in harmonics]
     largest = max(counter, key=line)
-    others = [index for index in range(1, len(amplitudes)) if index not in harmonics and frequency[index] <= 2e6]
+    # Search the band of use for other lines, clear of the signal's Hann skirts
+    skirts = {index + step for index in harmonics for step in (-1, 0, 1)}
+    others = [index for index in range(1, len(amplitudes))
+              if index not in skirts and 1e4 <= frequency[index] <= 2e6]
     spur = max(others, key=lambda index: amplitudes[index])
     return {
         "out_amplitude_mv": 1e3 * fundamental,
         "counter_line_pct": 100 * line(largest) / fundamental,
         "counter_line_khz": largest / 1e3,
-        "largest_spur_dbc": 20 * math.log10(amplitudes[spur] / fundamental),
-        "largest_spur_khz": frequency[spur] / 1e3,
+        "largest_other_dbc": 20 * math.log10(amplitudes[spur] / fundamental),
+        "largest_other_khz": frequency[spur] / 1e3,
         "hd2_dbc": 20 * math.log10(line(2 * SIGNAL_HZ) / fundamental),
         "hd3_dbc": 20 * math.log10(line(3 * SIGNAL_HZ) / fundamental),
     }

@@ -16,12 +16,13 @@ def write_wave(path, duration, counter_amplitude, second=0.0):
     time = np.arange(0, duration, 5e-9)
     output = 0.1 * np.sin(2 * math.pi * 1e5 * time) + second * np.sin(2 * math.pi * 2e5 * time)
     output += counter_amplitude * np.sin(2 * math.pi * 5 * 1e7 / 256 * time + 0.3)
+    output += 0.005 * np.exp(-time / 130e-6)
     source = 0.005 * np.sin(2 * math.pi * 1e5 * time)
     np.savetxt(path, np.column_stack([time, output, time, source]))
 
 
 def test_known_lines(tmp_path, capsys):
-    print("spectrum: a sine with a counter line at 195 kHz and a second harmonic")
+    print("spectrum: a sine with a counter line at 195 kHz, a second harmonic and a settling tail")
     path = tmp_path / "long_wave.txt"
     write_wave(path, 660e-6, 1e-5, second=1e-3)
     assert plot_spectrum.main([str(path)]) == 0
