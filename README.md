@@ -35,7 +35,7 @@ The input core (Mi1/Mi2 with their cascodes and replicas, the NMOS mirror, R1, a
 
 ## Results
 
-The figures below come from the CI run of commit f4882cd (`bash .ci/run` on a clean clone, which runs `signoff run` on signoff/input_core.toml and signoff/tiara_bioz.toml, 2026-12-23). Every bench simulates the input core from its extracted layout, one device for each finger with its own mismatch draw, and the other blocks from their schematics with estimated wire loads. signoff labels such a mixed run "schematic" in its own tables. Each figure is the worst over the five corners (tt; ss at 1.7 V, 0 C and 70 C; ff at 1.9 V, 0 C and 70 C), and over 30 fixed-seed mismatch samples at each corner where the row says so. The model is not built, so no figure is tagged model.
+The figures below come from the CI run of commit e6422c0 (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/input_core.toml and signoff/tiara_bioz.toml, 2026-12-23). Both ended in SIGNOFF PASS. Every bench simulates the input core from its extracted layout, one device for each finger with its own mismatch draw, and the other blocks from their schematics with estimated wire loads. signoff labels such a mixed run "schematic" in its own tables, and this page calls it "extracted core". Each figure is the worst over the five corners (tt; ss at 1.7 V, 0 C and 70 C; ff at 1.9 V, 0 C and 70 C), and over 30 fixed-seed mismatch samples at each corner where the row says so. Figures tagged model come from the Python model, fitted at each corner to block simulations of the same netlists.
 
 | row | limit | result | where | netlist | status |
 |---|---|---|---|---|---|
@@ -55,10 +55,14 @@ The figures below come from the CI run of commit f4882cd (`bash .ci/run` on a cl
 | start-up, supply ramp to within 10 mV | at most 5 ms | 0.31 ms | ss_cold | extracted core | met |
 | whole circuit with the counter, tt | 19.6 to 20.4 V/V | 20.03 to 20.03 V/V | both 50 Hz peaks | extracted core | met |
 | whole circuit with the counter | 19.6 to 20.4 V/V | 19.91 to 20.07 V/V | ss_cold lowest | extracted core | met |
+| model against the transistors, gain at 100 kHz | at most 0.2 dB | 0.0003 to 0.0015 dB | tt largest | model | met |
+| counter bench, mismatches | 0 | 0 | | RTL | met |
+| counter reset test, unknown outputs | 0 | 0 | | RTL | met |
+| counter setup slack, slow and fast corners, 5% derate | at least 0 ns | 78.18 and 79.41 ns | | routed counter | met |
+| counter hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.933 and 0.273 ns | | routed counter | met |
+| counter routing DRC and antenna violations | 0 | 0 | | routed counter | met |
 | THD at 100 kHz, 200 mVpp (stretch) | at most -60 dBc | -63.5 dBc | ss_cold | extracted core | met |
 | output offset, mismatch at tt (stretch) | at most 5 mV | 14.91 mV | sample 25 | extracted core | not met |
-| model agreement | at most 0.2 dB | | | | model not built |
-| counter bench, reset test and flow | | | | | not built |
 
 The project's own rows were met in the same run.
 
@@ -73,8 +77,11 @@ The project's own rows were met in the same run.
 | phase of the output against the source at 100 kHz, main bench | at most 10 deg | 2.2 deg | ss_hot |
 | recovery after a 200 mV, 300 us overload of either sign or a 0.3 V common-mode step | at most 2 ms | 0.83 ms | ss_cold, -200 mV |
 | the same, 30 mismatch samples at ff_hot | at most 2 ms | 0.71 ms | sample 28 |
+| the model's gain at 10 kHz, the lower edge of the band | 19.6 to 20.4 V/V | 19.89 to 19.99 V/V (model) | ff_cold lowest |
 
-The largest counter line at the output was 0.0095% of the fundamental (ss_cold), against 0.1%. The planted R2 fault in that run failed to apply, because the patch had not followed a change to gm_out's netlist. The patch was rebased in the next commit, and the CI run of 99a8575 caught it: gain_100k read 15.96 to 16.05 V/V at the five corners. signoff/input_core.toml passed whole in the same run (DRC, LVS, extraction, loop A's phase margin on the core, and the layout fault caught).
+The three planted faults of this configuration were caught: R2 built from four units (gain_100k read 15.96 to 16.05 V/V), the integrator capacitor cut to a tenth (the model's gain at 10 kHz read 13.03 to 16.76 V/V), and the counter's reset slip (2569 unknown bits). signoff/input_core.toml passed whole in the same run (DRC, LVS, extraction, loop A's phase margin on the core, and the layout fault caught).
+
+The main bench prints the largest counter line that a least-squares fit finds at the output, 0.0095% of the fundamental (ss_cold), against a design aim of 0.1%. Its one-period window also takes in the servo's settling from the start of the run, so that figure is an upper bound. The long spectrum below resolves the lines themselves.
 
 Margins are judged on 300 samples a corner, not on the 30 of CI. On the extracted core the worst CMRR of 1500 samples is 73.8 dB (ss_cold) and the gain lies within 19.64 to 20.33 V/V (doc/design_notes.md, extracted core against the schematic). Everything that is open stands in signoff/pending, and the runs at the crossing corners are in doc/crossings.md.
 
@@ -82,7 +89,7 @@ Margins are judged on 300 samples a corner, not on the 30 of CI. On the extracte
 
 ![Differential gain against frequency at the five corners](doc/gain.png)
 
-The curves are the ac bench at each corner in the CI run of commit f4882cd, with the extracted core, drawn by scripts/plot_gain.py (`python3 scripts/plot_gain.py --runs DIR`, or `make plots` on the last sign-off in build/). The high-pass corner sits near 1.2 kHz at tt, 1.0 kHz at ss and 1.5 kHz at ff (carrier bench), and the upper -3 dB point between 4.7 and 7.0 MHz.
+The curves are the ac bench at each corner in the CI run of commit e6422c0, with the extracted core, drawn by scripts/plot_gain.py (`python3 scripts/plot_gain.py --runs DIR`, or `make plots` on the last sign-off in build/). The high-pass corner sits near 1.2 kHz at tt, 1.0 kHz at ss and 1.5 kHz at ff (carrier bench), and the upper -3 dB point between 4.7 and 7.0 MHz.
 
 ## Input core layout
 
@@ -173,7 +180,7 @@ The records that are too long for CI have make targets of their own, and their r
 
 ## Run times
 
-In the CI run of commit 99a8575 on the 8-core machine, which gave the same figures and caught the R2 fault, `bash .ci/run` took 33.1 minutes of wall time (36.0 minutes for f4882cd). That is over the 30-minute aim, and signoff/pending lists it. Each 45 us run of the main bench took 15 to 17 minutes, with ten of them sharing the machine, so the bench allows 30 minutes. The extracted core has about 450 transistors where the schematic had 45, which is most of the time. The sign-off is about 200 CPU-minutes of ngspice, so a machine with two cores takes about four times as long. The design notes (main bench time with the extracted core) say what was tried to shorten it.
+In the CI run of commit e6422c0 on the 8-core machine, `bash .ci/run` took 22.6 minutes of wall time, against the 30-minute aim, with one more ngspice run (the long spectrum) sharing the machine throughout. Its spec check of tiara_bioz took 20.7 minutes and the three faults 53 s. Each 45 us run of the main bench took 8.2 to 10.1 minutes, with ten of them sharing the machine, and the bench allows 30 minutes. Before the transient benches moved to ngspice's KLU solver, the same runs took 15 to 17 minutes and CI 33.1 minutes (CI run of 99a8575). The extracted core has about 450 transistors where the schematic had 45, which is most of the time. A machine with two cores takes about four times as long.
 
 On the same machine `make layout` takes 4 s, `make wiring` 14 s, `signoff extract signoff/input_core.toml input_core` 14 to 20 s, and the whole `signoff run signoff/input_core.toml` about a minute.
 

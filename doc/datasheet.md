@@ -49,7 +49,7 @@ The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.7 V, 0 and 70 C, pas
 
 Every figure comes from the whole amplifier with the input core simulated from its extracted layout and the other blocks from their schematics with estimated wire loads. The table tags these "extracted core". signoff prints "schematic" for such runs in its own output, because not every block is extracted. The run column names where each figure was made:
 
-- CI run of f4882cd: the project's `bash .ci/run`, whose figures are in the README (the CI run of 99a8575 gave the same figures).
+- CI run of e6422c0: the project's `bash .ci/run`, whose figures are in the README.
 - make corner-figures at dd96608: doc/corner_figures.md, nominal runs at the five corners.
 - make curves at 273e9da: doc/curves.md, sweeps from 10 Hz to 100 MHz at the five corners.
 - make model-records at afc2886: doc/model.md, the model fitted to block simulations at the five corners.
@@ -57,22 +57,22 @@ Every figure comes from the whole amplifier with the input core simulated from i
 | parameter | conditions | min | typ | max | unit | limit | netlist | run |
 |---|---|---|---|---|---|---|---|---|
 | gain | 100 kHz | 19.93 | 20.03 | 20.06 | V/V | 19.6 to 20.4 | extracted core | make corner-figures at dd96608 |
-| gain, mismatch run | 100 kHz | 19.80 | | 20.28 | V/V | 19.6 to 20.4 | extracted core | CI run of f4882cd |
+| gain, mismatch run | 100 kHz | 19.80 | | 20.28 | V/V | 19.6 to 20.4 | extracted core | CI run of e6422c0 |
 | gain | 10 kHz | 19.89 | 19.98 | 19.98 | V/V | | extracted core | make corner-figures at dd96608 |
 | gain | 100 kHz, ±10 mV electrode offset | 19.90 | 20.02, 20.04 | 20.06 | V/V | 19.6 to 20.4 | extracted core | make corner-figures at dd96608 |
-| gain spread | common mode 0.45 and 0.55 V, ±10 mV electrode offset | | | 0.29 | % | at most 0.5 | extracted core | CI run of f4882cd |
-| gain with the counter running | 100 kHz transient, both 50 Hz peaks | 19.91 | 20.03 | 20.07 | V/V | 19.6 to 20.4 | extracted core | CI run of f4882cd |
+| gain spread | common mode 0.45 and 0.55 V, ±10 mV electrode offset | | | 0.29 | % | at most 0.5 | extracted core | CI run of e6422c0 |
+| gain with the counter running | 100 kHz transient, both 50 Hz peaks | 19.91 | 20.03 | 20.07 | V/V | 19.6 to 20.4 | extracted core | CI run of e6422c0 |
 | upper -3 dB bandwidth | relative to the gain at 100 kHz | 4.66 | 6.31 | 7.02 | MHz | at least 1.5 | extracted core | make corner-figures at dd96608 |
 | 50 Hz rejection | gain at 10 kHz over gain at 50 Hz | 26.0 | 28.0 | 30.2 | dB | at least 20 | extracted core | make corner-figures at dd96608 |
 | 50 Hz rejection | ±10 mV electrode offset | 24.1 | 26.7, 27.9 | 29.8 | dB | at least 20 | extracted core | make corner-figures at dd96608 |
-| 50 Hz rejection | from the high-pass time constant, 200 mVpp output at 100 kHz | 25.6 | | | dB | at least 20 | extracted core | CI run of f4882cd |
-| high-pass corner | carrier bench | 1.0 | 1.2 | 1.5 | kHz | | extracted core | CI run of f4882cd |
+| 50 Hz rejection | from the high-pass time constant, 200 mVpp output at 100 kHz | 25.6 | | | dB | at least 20 | extracted core | CI run of e6422c0 |
+| high-pass corner | carrier bench | 1.0 | 1.2 | 1.5 | kHz | | extracted core | CI run of e6422c0 |
 | gain, model | 10 kHz | 19.89 | 19.99 | 19.99 | V/V | 19.6 to 20.4 | model | make model-records at afc2886 |
 | high-pass corner, model | Gm_s·Gm_i·(R2/2 + 1/gm_Mo)/(2πC) | 0.99 | 1.25 | 1.61 | kHz | | model | make model-records at afc2886 |
 | model against transistors | magnitude of the gain difference at 100 kHz | 0.0003 | 0.0015 | 0.0015 | dB | at most 0.2 | model | make model-records at afc2886 |
 | CMRR | 10 kHz | 106.0 | 107.7 | 110.6 | dB | | extracted core | make curves at 273e9da |
 | CMRR | 100 kHz | 86.0 | 87.7 | 90.6 | dB | at least 65 | extracted core | make corner-figures at dd96608 |
-| CMRR, mismatch run | 100 kHz | 75.6 | | | dB | at least 65 | extracted core | CI run of f4882cd |
+| CMRR, mismatch run | 100 kHz | 75.6 | | | dB | at least 65 | extracted core | CI run of e6422c0 |
 | CMRR | 1 MHz | 65.8 | 67.7 | 70.6 | dB | | extracted core | make curves at 273e9da |
 | PSRR, input-referred | 10 kHz | 93.6 | 94.3 | 96.2 | dB | at least 60 | extracted core | make corner-figures at dd96608 |
 | PSRR, input-referred | 1 MHz | 62.1 | 69.2 | 77.8 | dB | at least 35 | extracted core | make corner-figures at dd96608 |
@@ -87,15 +87,15 @@ Every figure comes from the whole amplifier with the input core simulated from i
 | servo phase margin | | 89.2 | 89.3 | 89.4 | deg | at least 45 | extracted core | make corner-figures at dd96608 |
 | start-up | supply ramp from zero until out stays within 10 mV of vref | 0.21 | 0.26 | 0.31 | ms | at most 5 | extracted core | make corner-figures at dd96608 |
 | start-up | ±10 mV electrode offset | 0.28 | 0.37, 0.43 | 0.54 | ms | at most 5 | extracted core | make corner-figures at dd96608 |
-| THD | 100 kHz, 200 mVpp output | | | -63.5 | dBc | at most -60 (stretch) | extracted core | CI run of f4882cd |
+| THD | 100 kHz, 200 mVpp output | | | -63.5 | dBc | at most -60 (stretch) | extracted core | CI run of e6422c0 |
 | output offset from vref | no mismatch | 0.003 | 0.013 | 0.038 | mV | | extracted core | make corner-figures at dd96608 |
-| output offset from vref, mismatch run | tt only | | | 14.91 | mV | at most 5 (stretch), not met | extracted core | CI run of f4882cd |
-| overload recovery | 200 mV differential of either sign or 0.3 V common-mode step, 300 us | | | 0.83 | ms | at most 2 | extracted core | CI run of f4882cd |
-| overload recovery, mismatch run | ff_hot only | | | 0.71 | ms | at most 2 | extracted core | CI run of f4882cd |
+| output offset from vref, mismatch run | tt only | | | 14.91 | mV | at most 5 (stretch), not met | extracted core | CI run of e6422c0 |
+| overload recovery | 200 mV differential of either sign or 0.3 V common-mode step, 300 us | | | 0.83 | ms | at most 2 | extracted core | CI run of e6422c0 |
+| overload recovery, mismatch run | ff_hot only | | | 0.71 | ms | at most 2 | extracted core | CI run of e6422c0 |
 | output range | linear, about vref | 0.3 | | 0.7 | V | | | design range, see below |
 | static nonlinearity, model | 0.3 to 0.7 V out, largest deviation from a straight line | 0.06 | 0.16 | 0.94 | mV | | model | make model-records at afc2886 |
-| drain cascode headroom | 200 mVpp output, common mode at its trough | 180 | | | mV | at least 100 | extracted core | CI run of f4882cd |
-| counter line at the output | largest line, relative to the 100 kHz fundamental | | | 0.0095 | % | at most 0.1 | extracted core | CI run of f4882cd |
+| drain cascode headroom | 200 mVpp output, common mode at its trough | 180 | | | mV | at least 100 | extracted core | CI run of e6422c0 |
+| counter line at the output | largest line, relative to the 100 kHz fundamental | | | 0.0095 | % | at most 0.1 | extracted core | CI run of e6422c0 |
 
 Where a typical entry holds two figures, they are for -10 mV and +10 mV of electrode offset. The high-pass corner is 1.0 kHz at both ss corners, 1.2 kHz at tt and 1.5 kHz at both ff corners. Overload recovery is counted from the release of a differential overload and from the first edge of the common-mode step, until the output stays within 10 mV of its own level before the overload. No transistor bench drives the whole output range of 0.3 to 0.7 V. The distortion, headroom and counter rows are measured at 200 mVpp (0.4 to 0.6 V). Over the whole range, the model composes the DC transfers of the input and output stages, and their largest deviation from a straight line is 0.94 mV at ff_hot (0.23% of the range). That figure is static and leaves out the servo and every dynamic term.
 
@@ -131,7 +131,7 @@ Gain and phase from 1 Hz to 100 MHz at the five corners, the model as lines and 
 
 ![Differential gain against frequency at the five corners](gain.png)
 
-Gain at the five corners, drawn by scripts/plot_gain.py from the ac bench of the CI run of f4882cd (extracted core).
+Gain at the five corners, drawn by scripts/plot_gain.py from the ac bench of the CI run of e6422c0 (extracted core).
 
 ![CMRR against frequency at the five corners](cmrr.png)
 
