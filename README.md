@@ -81,7 +81,7 @@ The project's own rows were met in the same run.
 
 The three planted faults of this configuration were caught: R2 built from four units (gain_100k read 15.96 to 16.05 V/V), the integrator capacitor cut to a tenth (the model's gain at 10 kHz read 13.03 to 16.76 V/V), and the counter's reset slip (2569 unknown bits). signoff/input_core.toml passed whole in the same run (DRC, LVS, extraction, loop A's phase margin on the core, and the layout fault caught).
 
-The main bench prints the largest counter line that a least-squares fit finds at the output, 0.0095% of the fundamental (ss_cold), against a design aim of 0.1%. Its one-period window also takes in the servo's settling from the start of the run, so that figure is an upper bound. The long spectrum below resolves the lines themselves.
+The main bench prints the largest counter line that a least-squares fit finds at the output, 0.0095% of the fundamental (ss_cold), against a design aim of 0.1%. Its one-period window also takes in the servo's settling from the start of the run, so that figure is an upper bound. The long spectrum resolves the lines themselves.
 
 Margins are judged on 300 samples a corner, not on the 30 of CI. On the extracted core the worst CMRR of 1500 samples is 73.8 dB (ss_cold) and the gain lies within 19.64 to 20.33 V/V (doc/design_notes.md, extracted core against the schematic). Everything that is open stands in signoff/pending, and the runs at the crossing corners are in doc/crossings.md.
 
@@ -90,6 +90,12 @@ Margins are judged on 300 samples a corner, not on the 30 of CI. On the extracte
 ![Differential gain against frequency at the five corners](doc/gain.png)
 
 The curves are the ac bench at each corner in the CI run of commit e6422c0, with the extracted core, drawn by scripts/plot_gain.py (`python3 scripts/plot_gain.py --runs DIR`, or `make plots` on the last sign-off in build/). The high-pass corner sits near 1.2 kHz at tt, 1.0 kHz at ss and 1.5 kHz at ff (carrier bench), and the upper -3 dB point between 4.7 and 7.0 MHz.
+
+## Long spectrum
+
+![Output spectrum of the whole circuit with the counter, 640 us window at tt](doc/long_spectrum.png)
+
+`make long-spectrum` runs the whole circuit with the counter for 660 us at tt on the extracted core, and scripts/plot_spectrum.py takes the last 640 us with a Hann window. In the run of b7d3fff (97 minutes) the second and third harmonics are -77.3 and -87.3 dBc, and the largest counter line is -126 dBc (5.2e-5% of the fundamental) at 1601.6 kHz, far below the 0.1% aim. The rise below 80 kHz is the servo settling from the start of the run (design notes, long spectrum).
 
 ## Input core layout
 

@@ -95,7 +95,9 @@ Every figure comes from the whole amplifier with the input core simulated from i
 | output range | linear, about vref | 0.3 | | 0.7 | V | | | design range, see below |
 | static nonlinearity, model | 0.3 to 0.7 V out, largest deviation from a straight line | 0.06 | 0.16 | 0.94 | mV | | model | make model-records at afc2886 |
 | drain cascode headroom | 200 mVpp output, common mode at its trough | 180 | | | mV | at least 100 | extracted core | CI run of e6422c0 |
-| counter line at the output | largest line, relative to the 100 kHz fundamental | | | 0.0095 | % | at most 0.1 | extracted core | CI run of e6422c0 |
+| counter line at the output | largest line by a least-squares fit over one counter period, an upper bound | | | 0.0095 | % | at most 0.1 | extracted core | CI run of e6422c0 |
+| counter line at the output | largest line in a 640 us Hann-windowed spectrum at tt | | 5.2e-5 | | % | at most 0.1 | extracted core | make long-spectrum at b7d3fff |
+| harmonics at the output | 100 kHz, 200 mVpp, 640 us spectrum at tt | | -77.3, -87.3 | | dBc | | extracted core | make long-spectrum at b7d3fff |
 
 Where a typical entry holds two figures, they are for -10 mV and +10 mV of electrode offset. The high-pass corner is 1.0 kHz at both ss corners, 1.2 kHz at tt and 1.5 kHz at both ff corners. Overload recovery is counted from the release of a differential overload and from the first edge of the common-mode step, until the output stays within 10 mV of its own level before the overload. No transistor bench drives the whole output range of 0.3 to 0.7 V. The distortion, headroom and counter rows are measured at 200 mVpp (0.4 to 0.6 V). Over the whole range, the model composes the DC transfers of the input and output stages, and their largest deviation from a straight line is 0.94 mV at ff_hot (0.23% of the range). That figure is static and leaves out the servo and every dynamic term.
 
@@ -144,6 +146,10 @@ Input-referred PSRR, drawn by scripts/plot_curves.py from make curves at 273e9da
 ![Input-referred noise density at the five corners](noise.png)
 
 Input-referred noise density, drawn by scripts/plot_curves.py from make curves at 273e9da (extracted core).
+
+![Output spectrum with the counter running](long_spectrum.png)
+
+Output spectrum over 640 us at tt with the counter running, drawn by scripts/plot_spectrum.py from make long-spectrum at b7d3fff (extracted core). The rise below 80 kHz is the servo settling from the start of the run.
 
 ![Input core layout](input_core_layout.png)
 

@@ -274,3 +274,9 @@ The counter's reset slip (tests/faults/counter_reset_slip.patch, the clear writt
 CI took 33.1 minutes (CI run of 99a8575), over its 30-minute aim, and the ten extracted main runs set that time. The transient benches now use ngspice's KLU solver in place of its default. A 12 us slice of the main bench at ss_cold took 188.5 s with KLU and 228.1 s without, two side by side, and the two outputs differ by at most 7.7 uV over the slice, about 5e-5 of the swing (`signoff sim` of both decks on 2d58962). The idd, startup, carrier, headroom and overload decks gave the same figures to every printed digit with either solver at tt. Only the transient decks use KLU, since it breaks .noise. A whole 45 us main run at tt with KLU took 467 s and read 20.032 V/V, 1.77 degrees and a largest counter line of 0.0020% (`signoff sim` on b7d3fff, two runs side by side). The time that CI saves is in the README.
 
 A looser tolerance was tried as well and not kept. With reltol = 1e-3 in the main deck, the same run took 254 s and read the same gain and phase to five digits, but the counter's top bit rose at 11.45 us instead of 12.95 us. The counter had lost 15 counts, so the transistor-level logic is not simulated faithfully at that tolerance, and the bench keeps the project's 1e-4.
+
+## Long spectrum of the whole circuit
+
+`make long-spectrum` runs the main deck for 660 us at tt (line phase 90) and takes the last 25 counter periods, 640 us, so that the counter's lines (multiples of 39.0625 kHz) and the signal's harmonics (multiples of 100 kHz) all fall on bins of 1.5625 kHz. The run on the extracted core took 97 minutes (deck of b7d3fff, KLU, alone on the machine for most of its length). It read a gain of 20.032 V/V and 1.77 degrees. With a Hann window the second harmonic is -77.3 dBc, the third -87.3 dBc, and the largest counter line lies at 1601.6 kHz (the 41st) at 5.2e-5% of the fundamental, -126 dBc. No counter line in the band reaches -110 dBc. An earlier run on the core's schematic with the default solver (deck of 0fbd704, 63 minutes) gave the same harmonics within 0.05 dB and a largest counter line of 4.5e-5%, at the same frequency.
+
+The first cut of the spectrum used no window, and read 0.013% at 39.06 kHz. The main bench's least-squares fit of the same run reads 0.0036% there. Both come from the servo's settling from the start of the run (a time constant near 130 us), which is not periodic in the window and leaks into the lowest counter lines. The Hann window takes it out, and the plot script's test now includes such a settling tail. The main bench's counter_line_pct (0.0095% at worst in CI) is therefore an upper bound set by the settling, not by the counter. Below about 80 kHz the spectrum shows the settling's skirt (-100 dBc at 10.9 kHz).
