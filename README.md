@@ -177,7 +177,7 @@ The records that are too long for CI have make targets of their own, and their r
 
 | command | writes | time |
 |---|---|---|
-| `make model-records` | doc/model.md and doc/model_gain.png, the model at the five corners | about 6 minutes |
+| `make model-records` | doc/model.md and doc/model_gain.png, the model at the five corners | about 8 minutes |
 | `make long-spectrum` | doc/long_spectrum.png, the whole circuit with the counter over a 640 us window at tt | about 2 hours |
 | `make corner-figures` | doc/corner_figures.md, the short benches at the five corners | about 10 minutes, two runs at a time |
 | `make crossings` | doc/crossings.md | about 6 minutes, three runs at a time |

@@ -52,7 +52,7 @@ Every figure comes from the whole amplifier with the input core simulated from i
 - CI run of e6422c0: the project's `bash .ci/run`, whose figures are in the README.
 - make corner-figures at dd96608: doc/corner_figures.md, nominal runs at the five corners.
 - make curves at 273e9da: doc/curves.md, sweeps from 10 Hz to 100 MHz at the five corners.
-- make model-records at afc2886: doc/model.md, the model fitted to block simulations at the five corners.
+- make model-records at 9d25156: doc/model.md, the model fitted to block simulations at the five corners.
 
 | parameter | conditions | min | typ | max | unit | limit | netlist | run |
 |---|---|---|---|---|---|---|---|---|
@@ -67,9 +67,9 @@ Every figure comes from the whole amplifier with the input core simulated from i
 | 50 Hz rejection | ±10 mV electrode offset | 24.1 | 26.7, 27.9 | 29.8 | dB | at least 20 | extracted core | make corner-figures at dd96608 |
 | 50 Hz rejection | from the high-pass time constant, 200 mVpp output at 100 kHz | 25.6 | | | dB | at least 20 | extracted core | CI run of e6422c0 |
 | high-pass corner | carrier bench | 1.0 | 1.2 | 1.5 | kHz | | extracted core | CI run of e6422c0 |
-| gain, model | 10 kHz | 19.89 | 19.99 | 19.99 | V/V | 19.6 to 20.4 | model | make model-records at afc2886 |
-| high-pass corner, model | Gm_s·Gm_i·(R2/2 + 1/gm_Mo)/(2πC) | 0.99 | 1.25 | 1.61 | kHz | | model | make model-records at afc2886 |
-| model against transistors | magnitude of the gain difference at 100 kHz | 0.0003 | 0.0015 | 0.0015 | dB | at most 0.2 | model | make model-records at afc2886 |
+| gain, model | 10 kHz | 19.89 | 19.99 | 19.99 | V/V | 19.6 to 20.4 | model | make model-records at 9d25156 |
+| high-pass corner, model | Gm_s·Gm_i·(R2/2 + 1/gm_Mo)/(2πC) | 0.99 | 1.25 | 1.61 | kHz | | model | make model-records at 9d25156 |
+| model against transistors | magnitude of the gain difference at 100 kHz | 0.0003 | 0.0015 | 0.0015 | dB | at most 0.2 | model | make model-records at 9d25156 |
 | CMRR | 10 kHz | 106.0 | 107.7 | 110.6 | dB | | extracted core | make curves at 273e9da |
 | CMRR | 100 kHz | 86.0 | 87.7 | 90.6 | dB | at least 65 | extracted core | make corner-figures at dd96608 |
 | CMRR, mismatch run | 100 kHz | 75.6 | | | dB | at least 65 | extracted core | CI run of e6422c0 |
@@ -93,7 +93,7 @@ Every figure comes from the whole amplifier with the input core simulated from i
 | overload recovery | 200 mV differential of either sign or 0.3 V common-mode step, 300 us | | | 0.83 | ms | at most 2 | extracted core | CI run of e6422c0 |
 | overload recovery, mismatch run | ff_hot only | | | 0.71 | ms | at most 2 | extracted core | CI run of e6422c0 |
 | output range | linear, about vref | 0.3 | | 0.7 | V | | | design range, see below |
-| static nonlinearity, model | 0.3 to 0.7 V out, largest deviation from a straight line | 0.06 | 0.16 | 0.94 | mV | | model | make model-records at afc2886 |
+| static nonlinearity, model | 0.3 to 0.7 V out, largest deviation from a straight line | 0.06 | 0.16 | 0.94 | mV | | model | make model-records at 9d25156 |
 | drain cascode headroom | 200 mVpp output, common mode at its trough | 180 | | | mV | at least 100 | extracted core | CI run of e6422c0 |
 | counter line at the output | largest line by a least-squares fit over one counter period, an upper bound | | | 0.0095 | % | at most 0.1 | extracted core | CI run of e6422c0 |
 | counter line at the output | largest line in a 640 us Hann-windowed spectrum at tt | | 5.2e-5 | | % | at most 0.1 | extracted core | make long-spectrum at b7d3fff |
@@ -129,7 +129,7 @@ Note that the drawn core is 8.3 times its own device area, because it has a guar
 
 ![Gain and phase against frequency, model and transistors](model_gain.png)
 
-Gain and phase from 1 Hz to 100 MHz at the five corners, the model as lines and the transistors as dots, drawn by model/records.py from make model-records at afc2886 (extracted core). Above about 2 MHz the model leaves out the input capacitance and the poles past the fitted range of its loops.
+Gain and phase from 1 Hz to 100 MHz at the five corners, the model as lines and the transistors as dots, drawn by model/records.py from make model-records at 9d25156 (extracted core). Above about 2 MHz the model leaves out the input capacitance and the poles past the fitted range of its loops.
 
 ![Differential gain against frequency at the five corners](gain.png)
 
