@@ -253,7 +253,7 @@ Fix: the patch was rebased on the current netlist (975c0f6), and the CI run of 9
 
 ## Model against the transistors
 
-The model bench (model/bench.py) simulates four blocks at each corner and fits the model's parameters to them: the input stage (bias, input core, loop A's capacitor) with s3 and s4 held where the whole amplifier holds them, the output stage (gm_out, amplifier B and the servo with its integrator held) fed by ideal tails, the servo alone, and one resistor unit. It also runs the whole amplifier's ac deck, which is the comparison.
+The model bench (model/bench.py) simulates four blocks at each corner and fits the model's parameters to them: the input stage (bias, input core, loop A's capacitor) with s3 and s4 held where the whole amplifier holds them, the output stage (gm_out, amplifier B and the servo with its integrator held) fed by ideal tails, the servo alone, and one resistor unit. It also runs the whole amplifier's ac deck, which is the comparison. Only that deck has the bench fixture's supply grid, like the ac bench. The block decks take the supply straight from {vdd}, and they isolate each block with ideal sources where its neighbours would be: s3 and s4 are held by voltage sources in the input stage's deck, the output stage's tails are ideal current sources, and the integrator node is held while the output stage is measured. These stand-ins are for fitting only. The figure that a row judges compares the model with the whole amplifier, which has none of them.
 
 The first cut took the midband gain as R2/R1 times the closed-loop shares of loops A and B, and the servo as a plain integrator. It read 19.72 V/V at tt against 20.03 V/V on the transistors, 0.14 dB apart (`signoff sim signoff/tiara_bioz.toml model --corner tt` on a draft of 48e10c7). Three terms were missing.
 
