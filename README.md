@@ -149,6 +149,8 @@ The model bench (model/bench.py, bench `model`) writes its own decks through sig
 
 ![Gain and phase against frequency, model and transistors](doc/model_gain.png)
 
+The plot is from `make model-records` at 9d25156, with the model as lines and the whole amplifier's ac deck as dots, at the five corners (extracted core). Above about 2 MHz the model leaves out the input capacitance and the poles past the fitted range of its loops.
+
 ## Counter
 
 The 8-bit counter in logic/counter.sv runs at 10 MHz on the same supply grid as the amplifier, and the main bench simulates its transistors. Its logic has three checks of its own, all run by signoff in CI.
