@@ -188,7 +188,7 @@ The records that are too long for CI have make targets of their own, and their r
 
 ## Run times
 
-In the CI run of commit e6422c0 on the 8-core machine, `bash .ci/run` took 22.6 minutes of wall time, against the 30-minute aim, with one more ngspice run (the long spectrum) sharing the machine throughout. Its spec check of tiara_bioz took 20.7 minutes and the three faults 53 s. Each 45 us run of the main bench took 8.2 to 10.1 minutes, with ten of them sharing the machine, and the bench allows 30 minutes. Before the transient benches moved to ngspice's KLU solver, the same runs took 15 to 17 minutes and CI 33.1 minutes (CI run of 99a8575). The extracted core has about 450 transistors where the schematic had 45, which is most of the time. A machine with two cores takes about four times as long.
+In the CI run of commit e6422c0 on the 8-core machine, `bash .ci/run` took 22.6 minutes of wall time, against the 30-minute aim, with one more ngspice run (the long spectrum) sharing the machine throughout. Its spec check of tiara_bioz took 20.7 minutes and the three faults 53 s. A second CI run, of bb5e08e on a clean clone with nothing else running, was green as well and took 24.8 minutes (spec check 22.9 minutes). Each 45 us run of the main bench took 8.2 to 10.1 minutes, with ten of them sharing the machine, and the bench allows 30 minutes. Before the transient benches moved to ngspice's KLU solver, the same runs took 15 to 17 minutes and CI 33.1 minutes (CI run of 99a8575). The extracted core has about 450 transistors where the schematic had 45, which is most of the time. A machine with two cores takes about four times as long.
 
 On the same machine `make layout` takes 4 s, `make wiring` 14 s, `signoff extract signoff/input_core.toml input_core` 14 to 20 s, and the whole `signoff run signoff/input_core.toml` about a minute.
 
