@@ -3,6 +3,7 @@
 .include ../cells/tiara_bioz.spice
 
 .param vdd=1.8
+.param larger_on_inp=0
 
 * supply and bias
 Vsup supply 0 dc {vdd}
@@ -16,8 +17,8 @@ Vcm cm vssa dc 0.5
 Vdp srcp cm dc 0 sin(0 2.5m 100k)
 Vdn srcn cm dc 0 sin(0 2.5m 100k 0 0 180)
 Vstep step srcp pwl(0 0 20u 0 20.1u 2m)
-Xep step inp electrode scale=1
-Xen srcn inn electrode scale=1.1
+Xep step inp electrode scale={1+0.1*larger_on_inp}
+Xen srcn inn electrode scale={1.1-0.1*larger_on_inp}
 
 Xdut inp inn vref ibias out vdda vssa tiara_bioz
 Xload out vssa load

@@ -1,8 +1,9 @@
-* TIARA-BIOZ common-mode rejection at 100 kHz
+* TIARA-BIOZ common-mode rejection at 100 kHz and 1 MHz
 .include fixture.spice
 .include ../cells/tiara_bioz.spice
 
 .param vdd=1.8
+.param larger_on_inp=0
 
 * supply and bias
 Vsup supply 0 dc {vdd}
@@ -15,21 +16,23 @@ Rref vref_src vref 1k
 Vcm cm vssa dc 0.5 ac 0
 Vdp srcp cm dc 0 ac 0.5
 Vdn srcn cm dc 0 ac 0.5 180
-Xep srcp inp electrode scale=1
-Xen srcn inn electrode scale=1.1
+Xep srcp inp electrode scale={1+0.1*larger_on_inp}
+Xen srcn inn electrode scale={1.1-0.1*larger_on_inp}
 
 Xdut inp inn vref ibias out vdda vssa tiara_bioz
 Xload out vssa load
 
 .control
-ac lin 1 100k 100k
+ac dec 1 100k 1meg
 let diff = abs(v(out)-v(vssa))
 alter vdp acmag=0
 alter vdn acmag=0
 alter vcm acmag=1
-ac lin 1 100k 100k
+ac dec 1 100k 1meg
 let common = abs(v(out)-v(vssa))
-let cmrr_100k_db = 20*log10(ac1.diff/common)
-print cmrr_100k_db
+let cmrr_db = 20*log10(ac1.diff/common)
+let cmrr_100k_db = cmrr_db[0]
+let cmrr_1m_db = cmrr_db[1]
+print cmrr_100k_db cmrr_1m_db
 .endc
 .end

@@ -6,6 +6,7 @@
 .include ../cells/gm_out.spice
 
 .param vdd=1.8
+.param larger_on_inp=0
 
 * supply and bias
 Vsup supply 0 dc {vdd}
@@ -16,8 +17,8 @@ Rref vref_src vref 1k
 
 * quiet inputs
 Vcm cm vssa dc 0.5
-Xep cm inp electrode scale=1
-Xen cm inn electrode scale=1.1
+Xep cm inp electrode scale={1+0.1*larger_on_inp}
+Xen cm inn electrode scale={1.1-0.1*larger_on_inp}
 
 * core with its next stages: loop A's capacitor on d2, the output transconductor on s3/s4 with loop B open
 Xbias ibias nbias vdda vssa bias

@@ -1,7 +1,8 @@
 * Bench fixture
 
 * electrode, 1 kOhm in series with 51 kOhm || 47 nF
-* scale = 1.1 gives exactly 10% more impedance at every frequency.
+* scale = 1.1 gives exactly 10% more impedance at every frequency. The benches put
+* the larger electrode on inn, or on inp with larger_on_inp = 1.
 .subckt electrode a b scale=1 noisy=1
 Rs a m {1k*scale} noisy={noisy}
 Rp m b {51k*scale} noisy={noisy}

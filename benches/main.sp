@@ -4,6 +4,7 @@
 .include ../build/counter.spice
 
 .param vdd=1.8
+.param larger_on_inp=0
 .param line_phase=90
 
 * supply and bias
@@ -17,8 +18,8 @@ Rref vref_src vref 1k
 Vcm cm 0 dc 0.5 sin(0.5 0.05 50 0 0 {line_phase})
 Vdp srcp cm dc 0 sin(0 2.5m 100k)
 Vdn srcn cm dc 0 sin(0 2.5m 100k 0 0 180)
-Xep srcp inp electrode scale=1
-Xen srcn inn electrode scale=1.1
+Xep srcp inp electrode scale={1+0.1*larger_on_inp}
+Xen srcn inn electrode scale={1.1-0.1*larger_on_inp}
 
 Xdut inp inn vref ibias out vdda vssa tiara_bioz
 Xload out vssa load

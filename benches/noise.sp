@@ -3,6 +3,7 @@
 .include ../cells/tiara_bioz.spice
 
 .param vdd=1.8
+.param larger_on_inp=0
 
 * supply and bias
 Vsup supply 0 dc {vdd}
@@ -14,8 +15,8 @@ Rref vref_src vref 1k noisy=0
 * noiseless electrodes, so the figure is the amplifier's own
 Vcm cm vssa dc 0.5
 Vdiff srcp cm dc 0 ac 1
-Xep srcp inp electrode scale=1 noisy=0
-Xen cm inn electrode scale=1.1 noisy=0
+Xep srcp inp electrode scale={1+0.1*larger_on_inp} noisy=0
+Xen cm inn electrode scale={1.1-0.1*larger_on_inp} noisy=0
 
 Xdut inp inn vref ibias out vdda vssa tiara_bioz
 Xload out vssa load

@@ -3,6 +3,7 @@
 .include ../cells/tiara_bioz.spice
 
 .param vdd=1.8
+.param larger_on_inp=0
 
 * overload 1 is +200 mV differential, 2 is -200 mV and 3 a 0.3 V common-mode step
 .param overload=1
@@ -23,8 +24,8 @@ Vcm cm vssa dc 0.5 sin(0.5 0.05 50)
 Vcs cms cm pwl(0 0 {t_on} 0 {t_on+1u} {cm_step} {t_off} {cm_step} {t_off+1u} 0)
 Vdp srcp cms pwl(0 0 {t_on} 0 {t_on+1u} {diff_step/2} {t_off} {diff_step/2} {t_off+1u} 0)
 Vdn srcn cms pwl(0 0 {t_on} 0 {t_on+1u} {-diff_step/2} {t_off} {-diff_step/2} {t_off+1u} 0)
-Xep srcp inp electrode scale=1
-Xen srcn inn electrode scale=1.1
+Xep srcp inp electrode scale={1+0.1*larger_on_inp}
+Xen srcn inn electrode scale={1.1-0.1*larger_on_inp}
 
 Xdut inp inn vref ibias out vdda vssa tiara_bioz
 Xload out vssa load

@@ -3,6 +3,7 @@
 .include ../cells/tiara_bioz.spice
 
 .param vdd=1.8
+.param larger_on_inp=0
 
 * supply and bias
 Vsup supply 0 dc {vdd} ac 0
@@ -15,8 +16,8 @@ Rref vref_src vref 1k
 Vcm cm vssa dc 0.5
 Vdp srcp cm dc 0 ac 0.5
 Vdn srcn cm dc 0 ac 0.5 180
-Xep srcp inp electrode scale=1
-Xen srcn inn electrode scale=1.1
+Xep srcp inp electrode scale={1+0.1*larger_on_inp}
+Xen srcn inn electrode scale={1.1-0.1*larger_on_inp}
 
 Xdut inp inn vref ibias out vdda vssa tiara_bioz
 Xload out vssa load

@@ -3,6 +3,7 @@
 .include ../cells/tiara_bioz.spice
 
 .param vdd=1.8
+.param larger_on_inp=0
 
 * supply and bias
 Vsup supply 0 dc {vdd}
@@ -13,8 +14,8 @@ Rref vref_src vref 1k
 
 * quiet inputs
 Vcm cm vssa dc 0.5
-Xep cm inp electrode scale=1
-Xen cm inn electrode scale=1.1
+Xep cm inp electrode scale={1+0.1*larger_on_inp}
+Xen cm inn electrode scale={1.1-0.1*larger_on_inp}
 
 * amplifier as in tiara_bioz, with loop A broken between d2 and d2s
 Xbias ibias nbias vdda vssa bias

@@ -1,8 +1,10 @@
-* TIARA-BIOZ distortion at 100 kHz and 200 mVpp
+* TIARA-BIOZ distortion at 100 kHz
 .include fixture.spice
 .include ../cells/tiara_bioz.spice
 
 .param vdd=1.8
+.param larger_on_inp=0
+.param swing_mvpp=200
 
 * supply and bias
 Vsup supply 0 dc {vdd}
@@ -11,12 +13,12 @@ Ibias vdda ibias 10u
 Vref vref_src vssa 0.5
 Rref vref_src vref 1k
 
-* 200 mVpp at the output
+* swing_mvpp at the output, half of the input on each side
 Vcm cm vssa dc 0.5
-Vdp srcp cm dc 0 sin(0 2.5m 100k)
-Vdn srcn cm dc 0 sin(0 2.5m 100k 0 0 180)
-Xep srcp inp electrode scale=1
-Xen srcn inn electrode scale=1.1
+Vdp srcp cm dc 0 sin(0 {swing_mvpp*1e-3/80} 100k)
+Vdn srcn cm dc 0 sin(0 {swing_mvpp*1e-3/80} 100k 0 0 180)
+Xep srcp inp electrode scale={1+0.1*larger_on_inp}
+Xen srcn inn electrode scale={1.1-0.1*larger_on_inp}
 
 Xdut inp inn vref ibias out vdda vssa tiara_bioz
 Xload out vssa load
