@@ -4,9 +4,9 @@ PYTHON ?= python3
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/tiara_bioz.toml
 
-.PHONY: all setup test signoff main-tt sim plots layout wiring layout-png crossings logic flow area corner-figures model-records long-spectrum clean
+.PHONY: all setup test signoff main-tt sim plots layout merged wiring layout-png crossings logic flow area corner-figures model-records long-spectrum clean
 
-all: build/counter.spice build/gds/input_core.gds
+all: build/counter.spice build/gds/input_core.gds build/merged/input_core.spice
 
 # Python packages that the benches and tests import
 setup: build/.setup
@@ -49,6 +49,13 @@ flow:
 layout: build/gds/input_core.gds
 build/gds/input_core.gds: scripts/draw_core.py
 	$(PYTHON) scripts/draw_core.py
+
+# Extracted core with its parallel fingers merged, the netlist that the benches simulate
+merged: build/merged/input_core.spice
+build/merged/input_core.spice: build/gds/input_core.gds cells/input_core.spice scripts/merge_fingers.py
+	signoff extract signoff/input_core.toml input_core
+	@mkdir -p build/merged
+	$(PYTHON) scripts/merge_fingers.py build/extracted/input_core.spice -o $@
 
 # Wiring in series with R1, at most 0.5 Ohm
 wiring: setup build/gds/input_core.gds
