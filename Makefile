@@ -50,9 +50,9 @@ layout: build/gds/input_core.gds
 build/gds/input_core.gds: scripts/draw_core.py
 	$(PYTHON) scripts/draw_core.py
 
-# Wiring in series with R1, at most 0.5 Ohm
+# Wiring in series with R1 and R2, at most 0.5 and 10 Ohm
 wiring: setup build/gds/input_core.gds
-	$(PYTHON) scripts/r1_wiring.py build/gds/input_core.gds
+	$(PYTHON) scripts/resistor_wiring.py build/gds/input_core.gds
 
 # Picture of the input core layout into doc/
 layout-png: build/gds/input_core.gds

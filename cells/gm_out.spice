@@ -27,11 +27,6 @@ XMn3 e1 e1 vss vss sky130_fd_pr__nfet_01v8 w=1280 l=2 nf=32 ad=191.4 as=191.4 pd
 XMn4 e2 e2 vss vss sky130_fd_pr__nfet_01v8 w=1280 l=2 nf=32 ad=191.4 as=191.4 pd=1330 ps=1330
 
 * R2, five units in series
-XR2a s3 r2a vss sky130_fd_pr__res_high_po_5p73 l=16.3 $ the R1 unit, so R2/R1 is exactly 20
-XR2b r2a r2b vss sky130_fd_pr__res_high_po_5p73 l=16.3
-XR2c r2b r2c vss sky130_fd_pr__res_high_po_5p73 l=16.3
-XR2d r2c r2d vss sky130_fd_pr__res_high_po_5p73 l=16.3
-XR2e r2d s4 vss sky130_fd_pr__res_high_po_5p73 l=16.3
 
 * wire estimates
 Cw_fb fb vss 30f
@@ -44,10 +39,6 @@ Cw_g3 g3 vss 10f
 Cw_g4 g4 vss 10f
 Cw_e1 e1 vss 40f
 Cw_e2 e2 vss 40f
-Cw_r2a r2a vss 5f
-Cw_r2b r2b vss 5f
-Cw_r2c r2c vss 5f
-Cw_r2d r2d vss 5f
 Cw_pb pb vss 10f
 Cw_vk vk vss 20f
 Cw_jt jt vss 10f

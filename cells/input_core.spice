@@ -42,6 +42,13 @@ XR1b6 r1m s2 vss sky130_fd_pr__res_high_po_5p73 l=16.3
 XR1b7 r1m s2 vss sky130_fd_pr__res_high_po_5p73 l=16.3
 XR1b8 r1m s2 vss sky130_fd_pr__res_high_po_5p73 l=16.3
 
+* R2, five units in series between the tails I3 and I4
+XR2a s3 r2a vss sky130_fd_pr__res_high_po_5p73 l=16.3 $ the R1 unit, so R2/R1 is exactly 20
+XR2b r2a r2b vss sky130_fd_pr__res_high_po_5p73 l=16.3
+XR2c r2b r2c vss sky130_fd_pr__res_high_po_5p73 l=16.3
+XR2d r2c r2d vss sky130_fd_pr__res_high_po_5p73 l=16.3
+XR2e r2d s4 vss sky130_fd_pr__res_high_po_5p73 l=16.3
+
 * local bias copies
 XMq1 pb nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ 10 uA for the pair's tail
 XMq2 vcp nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ 10 uA for the cascode bias

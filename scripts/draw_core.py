@@ -13,13 +13,17 @@ WORK = ROOT / "build/gds/devices"
 
 # Small devices, one a line: name, kind, finger width, length, fingers, drain, gate, source, body.
 # A repeated name is one more unit in parallel, and a dummy has every terminal on one net.
-# Mr1 and Mr2 sit in the input quad, the others in the small row in this order.
+# The replica row under the input quads holds the first four, the small row the others in this order.
 SMALL = [
+    ("dummy", "pfet", 8, 0.22, 6, "s1", "s1", "s1", "s1"),
     ("Mr1", "pfet", 8, 0.22, 6, "g1", "g1", "s1", "s1"),
     ("Mr2", "pfet", 8, 0.22, 6, "g2", "g2", "s2", "s2"),
+    ("dummy", "pfet", 8, 0.22, 6, "s2", "s2", "s2", "s2"),
+    ("dummy", "nfet", 20, 4, 2, "vss", "vss", "vss", "vss"),
     ("Mk1", "nfet", 20, 4, 10, "g1", "vk", "vss", "vss"),
-    ("Mkd", "nfet", 20, 4, 10, "vk", "vk", "vss", "vss"),
     ("Mk2", "nfet", 20, 4, 10, "g2", "vk", "vss", "vss"),
+    ("dummy", "nfet", 20, 4, 2, "vss", "vss", "vss", "vss"),
+    ("Mkd", "nfet", 20, 4, 10, "vk", "vk", "vss", "vss"),
     ("Mkp", "pfet", 16, 1, 1, "vk", "pb", "vdd", "vdd"),
     ("Mjt", "pfet", 8.5, 1, 1, "jt", "pb", "vdd", "vdd"),
     ("Mj1", "pfet", 10, 0.25, 2, "g1", "d1", "jt", "jt"),
@@ -46,17 +50,27 @@ SMALL = [
 ]
 
 # Matched groups
+# Every line, bus and track order below reads the same with sides 1 and 2 swapped and the order reversed,
+# or alternates with its swapped copy, so each matched node sees the other side's nodes alike.
+REPLICAS = SMALL[:4]
+SMALL = SMALL[4:]
 QUAD = ("ABAB", "BABA")
 QUAD_NETS = {"A": dict(g="inp", s="s1", x="x1", c="g1", d="d1"), "B": dict(g="inn", s="s2", x="x2", c="g2", d="d2")}
+SWAP = {"1": "2", "2": "1", "inp": "inn", "inn": "inp"}
+QUAD_TRACKS = ("s1", "inp", "x1", "inn", "s2", "g1", "d1", "d2", "x2", "g2")
+QUAD_BUSES = ("inp", "s1", "g1", "x1", "d1", "d2", "x2", "g2", "s2", "inn")
+CHANNEL = ["vss", "nbias", "pb", "vk", "jt", "pg1", "na1", "g1", "d1", "d2", "d2s", "g2", "na2", "pg2", "vcp", "at", "vdd"]
 TAILS = "1234M1234N12341234N1234M"
 TAIL_DRAIN = dict(zip("1234MN", ("xt1", "xt2", "xt3", "xt4", "xm1", "xm2")))
 TAIL_GATE = dict(zip("1234MN", ("pg1", "pg2", "pg1", "pg2", "pg1", "pg2")))
 CASCODES = "D1234MN4321D"
 CASCODE_NETS = dict(zip("1234MN", (("xt1", "s1"), ("xt2", "s2"), ("xt3", "s3"), ("xt4", "s4"), ("xm1", "pg1"), ("xm2", "pg2"))))
 MIRROR = "ABBA" * 8
-R1_UNITS = "D" + "ABBA" * 4 + "D"
+# R1's two groups (A, B) and R2's five units (C), common-centroid with a dummy at each end
+RES_UNITS = "D" + "ABBAC" * 2 + "C" + "CABBA" * 2 + "D"
+R2_CHAIN = ("s3", "r2a", "r2b", "r2c", "r2d", "s4")
 
-SPINE = ["vdd", "vss", "pg1", "pg2", "vcp", "g1", "g2", "d1", "d2"]
+SPINE = ["vdd", "pg1", "g1", "d1", "vcp", "d2", "g2", "pg2", "vss"]
 GAP = 1.4
 
 layout = db.Layout()
@@ -66,6 +80,7 @@ LAYERS = {name: layout.layer(*number) for name, number in dict(
     li=(67, 20), m1=(68, 20), m2=(69, 20), m3=(70, 20), m4=(71, 20), m5=(72, 20),
     mcon=(67, 44), via1=(68, 44), via2=(69, 44), via3=(70, 44), via4=(71, 44)).items()}
 LABELS = {"m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
+PINS = {"m3": (70, 16), "m4": (71, 16), "m5": (72, 16)}
 
 # Cuts: lower metal, upper metal, size, spacing, and the enclosure kept on both metals
 VIAS = {
@@ -113,6 +128,17 @@ def stack(lower, upper, x0, y0, x1, y1):
 
 def label(text, layer, x, y):
     top.shapes(layout.layer(*LABELS[layer])).insert(db.Text(text, um(x), um(y)))
+
+
+def pin(text, layer, x0, y0, x1, y1):
+    top.shapes(layout.layer(*PINS[layer])).insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
+    label(text, layer, (x0 + x1) / 2, (y0 + y1) / 2)
+
+
+def swapped(net):
+    if net in SWAP:
+        return SWAP[net]
+    return net[:-1] + SWAP[net[-1]] if net[-1] in "12" else net
 
 
 # Generate the devices with the kit's Magic procedures
@@ -240,7 +266,9 @@ class Placed:
         self.bar(range(1, len(self.strips), 2), middle + 0.1, y1)
         rect("m2", self.strips[0] - 0.25, y0, self.strips[-1] + 0.25, y1)
         x = (self.strips[0] + self.strips[-1]) / 2
-        y = self.ring_via("bottom", x if at is None else at)
+        target = x if at is None else at
+        y = self.ring_via("bottom", target)
+        rect("m2", min(x, target) - 0.25, y - 0.1675, max(x, target) + 0.25, y + 0.1675)
         rect("m2", x - 0.25, y, x + 0.25, y0)
         self.tie_gates(range(len(self.fingers)))
         return y
@@ -299,9 +327,9 @@ WANTED = {
     "tail": ("pfet", 28, 1, len(TAILS) * 2 + 4),
     "cascode": ("pfet", 50, 0.5, 2),
     "master_cascode": ("pfet", 40, 0.5, 2),
-    "r1": ("res", None, 16.3, len(R1_UNITS)),
+    "resistors": ("res", None, 16.3, len(RES_UNITS)),
 }
-for kind, w, l, nf in {entry[1:5] for entry in SMALL}:
+for kind, w, l, nf in {entry[1:5] for entry in SMALL + REPLICAS}:
     WANTED[f"{kind}_{w}_{l}_{nf}".replace(".", "p")] = (kind, w, l, nf)
 generate({f"dev_{name}": parameters(*entry) for name, entry in WANTED.items()})
 DEVICES = {name: Device(f"dev_{name}") for name in WANTED}
@@ -351,19 +379,14 @@ def bus(net, y, x0, x1, width=1.6, spine=False):
 # Small row and its channel
 row_y = 0.0
 cells, x = [], 0.0
-for entry in SMALL[2:]:
+for entry in SMALL:
     device = small(entry)
     cells.append((entry, device, x))
     x += device.box.width() + GAP
 row_x0 = CENTRE - (x - GAP) / 2
 row_x1 = row_x0 + x - GAP
 row_top = max(device.box.height() for _, device, _ in cells)
-channel = []
-for entry in SMALL[2:]:
-    for net in entry[5:9]:
-        if net not in channel and entry[0] != "dummy":
-            channel.append(net)
-track_y = {net: row_top + 2.0 + 2.0 * index for index, net in enumerate(channel)}
+track_y = {net: row_top + 2.0 + 2.0 * index for index, net in enumerate(CHANNEL)}
 for entry, device, x in cells:
     p = Placed(device, row_x0 + x, row_y)
     xs = {terminal: p.x0 + 0.6 + 0.85 * index for index, terminal in enumerate("gsdb")}
@@ -375,8 +398,7 @@ for entry, device, x in cells:
         drop(xs[terminal], track_y[net])
 for net, y in track_y.items():
     bus(net, y, row_x0 - 2, row_x1 + 1, spine=net in SPINE)
-label("nbias", "m4", row_x0 - 1.5, track_y["nbias"])
-label("d2s", "m4", row_x0 - 1.5, track_y["d2s"])
+ports = [(net, "m4", track_y[net], row_x0 - 2) for net in ("nbias", "d2", "d2s")]
 y_next = max(track_y.values()) + 4.0
 
 # NMOS mirror, two rows of fingers in point symmetry, two dummy fingers at each end
@@ -406,23 +428,37 @@ for net, y in mirror_bus.items():
     bus(net, y, stub_x[net] - 1, stub_x[net] + 1, spine=True)
 y_next = p.y1 + 3.0
 
-# Input quads, A B / B A, Mi on the left of Mc in each well
+# Replica diodes side by side under the middle columns, a dummy under each outer one
 mi = DEVICES["input"]
 island = 2 * mi.box.width()
 pitch = island + GAP
 quad_x0 = CENTRE - (4 * pitch - GAP) / 2
-mr = small(SMALL[0])
-quad_y0 = y_next
-rows_y = [quad_y0 + mr.box.height() + mi.box.height() + GAP, quad_y0 + mr.box.height()]
-# Ten vertical m3 tracks in each column, five over each device; an island lands only on its own side's
+mr = small(REPLICAS[1])
+replica_y = y_next
+quad_y0 = replica_y + mr.box.height() + 3.0
+rows_y = [quad_y0 + mi.box.height() + GAP, quad_y0]
+quad_y1 = rows_y[0] + mi.box.height()
+
+# Ten vertical m3 tracks in each column, five over each device; odd columns take the swapped order
 tracks = {}
 for column in range(4):
     x0 = quad_x0 + column * pitch
-    for index, net in enumerate(("inp", "s1", "x1", "inn", "s2", "g1", "d1", "x2", "g2", "d2")):
+    for index, net in enumerate(QUAD_TRACKS):
+        net = swapped(net) if column % 2 else net
         tracks[column, net] = x0 + 0.755 + index + (index >= 5) * (mi.box.width() - 5.0)
-quad_y1 = rows_y[0] + mi.box.height() + mr.box.height()
+reach_down = {}
+for column, entry in enumerate(REPLICAS):
+    nets = dict(zip("dgsb", entry[5:9]))
+    xs = {terminal: tracks[column, net] for terminal, net in nets.items()}
+    middle = quad_x0 + column * pitch + (tracks[1, "s1"] + tracks[1, "g1"]) / 2 - (quad_x0 + pitch)
+    p = Placed(mr, middle - mr.box.width() / 2, replica_y)
+    lands = draw_small(p, entry, xs, "bottom")
+    for terminal, ys in lands.items():
+        net = nets[terminal]
+        low = min(ys) if isinstance(ys, list) else ys
+        reach_down[column, net] = min(reach_down.get((column, net), quad_y0), low - 0.25)
 for (column, net), x in tracks.items():
-    vline("m3", x, quad_y0, quad_y1, 0.5)
+    vline("m3", x, reach_down.get((column, net), quad_y0), quad_y1, 0.5)
 
 bar_rows = 7
 for row, sides in enumerate(QUAD):
@@ -455,48 +491,76 @@ for row, sides in enumerate(QUAD):
         for side_name in ("top", "bottom"):
             land(tracks[column, nets["s"]], left.ring_via(side_name, tracks[column, nets["s"]]), 0.5)
 
-# Replica diodes in the wells of column 0, above side A and below side B
-for entry, y, side in ((SMALL[0], quad_y1 - mr.box.height(), "top"), (SMALL[1], quad_y0, "bottom")):
-    p = Placed(mr, quad_x0 + mi.box.width() - mr.box.width() / 2, y)
-    nets = dict(zip("dgsb", entry[5:9]))
-    draw_small(p, entry, {terminal: tracks[0, net] for terminal, net in nets.items()}, side)
-
 quad_bus = {}
-for index, net in enumerate(("x2", "x1", "d2", "d1", "g2", "g1", "s2", "s1", "inn", "inp")):
+for index, net in enumerate(QUAD_BUSES):
     y = (quad_y0 + quad_y1) / 2 - 10.8 + 2.4 * index
     quad_bus[net] = y
     for column in range(4):
         drop(tracks[column, net], y, 0.5)
     bus(net, y, quad_x0 - 2, quad_x0 + 4 * pitch, spine=net in SPINE)
-label("inp", "m4", quad_x0 - 1.5, quad_bus["inp"])
-label("inn", "m4", quad_x0 - 1.5, quad_bus["inn"])
+ports += [(net, "m4", quad_bus[net], quad_x0 - 2) for net in ("inp", "inn")]
 y_next = quad_y1 + 3.0
 
-# R1, common centroid with a dummy unit at each end
-r1 = DEVICES["r1"]
-p = Placed(r1, CENTRE - r1.box.width() / 2, y_next + 4.0)
+# Resistor array, R1's groups and R2's units in one row with a dummy unit at each end
+array = DEVICES["resistors"]
+p = Placed(array, CENTRE - array.box.width() / 2, y_next + 12.0)
 low = [heads[0] for heads in p.heads]
 high = [heads[1] for heads in p.heads]
-first, last = low[1], low[-2]
-rect("m1", first.left, first.bottom - 3.0, last.right, first.top)
-rect("m2", first.left, first.bottom - 3.0, last.right, first.top)
-for head in low[1:-1]:
-    p.on_mcons(head.left, head.bottom, head.right, head.top)
+r1_units = [unit for unit, side in enumerate(RES_UNITS) if side in "AB"]
+r2_units = [unit for unit, side in enumerate(RES_UNITS) if side == "C"]
+first, last = low[r1_units[0]], low[r1_units[-1]]
 for end, heads in ((0, p.heads[0]), (-1, p.heads[-1])):
     for head in heads:
         x_ring = p.ring.left if end == 0 else p.ring.right
         rect("m1", min(head.left, x_ring), head.bottom, max(head.right, x_ring), head.top)
+
+# Join R1's lower heads in second metal only, so R2's heads pass under it in first metal
+rect("m2", first.left, first.bottom - 3.0, last.right, first.top)
+for unit in r1_units:
+    p.on_mcons(low[unit].left, low[unit].bottom, low[unit].right, low[unit].top)
 rail = {"s1": (p.ring.top + 0.8, p.ring.top + 6.8), "s2": (p.ring.top + 7.6, p.ring.top + 13.6)}
-for unit, side in enumerate(R1_UNITS):
-    if side == "D":
-        continue
-    net = "s1" if side == "A" else "s2"
+for unit in r1_units:
+    net = "s1" if RES_UNITS[unit] == "A" else "s2"
     head = high[unit]
     rect("m1", head.left, head.bottom, head.right, rail[net][1])
     via("via1", head.left, rail[net][0], head.right, rail[net][1])
 for net, (y0, y1) in rail.items():
     rect("m2", first.left, y0, last.right, y1)
     stack("m2", "m4", first.left, y0, last.right, y1)
+
+# R2 in series, each unit turning at the head where the last one left
+strap_low = (first.bottom - 6.5, first.bottom - 3.5)
+joint_low = (first.bottom - 10.5, first.bottom - 7.0)
+joint_high = (rail["s2"][1] + 0.6, rail["s2"][1] + 4.1)
+turns = {}
+for step, unit in enumerate(r2_units):
+    ends = (R2_CHAIN[step], R2_CHAIN[step + 1])
+    top_net, bottom_net = ends if step % 2 == 0 else ends[::-1]
+    turns.setdefault(top_net, []).append(("top", unit))
+    turns.setdefault(bottom_net, []).append(("bottom", unit))
+r2_joints = {}
+for net, heads in turns.items():
+    if len(heads) == 2:
+        (side, one), (_, other) = heads
+        if side == "top":
+            for unit in (one, other):
+                p.on_mcons(high[unit].left, high[unit].bottom, high[unit].right, high[unit].top)
+            rect("m2", high[one].left, high[one].bottom, high[other].right, high[one].top)
+        else:
+            for unit in (one, other):
+                rect("m1", low[unit].left, strap_low[0], low[unit].right, low[unit].top)
+                via("via1", low[unit].left, strap_low[0], low[unit].right, strap_low[1])
+            rect("m2", low[one].left, strap_low[0], low[other].right, strap_low[1])
+        continue
+    (side, unit), = heads
+    head = high[unit] if side == "top" else low[unit]
+    y0, y1 = joint_high if side == "top" else joint_low
+    rect("m1", head.left, min(y0, head.bottom), head.right, max(y1, head.top))
+    stack("m1", "m4", head.left + 0.5, y0, head.right - 0.5, y1)
+    via("via4", head.center().x - 2.0, y0, head.center().x + 2.0, y1)
+    label(net, "m5", head.center().x, (y0 + y1) / 2)
+    r2_joints[net] = (head.center().x, (y0 + y1) / 2)
+
 kelvin = {"s1": CENTRE - 6.0, "s2": CENTRE + 6.0}
 for net, x in kelvin.items():
     y0, y1 = rail[net]
@@ -508,7 +572,7 @@ for side in ("left", "right"):
     p.on_mcons(x0, vss_y - 0.4, x0 + 0.335, vss_y + 0.4)
     stack("m2", "m4", x0 - 0.2, vss_y - 0.4, x0 + 0.535, vss_y + 0.4)
 bus("vss", vss_y, p.ring.left - 0.5, p.ring.right + 0.5, spine=True)
-r1_top = rail["s2"][1]
+r1_top = joint_high[1]
 y_next = r1_top + 3.0
 
 # Tail cascodes
@@ -581,15 +645,24 @@ for net, x in risers.items():
     drop(x, cascode_bus[net])
 for net, y in cascode_bus.items():
     x_end = risers[net] + 0.5 if net in risers else placed[-1].x1 + 3.0
-    bus(net, y, placed[0].x0 - 2.0, x_end, spine=net in SPINE)
-label("s3", "m4", placed[0].x0 - 1.5, cascode_bus["s3"])
-label("s4", "m4", placed[0].x0 - 1.5, cascode_bus["s4"])
+    x_start = placed[0].x0 - 2.0
+    if net in r2_joints:
+        x_start, x_end = min(x_start, r2_joints[net][0] - 2.0), max(x_end, r2_joints[net][0] + 2.0)
+    bus(net, y, x_start, x_end, spine=net in SPINE)
+ports += [(net, "m4", cascode_bus[net], min(placed[0].x0 - 2.0, r2_joints[net][0] - 2.0)) for net in ("s3", "s4")]
 
 # Kelvin lines from the tail cascodes through R1's joints to the input pair
+# Both start at the lower of the two source buses, so they lie over the quads alike.
+kelvin_bottom = min(quad_bus["s1"], quad_bus["s2"]) - 1.0
 for net, x in kelvin.items():
-    vline("m5", x, quad_bus[net] - 1.0, cascode_bus[net] + 1.0, 4.0)
+    vline("m5", x, kelvin_bottom, cascode_bus[net] + 1.0, 4.0)
     for y in (quad_bus[net], cascode_bus[net]):
         via("via4", x - 2.0, y - 0.8, x + 2.0, y + 0.8)
+
+# Kelvin lines from the tails I3 and I4 to R2's ends
+for net, (x, y) in r2_joints.items():
+    vline("m5", x, y - 1.75, cascode_bus[net] + 1.0, 4.0)
+    via("via4", x - 2.0, cascode_bus[net] - 0.8, x + 2.0, cascode_bus[net] + 0.8)
 
 # Spine
 spine_x0 = max(row_x1, risers["pg2"], CENTRE + DEVICES["mirror"].box.width() / 2 + 4.0) + 4.0
@@ -599,8 +672,14 @@ for net, x in spine.items():
 for net, y, x_end in bus_ends:
     rect("m4", x_end - 0.5, y - 0.8, spine[net] + 0.9, y + 0.8)
     via("via4", spine[net] - 0.9, y - 0.8, spine[net] + 0.9, y + 0.8)
-for net in ("vdd", "vss", "d2"):
-    label(net, "m5", spine[net], tail_top - 1.0)
+
+# Pins on the boundary, the signals on the left edge and the supplies on the top edge
+edge = top.dbbox().left
+for net, layer, y, x_end in ports:
+    rect(layer, edge, y - 0.8, x_end, y + 0.8)
+    pin(net, layer, edge, y - 0.8, edge + 1.6, y + 0.8)
+for net in ("vdd", "vss"):
+    pin(net, "m5", spine[net] - 0.9, tail_top - 1.8, spine[net] + 0.9, tail_top)
 
 # Close the gaps between the implants of abutted cells, which may be no narrower than 0.38 um
 implants = {number: db.Region(top.begin_shapes_rec(layout.layer(*number))) for number in ((93, 44), (94, 20))}

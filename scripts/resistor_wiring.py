@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# R1 wiring resistance
+# Wiring in series with R1 and R2
 
 import argparse
 import os
@@ -21,6 +21,18 @@ TECH_NAMES = {"li": "(allli)/locali", "m1": "(allm1)/metal1", "m2": "(allm2)/met
               "via3": "via3", "via4": "via4", "poly": "xhrpoly/active"}
 IDEAL = 1e3
 REACH_UM = 10.0
+SCHEMATIC = Path(__file__).resolve().parent.parent / "cells/input_core.spice"
+
+# Name, the labels of the two Kelvin joints, and the most wiring allowed in series, in Ohm
+PATHS = [
+    ("R1", "s1", "s2", 0.5),
+    # R2 is 5 kOhm against R1's 250 Ohm, so 10 Ohm on R2 is the same 0.2% of gain as 0.5 Ohm on R1
+    ("R2", "s3", "s4", 10.0),
+]
+# A unit that carries less than this share of the 1 A driven through its path hangs from one head only
+CARRIES = 1e-6
+# Largest difference between the bodies' resistance in the layout and in the schematic
+BODY_TOLERANCE = 0.005
 
 
 class CannotRun(Exception):
@@ -94,7 +106,8 @@ class Drawing:
         return value * self.dbu
 
     def label_piece(self, text):
-        for layer, point in self.labels.get(text, []):
+        # Take the label on the highest metal first, because a port's pin lower down is not the joint
+        for layer, point in sorted(self.labels.get(text, []), key=lambda entry: -list(METALS).index(entry[0])):
             probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
             piece = self.metal[layer].interacting(probe)
             if not piece.is_empty():
@@ -139,7 +152,7 @@ def flood(drawing, seed_layer, seed, blocked):
     return found
 
 
-def trace(drawing, ends):
+def trace(drawing, ends, name, texts):
     """The pieces of metal between the labelled ends, through every resistor unit that carries current."""
     blocked = {}
     for layer, piece, _ in ends:
@@ -182,7 +195,7 @@ def trace(drawing, ends):
                     for polygon in drawing.metal["li"].interacting(unit.heads[1 - side]).each():
                         queue.append(("li", db.Region(polygon)))
     if not touches[1]:
-        raise CannotRun("the path is broken: no conductor leads from the s1 label through R1 to the s2 label")
+        raise CannotRun(f"the path is broken: no conductor leads from the {texts[0]} label through {name} to the {texts[1]} label")
 
     # Keep the pieces that lie between the two ends
     neighbours = {index: set() for index in range(len(pieces))}
@@ -211,8 +224,8 @@ def trace(drawing, ends):
     return pieces, on_path, path_units, touches
 
 
-def check_kelvin(drawing, pieces, on_path, units, touches, ends):
-    """Only R1's heads and the two labelled joints may touch the path."""
+def check_kelvin(drawing, pieces, on_path, units, touches, ends, name, texts):
+    """Only the units' own heads and the two labelled joints may touch the path."""
     heads = db.Region()
     for unit in units:
         for head in unit.heads:
@@ -221,8 +234,8 @@ def check_kelvin(drawing, pieces, on_path, units, touches, ends):
         foreign = drawing.licon.interacting(pieces[index]["li"]) - drawing.licon.interacting(heads)
         if not foreign.is_empty():
             spot = foreign.bbox().center()
-            raise CannotRun(f"a contact other than R1's joins its path at ({drawing.um(spot.x):.2f}, {drawing.um(spot.y):.2f}) um, "
-                            "so current other than R1's would flow in its straps")
+            raise CannotRun(f"a contact other than {name}'s joins its path at ({drawing.um(spot.x):.2f}, {drawing.um(spot.y):.2f}) um, "
+                            f"so current other than {name}'s would flow in its straps")
     for end, (_, _, point) in enumerate(ends):
         joints = db.Region()
         for index, _, _, joint in touches[end]:
@@ -231,7 +244,7 @@ def check_kelvin(drawing, pieces, on_path, units, touches, ends):
         box = joints.bbox()
         far = max(abs(x - point.x) + abs(y - point.y) for x in (box.left, box.right) for y in (box.bottom, box.top))
         if drawing.um(far) > REACH_UM:
-            raise CannotRun(f"the path leaves the label {('s1', 's2')[end]} over {drawing.um(box.width()):.1f} x "
+            raise CannotRun(f"the path leaves the label {texts[end]} over {drawing.um(box.width()):.1f} x "
                             f"{drawing.um(box.height()):.1f} um, not at one joint within {REACH_UM:g} um of it")
 
 
@@ -366,7 +379,9 @@ def solve(drawing, pieces, on_path, units, touches, sheet):
         columns.append(node_of[unit.pieces[1]])
         values.append(1 / (unit.squares * sheet["poly"]))
     ideal = potentials(np.array(rows), np.array(columns), np.array(values), len(order) + 2)
-    return float(voltage[0]), float(ideal[0]), by_kind, cut_count, count
+    currents = [abs(ideal[node_of[unit.pieces[0]]] - ideal[node_of[unit.pieces[1]]]) / (unit.squares * sheet["poly"])
+                for unit in units]
+    return float(voltage[0]), float(ideal[0]), by_kind, cut_count, count, currents
 
 
 def potentials(rows, columns, values, count):
@@ -382,31 +397,58 @@ def potentials(rows, columns, values, count):
     return voltage
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Resistance of the wiring in series with R1, from the drawn layout.")
-    parser.add_argument("gds", type=Path)
-    parser.add_argument("--cell", default=None, help="top cell (default: the only one)")
-    parser.add_argument("--ends", nargs=2, default=["s1", "s2"], help="labels of the two Kelvin joints")
-    parser.add_argument("--limit", type=float, default=0.5, help="largest wiring resistance in Ohm")
-    args = parser.parse_args(argv)
-    tech = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.tech"
+def schematic_path(path, ends, sheet):
+    """Units and resistance of the poly resistors between two nets of the schematic, bodies only."""
+    if not path.is_file():
+        raise CannotRun(f"the schematic {path} is missing")
+    units = []
+    for line in path.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if len(words) < 5 or not words[0].upper().startswith("X") or "res_high_po" not in words[4]:
+            continue
+        values = dict(word.split("=", 1) for word in words[5:] if "=" in word)
+        width = values.get("w") or re.search(r"_(\d+)p(\d+)$", words[4])
+        if width is None or "l" not in values:
+            raise CannotRun(f"{path}: {words[0]} has no width or length")
+        width = float(width) if isinstance(width, str) else float(f"{width[1]}.{width[2]}")
+        units.append((words[1], words[2], float(values["l"]) / width * sheet["poly"]))
+    nets = sorted({net for a, b, _ in units for net in (a, b)} | set(ends))
+    index = {net: position for position, net in enumerate(nets)}
+    if len(nets) < 2 or not units:
+        raise CannotRun(f"{path} has no poly resistor between {ends[0]} and {ends[1]}")
+    # Move the two ends to nodes 0 and 1, which potentials() drives and grounds
+    order = [ends[0], ends[1]] + [net for net in nets if net not in ends]
+    index = {net: position for position, net in enumerate(order)}
+    rows = np.array([index[a] for a, _, _ in units])
+    columns = np.array([index[b] for _, b, _ in units])
+    values = np.array([1 / ohm for _, _, ohm in units]) + 1e-12
+    grounded = np.concatenate([values, np.full(len(order), 1e-12)])
+    voltage = potentials(np.concatenate([rows, np.arange(len(order))]), np.concatenate([columns, np.ones(len(order), int)]),
+                         grounded, len(order))
+    carrying = sum(abs(voltage[a] - voltage[b]) / ohm > CARRIES for (a, b, ohm) in
+                   ((index[a], index[b], ohm) for a, b, ohm in units))
+    if carrying == 0:
+        raise CannotRun(f"{path} has no poly resistor between {ends[0]} and {ends[1]}")
+    return carrying, float(voltage[0])
+
+
+def check_path(drawing, sheet, schematic, name, texts, limit):
+    """Trace one resistor's path, print its wiring by layer and return 0 (pass), 1 (above the limit) or 2."""
+    tag = f"resistor_wiring: {name}"
     try:
-        print(f"r1_wiring: reading {args.gds}")
-        sheet = kit_resistances(tech)
-        print(f"r1_wiring: sheet and cut resistances from the typical extract style of {tech}")
-        drawing = Drawing(*read(args.gds, args.cell))
-        ends = [drawing.label_piece(text) for text in args.ends]
-        pieces, on_path, units, touches = trace(drawing, ends)
-        print(f"r1_wiring: {len(units)} poly resistor units between {args.ends[0]} and {args.ends[1]}, "
-              f"joined by {len(on_path)} separate pieces of metal")
+        ends = [drawing.label_piece(text) for text in texts]
+        pieces, on_path, units, touches = trace(drawing, ends, name, texts)
         if not units:
-            raise CannotRun("no resistor unit lies between the two labels")
-        check_kelvin(drawing, pieces, on_path, units, touches, ends)
-        total, ideal, by_kind, cut_count, nodes = solve(drawing, pieces, on_path, units, touches, sheet)
+            raise CannotRun(f"no resistor unit lies between the labels {texts[0]} and {texts[1]}")
+        check_kelvin(drawing, pieces, on_path, units, touches, ends, name, texts)
+        total, ideal, by_kind, cut_count, nodes, currents = solve(drawing, pieces, on_path, units, touches, sheet)
+        expected_units, expected_ohm = schematic_path(schematic, texts, sheet)
     except CannotRun as problem:
-        print(f"r1_wiring: FAIL, {problem}")
+        print(f"{tag}: FAIL, {problem}")
         return 2
-    print(f"r1_wiring: solved {nodes} nodes")
+    carrying = sum(current > CARRIES for current in currents)
+    print(f"{tag}: {len(units)} poly resistor units between {texts[0]} and {texts[1]}, {carrying} of them carrying current, "
+          f"joined by {len(on_path)} separate pieces of metal; solved {nodes} nodes")
     print(f"{'layer':8}{'Ohm':>10}{'squares':>10}{'cuts':>8}")
     for kind in [*METALS, *CUTS]:
         if kind in by_kind:
@@ -414,12 +456,41 @@ def main(argv=None):
             print(f"{kind:8}{by_kind[kind]:10.4f}{squares}{cut_count.get(kind, ''):>8}")
     wiring = total - ideal
     error = 100 * wiring / ideal
-    print(f"r1_wiring: wiring in series with R1 {wiring:.4f} Ohm, R1 bodies {ideal:.2f} Ohm, gain error {error:.3f}%")
-    if wiring > args.limit:
-        print(f"r1_wiring: FAIL, above the limit of {args.limit:g} Ohm")
+    print(f"{tag}: wiring in series with {name} {wiring:.4f} Ohm, {name} bodies {ideal:.2f} Ohm "
+          f"(schematic {expected_ohm:.2f} Ohm from {expected_units} units), gain error {error:.3f}%")
+    if carrying != expected_units:
+        print(f"{tag}: FAIL, units carrying current {carrying}, in the schematic {expected_units}")
+        return 2
+    if abs(ideal - expected_ohm) > BODY_TOLERANCE * expected_ohm:
+        print(f"{tag}: FAIL, the bodies give {ideal:.2f} Ohm where the schematic gives {expected_ohm:.2f} Ohm")
+        return 2
+    if wiring > limit:
+        print(f"{tag}: FAIL, above the limit of {limit:g} Ohm")
         return 1
-    print(f"r1_wiring: PASS, within the limit of {args.limit:g} Ohm")
+    print(f"{tag}: PASS, within the limit of {limit:g} Ohm")
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Resistance of the wiring in series with R1 and R2, from the drawn layout.")
+    parser.add_argument("gds", type=Path)
+    parser.add_argument("--cell", default=None, help="top cell (default: the only one)")
+    parser.add_argument("--schematic", type=Path, default=SCHEMATIC, help="netlist that gives each path's units")
+    parser.add_argument("--path", nargs=4, action="append", metavar=("NAME", "END", "END", "LIMIT"),
+                        help="a resistor, the labels of its two Kelvin joints and its limit in Ohm (default: R1 and R2)")
+    args = parser.parse_args(argv)
+    paths = [(name, (first, second), float(limit)) for name, first, second, limit in args.path] if args.path else \
+        [(name, (first, second), limit) for name, first, second, limit in PATHS]
+    tech = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.tech"
+    try:
+        print(f"resistor_wiring: reading {args.gds}")
+        sheet = kit_resistances(tech)
+        print(f"resistor_wiring: sheet and cut resistances from the typical extract style of {tech}")
+        drawing = Drawing(*read(args.gds, args.cell))
+    except CannotRun as problem:
+        print(f"resistor_wiring: FAIL, {problem}")
+        return 2
+    return max(check_path(drawing, sheet, args.schematic, name, texts, limit) for name, texts, limit in paths)
 
 
 if __name__ == "__main__":
