@@ -514,6 +514,11 @@ for end, heads in ((0, p.heads[0]), (-1, p.heads[-1])):
         x_ring = p.ring.left if end == 0 else p.ring.right
         rect("m1", min(head.left, x_ring), head.bottom, max(head.right, x_ring), head.top)
 
+# Short a dummy inside the row from head to head
+for unit, side in enumerate(RES_UNITS[1:-1], start=1):
+    if side == "D":
+        rect("m1", low[unit].left, low[unit].bottom, high[unit].right, high[unit].top)
+
 # Join R1's lower heads in second metal only, so R2's heads pass under it in first metal
 rect("m2", first.left, first.bottom - 3.0, last.right, first.top)
 for unit in r1_units:
