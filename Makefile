@@ -4,7 +4,7 @@ PYTHON ?= python3
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/tiara_bioz.toml
 
-.PHONY: all setup test signoff main-tt sim plots layout wiring layout-png crossings logic flow area corner-figures model-records long-spectrum clean
+.PHONY: all setup test signoff main-tt sim plots layout wiring antenna layout-png crossings logic flow area corner-figures model-records long-spectrum clean
 
 all: build/counter.spice build/gds/input_core.gds
 
@@ -53,6 +53,10 @@ build/gds/input_core.gds: scripts/draw_core.py
 # Wiring in series with R1 and R2, at most 0.5 and 10 Ohm
 wiring: setup build/gds/input_core.gds
 	$(PYTHON) scripts/resistor_wiring.py build/gds/input_core.gds
+
+# The kit's antenna rules on the input core, in Magic
+antenna: build/gds/input_core.gds
+	$(PYTHON) scripts/antenna_check.py build/gds/input_core.gds
 
 # Picture of the input core layout into doc/
 layout-png: build/gds/input_core.gds
