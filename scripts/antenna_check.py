@@ -42,7 +42,7 @@ def main(argv=None):
         return 2
     count = int(found[1])
     for line in run.stdout.splitlines():
-        if re.search(r"antenna|ratio", line, re.I) and "antenna violations" not in line:
+        if re.search(r"antenna|ratio", line, re.I) and not re.search(r"antenna violations|^Loading", line):
             print(f"  {line.strip()}")
     if count:
         print(f"antenna_check: FAIL, {count} antenna violations")
