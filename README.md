@@ -101,39 +101,53 @@ The curves are the ac bench at each corner in the CI run of commit e6422c0, with
 
 ![Input core layout, from the row of small devices at the bottom to the tails at the top](doc/input_core_layout.png)
 
-The input core (cells/input_core.spice) is drawn by scripts/draw_core.py. The script has Magic generate each device with the kit's own sky130 procedures, places the devices by hand in rows, and joins them with straight straps: second metal across the fingers of a device, third metal up and down, fourth metal along a block, and fifth metal for the nets that run between blocks (the column on the right) and for the two Kelvin lines. `make layout` writes build/gds/input_core.gds, and `make layout-png` redraws the picture above from it. The GDS is never committed.
+The input core (cells/input_core.spice) is drawn by scripts/draw_core.py. The script has Magic generate each device with the kit's own sky130 procedures, places the devices by hand in rows, and joins them with straight straps: second metal across the fingers of a device, third metal up and down, fourth metal along a block, and fifth metal for the nets that run between blocks (the column on the right) and for the four Kelvin lines. `make layout` writes build/gds/input_core.gds, and `make layout-png` redraws the picture above from it. The GDS is never committed.
 
 | block, bottom to top | devices | arrangement |
 |---|---|---|
-| small devices | the replica sinks Mk1, Mkd, Mk2, their bias Mkp, the drain-following pair Mj1/Mj2 with its tail Mjt, Mq, Mta, A's loads, Mpb, Mcb, Mat, A's pair | one row with a fourth-metal track for each of its nets above it; the sinks as Mk1 Mkd Mk2, A's loads as D Mna1 Mx1 Mx2 Mna2 D and A's pair as D Ma1 Ma2 Ma2 Ma1 D |
-| NMOS mirror | Mn1, Mn2 | 20/2 um fingers in two rows, drains in the order ABBA, the second row reversed, two dummy fingers at each end |
-| input quads | Mi, Mc, Mr | a quarter of Mi and a quarter of its Mc in each well, tied to their source; wells A B A B over B A B A; Mr1 and Mr2 in wells of the first column |
-| R1 | 16 units, 2 dummies | D ABBA ABBA ABBA ABBA D; lower heads joined as r1m, upper heads on one rail for each group |
+| small devices | the replica sinks Mk1, Mk2 and their reference Mkd, their bias Mkp, the drain-following pair Mj1/Mj2 with its tail Mjt, Mq, Mta, A's loads, Mpb, Mcb, Mat, A's pair | one row with a fourth-metal track for each of its nets above it; the sinks as D Mk1 Mk2 D Mkd, A's loads as D Mna1 Mx1 Mx2 Mna2 D and A's pair as D Ma1 Ma2 Ma2 Ma1 D |
+| NMOS mirror | Mn1, Mn2 | 20/2 um fingers in two rows, drains in the order ABBA repeated eight times in both rows (the order is its own mirror image), two dummy fingers at each end |
+| replica diodes | Mr1, Mr2 | D Mr1 Mr2 D, one under each column of the quads, the dummies tied to s1 and s2 |
+| input quads | Mi, Mc | a quarter of Mi and a quarter of its Mc in each well, tied to their source; wells A B A B over B A B A |
+| resistor array | R1 (16 units), R2 (5 units), 2 dummies | D ABBAC ABBAC C CABBA CABBA D, where A and B are R1's two groups and C is R2; R1's lower heads joined as r1m and its upper heads on one rail for each group; R2's units in series, turning at alternate heads |
 | tail cascodes | Mtc1 to Mtc4, Mmc1, Mmc2 | D 1 2 3 4 M N 4 3 2 1 D |
 | tails and masters | Mt1 to Mt4, Mm1, Mm2 | 28/1 um fingers in two rows, the second row the first in reverse, a dummy pair at each end |
 
-Each Kelvin line runs from the bus of its tail cascode down to the bus of its input pair's sources, and meets the rail of its R1 group in a single via4 array, which carries the label s1 or s2. The wire to each Mi source therefore carries only Mi's current, and only R1's straps and rails carry the signal current.
+The routing into the matched nodes is mirrored. In the quads, each column carries ten third-metal tracks, and the odd columns take the even columns' order with sides 1 and 2 swapped, so every track has a mirror track with the same neighbours and the same devices under it. The quads' buses, the small row's tracks and the spine are ordered so that the order reversed, with the sides swapped, is the same order. Each matched node then couples to the other side's nodes as its partner does (design notes, "Mirrored routing in the input core").
+
+Each Kelvin line runs from the bus of its tail cascode to a single via4 array on its resistor, which carries the label of the net. R1's lines (s1, s2) run on down to the buses of the input pair's sources, so the wire to each Mi source carries only Mi's current. R2's lines (s3, s4) meet its two end units, so R2's current flows from the tail I3 to the tail I4 inside the core, and the wires from the pins s3 and s4 to the Mo sources in gm_out carry only Mo's constant current.
+
+| port | pin | place |
+|---|---|---|
+| inp, inn | met4 (71/16) | left edge, at the quads' buses |
+| s3, s4 | met4 | left edge, at the tail cascodes' buses |
+| nbias, d2, d2s | met4 | left edge, at the small row's tracks, with d2 beside d2s so that the top cell can join them with a short strap |
+| vdd, vss | met5 (72/16) | top edge, on the spine |
 
 The small devices are one table at the head of the script. A new size, or a new device such as a cascode in series with Mk1, is a one-line edit there, and the row, its tracks and its straps follow from the table.
 
-The drawing departs from the plan in a few places. A tail of five 112 um fingers cannot be centred in one row, so the tails and masters use 28 um fingers in two rows that mirror each other through the centre. The mirror uses 20 um fingers because 40 um fingers leave drain area more than 15 um from a tap (the latch-up rule). Mmc1 and Mmc2 are one unit each, side by side, so they are not common-centroid by themselves. A's pair and loads are interleaved by whole units, each with its own guard ring, rather than finger by finger. Total widths and lengths are the schematic's throughout.
+The drawing departs from the plan in a few places. A tail of five 112 um fingers cannot be centred in one row, so the tails and masters use 28 um fingers in two rows that mirror each other through the centre. The mirror uses 20 um fingers because 40 um fingers leave drain area more than 15 um from a tap (the latch-up rule). Mmc1 and Mmc2 are one unit each, side by side, so they are not common-centroid by themselves. A's pair and loads are interleaved by whole units, each with its own guard ring, rather than finger by finger. In the mirror, d2's drain bars still cross the gate fingers, which are all on d1. Total widths and lengths are the schematic's throughout.
 
 ### Checks of the drawn core
 
 signoff/input_core.toml signs the core off as a block of kind analog: DRC in the kit's KLayout deck and Magic's full rules, LVS against the schematic, extraction of capacitance, and loop A's phase margin on the extracted core, loaded by comp_a and gm_out, at tt, ss_cold and ff_hot. While you draw, `signoff extract signoff/input_core.toml input_core` runs the extraction and LVS alone.
 
-Extraction gives capacitance only, so `make wiring` (part of `make test`) checks the wiring in series with R1 instead. scripts/r1_wiring.py follows R1's path in the GDS from the label s1 to the label s2, solves its straps, contacts and vias as a mesh of squares with the typical sheet and cut resistances of the kit's Magic technology file, and fails above 0.5 Ohm (0.2% of gain). It also fails when a contact other than R1's own joins that path, which would break the Kelvin joints.
+Extraction gives capacitance only, so `make wiring` (part of `make test`) checks the wiring in series with R1 and R2 instead. scripts/resistor_wiring.py follows each resistor's path in the GDS from one Kelvin label to the other (s1 to s2, s3 to s4), solves its straps, contacts and vias as a mesh of squares with the typical sheet and cut resistances of the kit's Magic technology file, and fails above its limit. The limits are 0.5 Ohm on R1 and 10 Ohm on R2, each 0.2% of gain. It counts the units that carry current, and fails when that count or the bodies' resistance differs from the schematic's, so a unit that lost a via fails the check. It also fails when a contact other than the resistor's own joins its path, which would break the Kelvin joints.
+
+`make antenna` runs the kit's antenna rules on the core in Magic (in build/antenna/) and fails when Magic reports a violation or does not finish.
 
 | check | limit | result |
 |---|---|---|
 | DRC | no error | clean |
 | LVS | match | match |
-| wiring in series with R1 | at most 0.5 Ohm | 0.228 Ohm, 0.10% of gain |
-| loop A phase margin, extracted core | at least 45 deg | 52.7 deg (ss_cold), 57.8 deg (tt), 65.7 deg (ff_hot) |
+| wiring in series with R1 | at most 0.5 Ohm | 0.282 Ohm, 0.12% of gain |
+| wiring in series with R2 | at most 10 Ohm | 6.47 Ohm, 0.14% of gain |
+| antenna rules | no violation | none |
+| loop A phase margin, extracted core | at least 45 deg | 53.2 deg (ss_cold), 58.3 deg (tt), 66.0 deg (ff_hot) |
 | planted fault (s2's Kelvin via left out) | LVS fails | caught |
-| area | | 282.3 x 395.1 um (0.112 mm²) |
+| area | | 305.4 x 400.0 um (0.122 mm²) |
 
-These figures come from `signoff run signoff/input_core.toml` (SIGNOFF PASS) and `make wiring` on the layout script of commit a51dea0, run outside CI. The models configuration lists the core's layout, so every bench of the whole amplifier simulates the extracted core, one device for each finger, each with its own mismatch draw.
+These figures come from `signoff run signoff/input_core.toml` (SIGNOFF PASS), `make wiring` and `make antenna` on the layout script of commit 4fd52c3, run outside CI. The models configuration lists the core's layout, so every bench of the whole amplifier simulates the extracted core, one device for each finger, each with its own mismatch draw.
 
 ## Model
 

@@ -280,3 +280,70 @@ A looser tolerance was tried as well and not kept. With reltol = 1e-3 in the mai
 `make long-spectrum` runs the main deck for 660 us at tt (line phase 90) and takes the last 25 counter periods, 640 us, so that the counter's lines (multiples of 39.0625 kHz) and the signal's harmonics (multiples of 100 kHz) all fall on bins of 1.5625 kHz. The run on the extracted core took 97 minutes (deck of b7d3fff, KLU, alone on the machine for most of its length). It read a gain of 20.032 V/V and 1.77 degrees. With a Hann window the second harmonic is -77.3 dBc, the third -87.3 dBc, and the largest counter line lies at 1601.6 kHz (the 41st) at 5.2e-5% of the fundamental, -126 dBc. No counter line in the band reaches -110 dBc. An earlier run on the core's schematic with the default solver (deck of 0fbd704, 63 minutes) gave the same harmonics within 0.05 dB and a largest counter line of 4.5e-5%, at the same frequency.
 
 The first cut of the spectrum used no window, and read 0.013% at 39.06 kHz. The main bench's least-squares fit of the same run reads 0.0036% there. Both come from the servo's settling from the start of the run (a time constant near 130 us), which is not periodic in the window and leaks into the lowest counter lines. The Hann window takes it out, and the plot script's test now includes such a settling tail. The main bench's counter_line_pct (0.0095% at worst in CI) is therefore an upper bound set by the settling, not by the counter. Below about 80 kHz the spectrum shows the settling's skirt (-100 dBc at 10.9 kHz).
+
+## Input core redrawn with R2
+
+The second drawing of the input core mirrors its routing into every matched node, places Mr1/Mr2 and Mk1/Mk2 side by side with dummies, and holds R2's five units in the resistor array with R1's sixteen (README, "Input core layout"). The figures in this section come from the layout script of d4fc1a3, whose drawing is the one committed since.
+
+### Mirrored routing in the input core
+
+The extracted core of a5b1ec1 read a CMRR of 87.7 dB at 100 kHz and 67.7 dB at 1 MHz without mismatch (`signoff sim signoff/tiara_bioz.toml cmrr --corner tt --samples 0` at a5b1ec1), against 107 dB on its schematic. To find the couplings that cost it, the wiring capacitors of the extracted core in that run's deck were edited and the deck was rerun in ngspice at tt. With every capacitor between a side-1 and a side-2 node set to the mean of itself and its mirror, the deck read 114.7 dB. Evening out x1 to d2 against x2 to d1 alone gave 103.9 dB, and d1 to g2 against d2 to g1 alone 88.8 dB. Removing the 253 fF from d1 to d2 changed nothing (87.7 dB). The loss is common-mode current injected into d1 and d2 unequally, through their coupling to the nodes that follow the input common mode (the inputs, s, x and g).
+
+The tracks over the quads caused most of it. Every column had the same track order, so inn ran beside x1 and x2 beside d1 for the whole height of the quads. Now the odd columns take the even columns' order with the sides swapped, which gives every track a mirror track with the same neighbours and the same islands under it. The quads' buses, the small row's tracks and the spine are ordered so that the order reversed, with the sides swapped, is the same order, and the two R1 Kelvin lines start at the same height over the quads. The table gives the coupling of each pair, summed over the Cw lines of build/extracted/input_core.spice from `signoff extract signoff/input_core.toml input_core`.
+
+| coupling (fF) | a5b1ec1 | d4fc1a3 |
+|---|---|---|
+| inn to x1, inp to x2 | 52.7, 6.2 | 28.7, 28.7 |
+| d1 to x2, d2 to x1 | 63.3, 12.9 | 16.0, 16.0 |
+| d1 to g2, d2 to g1 | 55.0, 9.0 | 9.0, 10.1 |
+| g1 to s2, g2 to s1 | 38.1, 2.5 | 18.4, 18.4 |
+| x1 to s2, x2 to s1 | 27.6, 15.0 | 20.0, 19.9 |
+| inp to s2, inn to s1 | 14.8, 20.1 | 14.2, 15.0 |
+| inp to d2, inn to d1 | 11.7, 1.6 | 1.5, 1.5 |
+| na1 to pg2, na2 to pg1 | 24.4, 1.9 | 0.2, 1.7 |
+| s1 to pg2, s2 to pg1 | 3.7, 0.5 | 3.7, 0.5 |
+| d1 to na2, d2 to na1 | 2.6, 1.4 | 2.8, 0.2 |
+| d1 to d2 | 253 | 268 |
+
+| CMRR without mismatch, tt | 100 kHz | 1 MHz |
+|---|---|---|
+| extracted core, a5b1ec1 | 87.7 dB | 67.7 dB |
+| extracted core, d4fc1a3 | 105.5 dB | 81.7 dB |
+| schematic core, d4fc1a3 | 108.6 dB | 85.6 dB |
+
+The redrawn core is 3.1 dB under its schematic at 100 kHz (`signoff sim signoff/tiara_bioz.toml cmrr --corner tt --samples 0` at d4fc1a3, with `--schematic` for the last line). The schematic now reads 108.6 dB rather than 107 dB because R2 and its wire loads left gm_out. The d1 to d2 coupling is still there, because d2's drain bars in the mirror cross the gate fingers, which are all on d1. It costs no CMRR in the run above, and it was left as drawn. The remaining unequal pairs (s1 to pg2 and d1 to na2, about 3 fF each) were not traced.
+
+### Replica diodes and sinks side by side
+
+Mr1 and Mr2 now sit in a row of their own under the quads, one column pitch (12.4 um) apart, with a dummy of the same size outside each, tied to s1 and s2. Mk1 and Mk2 sit next to each other in the small row, with a two-finger dummy of their own finger at each end and Mkd beyond.
+
+The first sink dummies failed LVS with their source and drain strips on a net of their own, because the tie's landing on the guard ring stopped short of the centre strip on a device 9 um wide. The tie now runs along the ring to the centre. The first replica row then placed each dummy by its own track and left 0.9 um of n-well between Mr2 and its dummy (nwell.2a asks for 1.27 um). Each device of the row now sits at the same place in its column.
+
+### R2 in the resistor array
+
+The array is D ABBAC ABBAC C CABBA CABBA D, so R1's two groups and R2 share one centroid. R1's lower heads are joined in second metal only, and R2's heads pass under that bar in first metal to straps of their own. R2's ends meet the tail cascodes' s3 and s4 buses through Kelvin lines on fifth metal, with the labels s3 and s4 on their via4 joints. `make wiring` reads 0.282 Ohm in series with R1 and 6.47 Ohm in series with R2 (0.12% and 0.14% of gain), almost all of R2's in the two second-metal straps (3.2 Ohm).
+
+With R2 gone from gm_out, its four wire loads (Cw_r2a to Cw_r2d) were left on nodes with nothing else on them, and signoff refused core_loop_a ("nothing but Cw_r2a is on the node r2a"). They were removed with R2.
+
+The planted fault tests/faults/r2_four_units.patch first changed only the core's schematic. On a patched copy the ac bench still read 20.03 V/V at tt, because the benches simulate the extracted layout, which still had five units. The patch now draws four units as well, with a shorted dummy in the fifth unit's place, and on a patched copy of d4fc1a3 rebuilt with `make -B layout` the ac bench reads gain_100k 15.97 V/V at tt (`signoff sim signoff/tiara_bioz.toml ac --corner tt --samples 0`). The fault's row must therefore rebuild the layout (`build = "make -B layout"`) before it runs.
+
+### Wiring check and missing units
+
+The check of a5b1ec1 passed a layout with one R1 unit's via1 removed, since the unit still touched the path at one head. scripts/resistor_wiring.py now solves the current in each unit and counts only those that carry current, and fails when the count or the bodies' resistance differs from the schematic's. On a copy of the d4fc1a3 layout with the rail via1 of one unit removed, it reports 15 of 16 units carrying current and 243.68 Ohm of bodies against 227.43 Ohm, and fails.
+
+### Pins and antennas
+
+Every port is a pin shape on its own metal's pin purpose at the cell's edge, with d2 beside d2s on the left edge. `make antenna` finds no violation of the kit's antenna rules in the core (Magic's antennacheck at b5aa216), so nothing had to be changed for them.
+
+### Whole amplifier with the redrawn core
+
+| bench at tt, extracted core, no mismatch | figure |
+|---|---|
+| ac | gain_100k 20.032 V/V, bandwidth 6.25 MHz |
+| cmrr | 105.5 dB at 100 kHz, 81.7 dB at 1 MHz |
+| thd | -76.8 dBc at 100 kHz |
+| headroom at a common mode of 0.45 and 0.55 V | input cascode 371.6 mV, output cascode 364.1 mV |
+| noise | 16.72 nV/rtHz at 100 kHz |
+| stab_a | loop A phase margin 58.4 deg |
+
+Each figure is from `signoff sim signoff/tiara_bioz.toml BENCH --corner tt --samples 0` at d4fc1a3 (`--at common_mode=0.45,0.55` for headroom).
