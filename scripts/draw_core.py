@@ -587,7 +587,7 @@ x = CENTRE - width / 2
 cascode_y = y_next
 cascode_top = cascode_y + max(device.box.height() for device in units)
 cascode_bus = {net: cascode_y + 8.0 + 2.4 * index for index, net in enumerate(
-    ("s4", "s3", "s2", "s1", "pg2", "pg1", "vcp", "vdd", "xm2", "xm1", "xt4", "xt3", "xt2", "xt1"))}
+    ("s3", "s1", "xt1", "xt3", "pg1", "xm1", "vcp", "vdd", "xm2", "pg2", "xt4", "xt2", "s2", "s4"))}
 placed = []
 for unit, device in zip(CASCODES, units):
     p = Placed(device, x, cascode_y)
