@@ -143,11 +143,11 @@ Extraction gives capacitance only, so `make wiring` (part of `make test`) checks
 | wiring in series with R1 | at most 0.5 Ohm | 0.282 Ohm, 0.12% of gain |
 | wiring in series with R2 | at most 10 Ohm | 6.47 Ohm, 0.14% of gain |
 | antenna rules | no violation | none |
-| loop A phase margin, extracted core | at least 45 deg | 53.2 deg (ss_cold), 58.3 deg (tt), 66.0 deg (ff_hot) |
+| loop A phase margin, extracted core | at least 45 deg | 53.3 deg (ss_cold), 58.4 deg (tt), 66.0 deg (ff_hot) |
 | planted fault (s2's Kelvin via left out) | LVS fails | caught |
 | area | | 305.4 x 400.0 um (0.122 mm²) |
 
-These figures come from `signoff run signoff/input_core.toml` (SIGNOFF PASS), `make wiring` and `make antenna` on the layout script of commit 4fd52c3, run outside CI. The models configuration lists the core's layout, so every bench of the whole amplifier simulates the extracted core, one device for each finger, each with its own mismatch draw.
+These figures come from `signoff run signoff/input_core.toml` (SIGNOFF PASS), `make wiring` and `make antenna` on the layout script of commit 1325ca2, run outside CI. The models configuration lists the core's layout, so every bench of the whole amplifier simulates the extracted core, one device for each finger, each with its own mismatch draw.
 
 ## Model
 

@@ -283,15 +283,15 @@ The first cut of the spectrum used no window, and read 0.013% at 39.06 kHz. The 
 
 ## Input core redrawn with R2
 
-The second drawing of the input core mirrors its routing into every matched node, places Mr1/Mr2 and Mk1/Mk2 side by side with dummies, and holds R2's five units in the resistor array with R1's sixteen (README, "Input core layout"). The figures in this section come from the layout script of d4fc1a3, whose drawing is the one committed since.
+The second drawing of the input core mirrors its routing into every matched node, places Mr1/Mr2 and Mk1/Mk2 side by side with dummies, and holds R2's five units in the resistor array with R1's sixteen (README, "Input core layout"). The figures in this section come from the layout script of 1325ca2 unless a line names another commit.
 
 ### Mirrored routing in the input core
 
 The extracted core of a5b1ec1 read a CMRR of 87.7 dB at 100 kHz and 67.7 dB at 1 MHz without mismatch (`signoff sim signoff/tiara_bioz.toml cmrr --corner tt --samples 0` at a5b1ec1), against 107 dB on its schematic. To find the couplings that cost it, the wiring capacitors of the extracted core in that run's deck were edited and the deck was rerun in ngspice at tt. With every capacitor between a side-1 and a side-2 node set to the mean of itself and its mirror, the deck read 114.7 dB. Evening out x1 to d2 against x2 to d1 alone gave 103.9 dB, and d1 to g2 against d2 to g1 alone 88.8 dB. Removing the 253 fF from d1 to d2 changed nothing (87.7 dB). The loss is common-mode current injected into d1 and d2 unequally, through their coupling to the nodes that follow the input common mode (the inputs, s, x and g).
 
-The tracks over the quads caused most of it. Every column had the same track order, so inn ran beside x1 and x2 beside d1 for the whole height of the quads. Now the odd columns take the even columns' order with the sides swapped, which gives every track a mirror track with the same neighbours and the same islands under it. The quads' buses, the small row's tracks and the spine are ordered so that the order reversed, with the sides swapped, is the same order, and the two R1 Kelvin lines start at the same height over the quads. The table gives the coupling of each pair, summed over the Cw lines of build/extracted/input_core.spice from `signoff extract signoff/input_core.toml input_core`.
+The tracks over the quads caused most of it. Every column had the same track order, so inn ran beside x1 and x2 beside d1 for the whole height of the quads. Now the odd columns take the even columns' order with the sides swapped, which gives every track a mirror track with the same neighbours and the same islands under it. The quads' buses, the small row's tracks, the tail cascodes' buses and the spine are ordered so that the order reversed, with the sides swapped, is the same order, and the two R1 Kelvin lines start at the same height over the quads. The table gives the coupling of each pair, summed over the Cw lines of build/extracted/input_core.spice from `signoff extract signoff/input_core.toml input_core`.
 
-| coupling (fF) | a5b1ec1 | d4fc1a3 |
+| coupling (fF) | a5b1ec1 | 1325ca2 |
 |---|---|---|
 | inn to x1, inp to x2 | 52.7, 6.2 | 28.7, 28.7 |
 | d1 to x2, d2 to x1 | 63.3, 12.9 | 16.0, 16.0 |
@@ -301,17 +301,29 @@ The tracks over the quads caused most of it. Every column had the same track ord
 | inp to s2, inn to s1 | 14.8, 20.1 | 14.2, 15.0 |
 | inp to d2, inn to d1 | 11.7, 1.6 | 1.5, 1.5 |
 | na1 to pg2, na2 to pg1 | 24.4, 1.9 | 0.2, 1.7 |
-| s1 to pg2, s2 to pg1 | 3.7, 0.5 | 3.7, 0.5 |
+| s1 to pg2, s2 to pg1 | 3.7, 0.5 | 0.4, 1.2 |
 | d1 to na2, d2 to na1 | 2.6, 1.4 | 2.8, 0.2 |
 | d1 to d2 | 253 | 268 |
 
 | CMRR without mismatch, tt | 100 kHz | 1 MHz |
 |---|---|---|
 | extracted core, a5b1ec1 | 87.7 dB | 67.7 dB |
-| extracted core, d4fc1a3 | 105.5 dB | 81.7 dB |
-| schematic core, d4fc1a3 | 108.6 dB | 85.6 dB |
+| extracted core, 1325ca2 | 105.6 dB | 81.8 dB |
+| schematic core, 1325ca2 | 108.6 dB | 85.6 dB |
 
-The redrawn core is 3.1 dB under its schematic at 100 kHz (`signoff sim signoff/tiara_bioz.toml cmrr --corner tt --samples 0` at d4fc1a3, with `--schematic` for the last line). The schematic now reads 108.6 dB rather than 107 dB because R2 and its wire loads left gm_out. The d1 to d2 coupling is still there, because d2's drain bars in the mirror cross the gate fingers, which are all on d1. It costs no CMRR in the run above, and it was left as drawn. The remaining unequal pairs (s1 to pg2 and d1 to na2, about 3 fF each) were not traced.
+The redrawn core is 3.0 dB under its schematic at 100 kHz (`signoff sim signoff/tiara_bioz.toml cmrr --corner tt --samples 0` at 1325ca2, with `--schematic` for the last line). The schematic now reads 108.6 dB rather than 107 dB because R2 and its wire loads left gm_out. The d1 to d2 coupling is still there, because d2's drain bars in the mirror cross the gate fingers, which are all on d1. It costs no CMRR in the run above, and it was left as drawn. The largest pair still unequal is d1 to na2 against d2 to na1 (2.8 against 0.2 fF). It lies in A's pair, where Ma1's gate line runs beside Ma2's drain line, and d2s has the mirror coupling to na1 (1.5 fF), so it evens out once the top cell joins d2s to d2.
+
+With mismatch (30 samples a corner, `signoff sim signoff/tiara_bioz.toml cmrr --corner CORNER` at 1325ca2), the worst sample reads as in the table.
+
+| corner | worst at 100 kHz | worst at 1 MHz |
+|---|---|---|
+| tt | 78.3 dB | 71.4 dB |
+| ss_cold | 74.4 dB | 69.7 dB |
+| ss_hot | 75.7 dB | 69.6 dB |
+| ff_cold | 79.7 dB | 70.7 dB |
+| ff_hot | 77.3 dB | 69.9 dB |
+
+The worst at 1 MHz was 62.3 dB (ss_hot) on the core of a5b1ec1, from the same kind of run.
 
 ### Replica diodes and sinks side by side
 
@@ -321,7 +333,7 @@ The first sink dummies failed LVS with their source and drain strips on a net of
 
 ### R2 in the resistor array
 
-The array is D ABBAC ABBAC C CABBA CABBA D, so R1's two groups and R2 share one centroid. R1's lower heads are joined in second metal only, and R2's heads pass under that bar in first metal to straps of their own. R2's ends meet the tail cascodes' s3 and s4 buses through Kelvin lines on fifth metal, with the labels s3 and s4 on their via4 joints. `make wiring` reads 0.282 Ohm in series with R1 and 6.47 Ohm in series with R2 (0.12% and 0.14% of gain), almost all of R2's in the two second-metal straps (3.2 Ohm).
+The array is D ABBAC ABBAC C CABBA CABBA D, so R1's two groups and R2 share one centroid. R1's lower heads are joined in second metal only, and R2's heads pass under that bar in first metal to straps of their own. R2's ends meet the tail cascodes' s3 and s4 buses through Kelvin lines on fifth metal, with the labels s3 and s4 on their via4 joints. `make wiring` reads 0.282 Ohm in series with R1 and 6.47 Ohm in series with R2 (0.12% and 0.14% of gain). About half of R2's is in its two second-metal straps (3.2 Ohm).
 
 With R2 gone from gm_out, its four wire loads (Cw_r2a to Cw_r2d) were left on nodes with nothing else on them, and signoff refused core_loop_a ("nothing but Cw_r2a is on the node r2a"). They were removed with R2.
 
@@ -333,17 +345,17 @@ The check of a5b1ec1 passed a layout with one R1 unit's via1 removed, since the 
 
 ### Pins and antennas
 
-Every port is a pin shape on its own metal's pin purpose at the cell's edge, with d2 beside d2s on the left edge. `make antenna` finds no violation of the kit's antenna rules in the core (Magic's antennacheck at b5aa216), so nothing had to be changed for them.
+Every port is a pin shape on its own metal's pin purpose at the cell's edge, with d2 beside d2s on the left edge. `make antenna` finds no violation of the kit's antenna rules in the core (Magic's antennacheck at 1325ca2), so nothing had to be changed for them.
 
 ### Whole amplifier with the redrawn core
 
 | bench at tt, extracted core, no mismatch | figure |
 |---|---|
 | ac | gain_100k 20.032 V/V, bandwidth 6.25 MHz |
-| cmrr | 105.5 dB at 100 kHz, 81.7 dB at 1 MHz |
+| cmrr | 105.6 dB at 100 kHz, 81.8 dB at 1 MHz |
 | thd | -76.8 dBc at 100 kHz |
 | headroom at a common mode of 0.45 and 0.55 V | input cascode 371.6 mV, output cascode 364.1 mV |
 | noise | 16.72 nV/rtHz at 100 kHz |
 | stab_a | loop A phase margin 58.4 deg |
 
-Each figure is from `signoff sim signoff/tiara_bioz.toml BENCH --corner tt --samples 0` at d4fc1a3 (`--at common_mode=0.45,0.55` for headroom).
+Each figure is from `signoff sim signoff/tiara_bioz.toml BENCH --corner tt --samples 0` at 1325ca2 (`--at common_mode=0.45,0.55` for headroom). `signoff run signoff/input_core.toml` at 1325ca2 ends in SIGNOFF PASS, with loop A's phase margin on the core at 53.3 deg (ss_cold), 58.4 deg (tt) and 66.0 deg (ff_hot).
