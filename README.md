@@ -134,7 +134,7 @@ signoff/input_core.toml signs the core off as a block of kind analog: DRC in the
 
 Extraction gives capacitance only, so `make wiring` (part of `make test`) checks the wiring in series with R1 and R2 instead. scripts/resistor_wiring.py follows each resistor's path in the GDS from one Kelvin label to the other (s1 to s2, s3 to s4), solves its straps, contacts and vias as a mesh of squares with the typical sheet and cut resistances of the kit's Magic technology file, and fails above its limit. The limits are 0.5 Ohm on R1 and 10 Ohm on R2, each 0.2% of gain. It counts the units that carry current, and fails when that count or the bodies' resistance differs from the schematic's, so a unit that lost a via fails the check. It also fails when a contact other than the resistor's own joins its path, which would break the Kelvin joints.
 
-`make antenna` runs the kit's antenna rules on the core in Magic (in build/antenna/) and fails when Magic reports a violation or does not finish.
+`make antenna` runs the kit's antenna rules on the core in Magic (in build/antenna/, about 80 s) and fails when Magic reports a violation or does not finish.
 
 | check | limit | result |
 |---|---|---|

@@ -345,7 +345,7 @@ The check of a5b1ec1 passed a layout with one R1 unit's via1 removed, since the 
 
 ### Pins and antennas
 
-Every port is a pin shape on its own metal's pin purpose at the cell's edge, with d2 beside d2s on the left edge. `make antenna` finds no violation of the kit's antenna rules in the core (Magic's antennacheck at 1325ca2), so nothing had to be changed for them.
+Every port is a pin shape on its own metal's pin purpose at the cell's edge, with d2 beside d2s on the left edge. `make antenna` finds no violation of the kit's antenna rules in the core (Magic's antennacheck at 1325ca2), so nothing had to be changed for them. The check itself was tried on a bare 0.42/0.15 um nfet whose gate reaches 100 um of first metal, where Magic reports six violations (tests/test_antenna_check.py).
 
 ### Whole amplifier with the redrawn core
 
