@@ -4,7 +4,7 @@ PYTHON ?= python3
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/tiara_bioz.toml
 
-.PHONY: all setup test signoff main-tt sim plots layout merged wiring layout-png crossings logic flow area corner-figures model-records long-spectrum clean
+.PHONY: all setup test signoff main-tt sim plots layout merged wiring antenna layout-png crossings logic flow area corner-figures model-records long-spectrum clean
 
 all: build/counter.spice build/gds/input_core.gds build/merged/input_core.spice
 
@@ -57,9 +57,13 @@ build/merged/input_core.spice: build/gds/input_core.gds cells/input_core.spice s
 	@mkdir -p build/merged
 	$(PYTHON) scripts/merge_fingers.py build/extracted/input_core.spice -o $@
 
-# Wiring in series with R1, at most 0.5 Ohm
+# Wiring in series with R1 and R2, at most 0.5 and 10 Ohm
 wiring: setup build/gds/input_core.gds
-	$(PYTHON) scripts/r1_wiring.py build/gds/input_core.gds
+	$(PYTHON) scripts/resistor_wiring.py build/gds/input_core.gds
+
+# The kit's antenna rules on the input core, in Magic
+antenna: build/gds/input_core.gds
+	$(PYTHON) scripts/antenna_check.py build/gds/input_core.gds
 
 # Picture of the input core layout into doc/
 layout-png: build/gds/input_core.gds
