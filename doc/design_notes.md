@@ -359,3 +359,7 @@ Every port is a pin shape on its own metal's pin purpose at the cell's edge, wit
 | stab_a | loop A phase margin 58.4 deg |
 
 Each figure is from `signoff sim signoff/tiara_bioz.toml BENCH --corner tt --samples 0` at 1325ca2 (`--at common_mode=0.45,0.55` for headroom). `signoff run signoff/input_core.toml` at 1325ca2 ends in SIGNOFF PASS, with loop A's phase margin on the core at 53.3 deg (ss_cold), 58.4 deg (tt) and 66.0 deg (ff_hot).
+
+### Block decks that held R2 in gm_out
+
+The model bench's output-stage deck (model/bench.py) and the loop B block bench (benches/blocks/loop_b.sp) simulate gm_out alone, so with R2 moved into the core they have no resistor between s3 and s4. At 1325ca2 the model reads gain_diff_db 3.64 dB and gain_10k 1.64 V/V at tt, and loop_b fails in ngspice (`signoff sim signoff/tiara_bioz.toml model --corner tt` and `... loop_b --corner tt`). On a copy with R2's five units added between s3 and s4 in both decks, loop_b reads 5.017 kOhm and a phase margin of 77.0 deg, but the model reads 9.98 V/V, half the transistors' 20.03 V/V. The likely cause, not yet confirmed by a run, is the input stage's deck, which now also holds R2 inside the core between its driven s3 and s4, so R2's conductance is taken as the tails' own and its load is counted a second time. The model's fit must then take R2 out of the tails' conductance before the model rows can pass again.
