@@ -64,7 +64,8 @@ Xb e1 e2 out nbias vdd 0 amp_b
 Xservo out vref e1 e2 nbias vdd 0 servo
 Xload out 0 load
 Ehold hold 0 xservo.vfix 0 1
-Vhold hold xservo.vint dc 0
+Vholdp hold xservo.vintp dc 0
+Vholdn hold xservo.vintn dc 0
 Cw_s3 s3 0 100f
 Cw_s4 s4 0 100f
 Cw_e1 e1 0 60f
@@ -215,19 +216,22 @@ Ve1 e1 0 dc {e1}
 Ve2 e2 0 dc {e2}
 Xservo out vref e1 e2 nbias vdd 0 servo
 
-* integrator node held at the fixed gate
+* integrator nodes held at the fixed gate, then driven apart about it
 Ehold hold 0 xservo.vfix 0 1
-Vhold hold xservo.vint dc 0 ac 0
+Vholdp hold xservo.vintp dc 0 ac 0
+Vholdn hold xservo.vintn dc 0 ac 0 180
 
 .control
 op
 {SWEEP}
-let gms = -i(vhold)/v(out)
+let gms = -(i(vholdp)-i(vholdn))/2/v(out)
 alter vout acmag=0
-alter vhold acmag=1
+alter vholdp acmag=0.5
+alter vholdn acmag=0.5
 {SWEEP}
-let y = i(vhold)/v(xservo.vint)
-let gmi = -(i(ve1)-i(ve2))/v(xservo.vint)
+let vdiff = v(xservo.vintp)-v(xservo.vintn)
+let y = (i(vholdp)-i(vholdn))/2/vdiff
+let gmi = -(i(ve1)-i(ve2))/vdiff
 wrdata servo.txt ac1.gms ac2.y ac2.gmi
 .endc
 .end

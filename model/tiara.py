@@ -51,10 +51,10 @@ class Parameters:
     loop_b: Loop
     r_inject: float        # output volts per amp steered between e1 and e2, R2/2 + 1/gm_Mo
     gm_servo: float        # integrator OTA, amps into the capacitor per volt of out - vref
-    g_integrator: float    # conductance at the integrator node, sets the OTA's finite gain
-    c_integrator: float    # capacitance at the integrator node, F
-    gm_correction: float   # correction pair, amps steered from e1 to e2 per volt at the integrator
-    servo_shape: Loop      # the servo path above its integrator: the OTA's mirror poles and the fixed gate's pole
+    g_integrator: float    # conductance across the integrator, sets the OTA's finite gain
+    c_integrator: float    # capacitance across the integrator, F
+    gm_correction: float   # correction pair, amps steered from e1 to e2 per volt across the integrator
+    servo_shape: Loop      # the servo path above its integrator: the OTA's fold pole and the zero of its source nodes
     g_common: float        # differential tail current per volt of common mode, conductive part
     c_common: float        # the same, capacitive part (electrode imbalance on the input capacitance)
 

@@ -44,17 +44,24 @@ Ve2 feed2 e2 0
 XS out vref e1 e2 nbias vdds 0 servo
 
 * integrator access
-* Rhold ties vint to the fixed gate for the Gm_i runs. Rsweep drives vint for the
-* correction-pair runs. Both open to 1e15 Ohm when the integrator must float.
-Ehold holds 0 xs.vfix 0 1
-Rhold holds xs.vint {rhold}
-Vsweep sweeps 0 0.9 ac 1
-Rsweep sweeps xs.vint {rsweep}
+* Rhold ties both integrator nodes to the fixed gate for the Gm_i runs. Rsweep drives them
+* apart by vsweep about the fixed gate for the correction-pair runs. Both open to 1e15 Ohm
+* when the integrator must float under its common-mode feedback.
+Eholdp holdp 0 xs.vfix 0 1
+Rholdp holdp xs.vintp {rhold}
+Eholdn holdn 0 xs.vfix 0 1
+Rholdn holdn xs.vintn {rhold}
+Vsweep sweeps 0 0 ac 1
+Bsweepp sweepp 0 v=v(xs.vfix)+v(sweeps)/2
+Bsweepn sweepn 0 v=v(xs.vfix)-v(sweeps)/2
+Vprobe sweepp probe 0
+Rsweepp probe xs.vintp {rsweep}
+Rsweepn sweepn xs.vintn {rsweep}
 
 .control
 set noaskquit
 
-* operating point with vint held at the fixed gate
+* operating point with the integrator held at the fixed gate
 echo "servo_ota: operating point"
 op
 let idd = -i(vdds)*1e6
@@ -65,7 +72,7 @@ echo "idd_ua = $&idd"
 * sweep out across the output range
 echo "servo_ota: Gm_i sweep"
 dc vout 0.2 0.8 1m
-let iint = i(ehold)
+let iint = (i(eholdp)-i(eholdn))/2
 let gint = deriv(iint)
 meas dc vbal when iint=0
 meas dc g0 find gint at=vbal
@@ -80,12 +87,12 @@ echo "gm_i_us = $&gmi"
 echo "gm_i_ratio_200mv = $&ratio"
 echo "ota_vos_mv = $&vos"
 
-* sweep vint at balance
+* sweep the integrator at balance
 echo "servo_ota: correction pair at balance"
 alterparam rhold=1e15
 alterparam rsweep=1
 reset
-dc vsweep 0.2 1.6 2m
+dc vsweep -1.4 1.4 2m
 let diff = i(ve1)-i(ve2)
 let gs = deriv(diff)
 meas dc vs0 when diff=0
@@ -98,7 +105,7 @@ echo "gm_s_us = $&gms"
 echo "servo_ota: correction pair at +110 uA"
 alterparam ioff=55u
 reset
-dc vsweep 0.2 1.6 2m
+dc vsweep -1.4 1.4 2m
 let diff = i(ve1)-i(ve2)
 let gs = deriv(diff)
 meas dc vsp when diff=110u
@@ -106,13 +113,13 @@ meas dc gsp find gs at=vsp
 let gmsp = gsp*1e6
 set vp = "$&vsp"
 echo "gm_s_p110_us = $&gmsp"
-echo "vint_p110_v = $&vsp"
+echo "vdiff_p110_v = $&vsp"
 
 * steer -110 uA
 echo "servo_ota: correction pair at -110 uA"
 alterparam ioff=-55u
 reset
-dc vsweep 0.2 1.6 2m
+dc vsweep -1.4 1.4 2m
 let diff = i(ve1)-i(ve2)
 let gs = deriv(diff)
 meas dc vsn when diff=-110u
@@ -120,28 +127,28 @@ meas dc gsn find gs at=vsn
 let gmsn = gsn*1e6
 set vn = "$&vsn"
 echo "gm_s_n110_us = $&gmsn"
-echo "vint_n110_v = $&vsn"
+echo "vdiff_n110_v = $&vsn"
 
 * integrator capacitance at balance
 echo "servo_ota: integrator capacitance"
 alterparam ioff=0
 reset
-alter vsweep dc = $vf
+alter vsweep dc = 0
 ac lin 1 1k 1k
-let cint = -imag(i(vsweep))/(2*pi*1e3)*1e12
+let cint = imag(i(vprobe))/(2*pi*1e3)*1e12
 set ci = "$&cint"
 echo "c_int_pf = $&cint"
 
-* float vint and sweep out finely
+* float the integrator and sweep out finely
 echo "servo_ota: OTA gain"
 alterparam rsweep=1e15
 reset
 let lo = $vb - 1m
 let hi = $vb + 1m
 dc vout $&lo $&hi 1u
-let vi = v(xs.vint)
+let vi = v(xs.vintp)-v(xs.vintn)
 let av = deriv(vi)
-meas dc x0 when vi=$vf
+meas dc x0 when vi=0
 meas dc a0 find av at=x0
 meas dc xp when vi=$vp
 meas dc ap find av at=xp
@@ -153,8 +160,8 @@ let vmin = minimum(vi)
 let vmax = maximum(vi)
 echo "ota_gain_db = $&gdb"
 echo "ota_gain_min_db = $&gmin"
-echo "vint_min_v = $&vmin"
-echo "vint_max_v = $&vmax"
+echo "vdiff_min_v = $&vmin"
+echo "vdiff_max_v = $&vmax"
 
 * corner from the measured figures
 let fhp = $gsb*$gi*1e-12*2.7e3/(2*pi*$ci*1e-12)/1e3
