@@ -88,8 +88,8 @@ Every figure comes from the whole amplifier with the input core simulated from i
 | start-up | supply ramp from zero until out stays within 10 mV of vref | 0.21 | 0.26 | 0.31 | ms | at most 5 | extracted core | make corner-figures at dd96608 |
 | start-up | ±10 mV electrode offset | 0.28 | 0.37, 0.43 | 0.54 | ms | at most 5 | extracted core | make corner-figures at dd96608 |
 | THD | 100 kHz, 200 mVpp output | | | -63.5 | dBc | at most -60 (stretch) | extracted core | CI run of e6422c0 |
-| output offset from vref | no mismatch | 0.003 | 0.013 | 0.038 | mV | | extracted core | make corner-figures at dd96608 |
-| output offset from vref, mismatch run | tt only | | | 14.91 | mV | at most 5 (stretch), not met | extracted core | CI run of e6422c0 |
+| output offset from vref | no mismatch | 0.00002 | 0.00005 | 0.00009 | mV | | extracted core | `signoff sim signoff/tiara_bioz.toml offset --samples 0` at the five corners at 3a5a6c0 |
+| output offset from vref, mismatch run | tt only, 300 samples (first 30: 3.31 mV) | | 1.02 mean, 0.73 standard deviation | 3.63 | mV | at most 5 (stretch) | extracted core | `signoff sim signoff/tiara_bioz.toml offset --corner tt --samples 300` at 3a5a6c0 |
 | overload recovery | 200 mV differential of either sign or 0.3 V common-mode step, 300 us | | | 0.83 | ms | at most 2 | extracted core | CI run of e6422c0 |
 | overload recovery, mismatch run | ff_hot only | | | 0.71 | ms | at most 2 | extracted core | CI run of e6422c0 |
 | output range | linear, about vref | 0.3 | | 0.7 | V | | | design range, see below |
@@ -105,7 +105,7 @@ Where a typical entry holds two figures, they are for -10 mV and +10 mV of elect
 
 - The input noise rises below the band, to about 38 nV/rtHz at 10 kHz and 140 to 200 nV/rtHz at 1 kHz, so the lower band edge carries the most noise.
 - CMRR falls 20 dB a decade above 100 kHz, to 65.8 dB at 1 MHz at the worst corner without mismatch. Under mismatch, CMRR was measured at 100 kHz only.
-- The output offset from vref reaches 14.91 mV in 30 mismatch samples at tt. The servo OTA's own offset sets it, and the stretch limit of 5 mV is not met. A 300-sample run on an earlier netlist (schematic of 5bde280) reached 19.22 mV, so the stage that samples out must tolerate an offset of that order.
+- The output offset from vref reaches 3.63 mV in 300 mismatch samples at tt, with an rms of 1.25 mV. The servo OTA's own offset sets it, through the match of its input pair, tails, fold sinks and output sources. The stage that samples out must tolerate an offset of that order.
 - The high-pass corner moves from 1.0 to 1.5 kHz over the corners, which sets the 50 Hz rejection at 24 to 30 dB.
 - Only the input core is drawn. The other blocks are simulated from their schematics, so their parasitics are estimates, and R2's wiring is neither drawn nor checked.
 

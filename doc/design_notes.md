@@ -280,3 +280,73 @@ A looser tolerance was tried as well and not kept. With reltol = 1e-3 in the mai
 `make long-spectrum` runs the main deck for 660 us at tt (line phase 90) and takes the last 25 counter periods, 640 us, so that the counter's lines (multiples of 39.0625 kHz) and the signal's harmonics (multiples of 100 kHz) all fall on bins of 1.5625 kHz. The run on the extracted core took 97 minutes (deck of b7d3fff, KLU, alone on the machine for most of its length). It read a gain of 20.032 V/V and 1.77 degrees. With a Hann window the second harmonic is -77.3 dBc, the third -87.3 dBc, and the largest counter line lies at 1601.6 kHz (the 41st) at 5.2e-5% of the fundamental, -126 dBc. No counter line in the band reaches -110 dBc. An earlier run on the core's schematic with the default solver (deck of 0fbd704, 63 minutes) gave the same harmonics within 0.05 dB and a largest counter line of 4.5e-5%, at the same frequency.
 
 The first cut of the spectrum used no window, and read 0.013% at 39.06 kHz. The main bench's least-squares fit of the same run reads 0.0036% there. Both come from the servo's settling from the start of the run (a time constant near 130 us), which is not periodic in the window and leaks into the lowest counter lines. The Hann window takes it out, and the plot script's test now includes such a settling tail. The main bench's counter_line_pct (0.0095% at worst in CI) is therefore an upper bound set by the settling, not by the counter. Below about 80 kHz the spectrum shows the settling's skirt (-100 dBc at 10.9 kHz).
+
+## Output offset with a fully differential servo
+
+On the cells of a5b1ec1 the 300-sample offset run at tt reads 19.30 mV at worst (sample 111), with a mean magnitude of 4.82 mV and a standard deviation of 3.52 mV (`signoff sim signoff/tiara_bioz.toml offset --corner tt --samples 300`). Its first 30 samples give the 14.91 mV of the CI run (sample 25). Attempt 1 is in the entry on the stretch rows above.
+
+Attempt 2, kept. The servo OTA became fully differential, so that no mirror lies in its signal path. The input pair (Mi1/Mi2) and its degeneration string drive two fold nodes, and NMOS cascodes carry the signal current from there onto two integrator nodes, vintp and vintn, which PMOS output sources feed from above. Eight capacitor units sit between the two nodes and two more on each node to vss. Ms1 takes its gate from vintp and Ms2 from vintn, where Ms2 sat on vfix before. Two NMOS pairs compare each integrator node with vfix and set the fold sinks' gate through a mirror, so the integrator's common mode sits at vfix and the correction pair keeps its operating point.
+
+The devices whose current match sets the offset (the tails, the fold sinks and the output sources) now carry no signal on their gates, so their area no longer puts poles into the servo loop. Each is a series stack of long units, and the integrator's ratio of Gm_i to capacitance was held.
+
+| part | before | attempt 2 |
+|---|---|---|
+| tails | 4/16 um, 0.25 uA | eight 4/16 um units in series (512 um²), 27 nA |
+| input pair | 40/0.25 um | 400/0.5 um (200 um²) |
+| degeneration | 1.7 MOhm | 9.6 MOhm |
+| signal path to the integrator | NMOS and PMOS mirrors dividing by eight | fold sinks of twelve 1/20 um units in series (240 um², 44 nA), cascodes, output sources of eight 2/16 um units (256 um², 17 nA) |
+| integrator | 20.95 pF to vfix | 15.6 pF across vintp and vintn |
+| Gm_i | 0.109 uS | 0.081 uS |
+| OTA gain | 75.7 dB (doc/model.md) | 70.9 dB |
+
+The new Gm_i, capacitance and gain figures are from the servo_ota bench at tt (`signoff sim signoff/tiara_bioz.toml servo_ota --corner tt`), which now holds and drives the two integrator nodes about vfix. The model bench measures the integrator the same way.
+
+The first sizing had Mi1/Mi2 at 800/0.25 um and no capacitance on the fold nodes. It read 2.13 mV at worst over 30 samples, but gain_100k rose to 20.109 V/V at tt against 20.032 V/V, and the gain rows were centred on the old value. The source nodes of the long degeneration string give the OTA a zero. In a scratch deck of the servo alone with its integrator held, the OTA's transconductance at 100 kHz was 1.30 times its value at 1 kHz with -44 degrees, against 0.78 times with -46 degrees for the old OTA. Mi1/Mi2 became 400/0.5 um, the same area with less drain and overlap capacitance, and a 9 x 9 um MIM unit on each fold node (XCf1, XCf2) lowers the fold pole. The OTA then reads 1.06 times with -31 degrees, and gain_100k moves by less than 0.1% at every corner.
+
+The common-mode loop crosses at 11 to 14 kHz with 72 to 76 degrees at tt, ss_cold and ff_cold. This comes from a scratch deck of the servo alone, with 1 kOhm across the integrator to hold its differential mode and the loop gain taken from the common-mode impedance with nsink free and with nsink held. Without the 300 kOhm resistors in the pairs' sources it crossed at 18 to 32 kHz with 51 to 61 degrees over the five corners.
+
+One failure was met on the way. The startup deck stopped at its first time point at both ss corners ("Timestep too small; initial timepoint"). The cause was the ncas diode, drawn first as one 0.42/20 um device. At ss its bin has a negative Pclm, which the kit's own parameter check rejects as fatal. signoff's runs do not stop on that check, so the bad model reached the transient. Two 0.42/10 um units in series give nearly the same ncas (0.873 V at tt), and no parameter check fails at the five corners (scratch copies of the startup deck with the check on).
+
+Over 300 samples at tt the offset reads 3.63 mV at worst (sample 292), with a mean magnitude of 1.02 mV and a standard deviation of 0.73 mV (1.25 mV rms). Six samples lie above 3 mV, and the first 30 samples reach 3.31 mV (sample 14). Without mismatch the offset is below 0.0001 mV at the five corners. The same command made these figures on the cells of 3a5a6c0, and a 300-sample run of the same circuit before the last two changes (the ncas diode and the source resistors of the common-mode pairs) read 2.96 mV at worst. The 300 samples took about 10 minutes on two cores.
+
+The split was measured at tt by shifting the threshold of every unit of one device by 1 mV (delvto in a scratch copy of the offset deck, no mismatch). With the kit's threshold sigma over each unit's area, the four groups predict 1.04 mV rms against the 1.25 mV measured. The rest probably comes from the kit's other mismatch terms (the subthreshold slope and the oxide), which the split leaves out.
+
+| group | output shift per mV on every unit | share of the rms |
+|---|---|---|
+| pair Mi1, Mi2 | 1.00 mV | 0.58 mV |
+| tails Mt1, Mt2 | 1.33 mV | 0.49 mV |
+| fold sinks Mn1, Mn2 | 1.63 mV | 0.50 mV |
+| output sources Mp1, Mp2 | 0.98 mV | 0.51 mV |
+| cascodes, common-mode pairs, correction pair | under 0.02 mV | none |
+
+Every row of the whole amplifier that the servo bears on was run on the cells of 3a5a6c0 with `signoff sim signoff/tiara_bioz.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` unless the table says otherwise.
+
+| row | result | worst corner |
+|---|---|---|
+| servo_phase_margin | 89.5 to 89.6 deg, crossover 0.98 to 1.61 kHz | ff_hot |
+| gain_100k | 19.938 to 20.045 V/V | ss_cold |
+| gain_100k_mismatch, 30 samples at each corner | 19.825 to 20.259 V/V | ff_cold sample 4 |
+| gain at 10 kHz, ac bench | 19.782 to 19.884 V/V, about 0.5% below the old servo at tt, ss_cold and ff_hot | ff_cold |
+| gain_electrode_offset | 19.911 to 20.035 V/V | ss_cold, +10 mV |
+| line_rejection | 25.86 to 30.12 dB | ss_hot |
+| line_rejection_electrode_offset | 25.54 to 29.52 dB | ss_hot, -10 mV |
+| line_rejection_carrier | 23.79 to 28.24 dB | ss_cold |
+| bandwidth | 4.07 to 6.87 MHz | ss_cold |
+| startup, no electrode offset | 0.013 to 0.017 ms | ss_cold |
+| startup_electrode_offset | 0.45 to 0.73 ms | ss_cold |
+| overload_recovery | 0.51 to 0.65 ms, 0 for the common-mode step | ss_hot, overload 2 |
+| overload_recovery_mismatch, 30 samples at ff_hot | 0.54 ms | sample 6, overload 1 |
+| supply_current, tt | 1.029 mA | |
+| noise_100k | 16.0 to 17.8 nV/rtHz | ss_hot |
+| psrr_10k, psrr_1m | 89.9 dB and 62.4 dB at least | ss_cold |
+| loop_b_phase_margin | 71.2 to 84.0 deg | ff_hot |
+| loop_a_phase_margin | 52.8 to 65.7 deg | ss_cold |
+| cmrr_100k | 86.0 to 90.6 dB | ss_hot |
+| gain_operating_point | 0.29% | ff_hot |
+| model_agreement, gain_10k_model (model bench) | 0.0041 dB at most, 19.772 to 19.888 V/V | ff_cold |
+
+The bandwidth at ss_cold fell from 4.66 to 4.07 MHz, because the larger input pair loads out. Start-up without electrode offset is now far shorter than the 0.21 to 0.31 ms of the datasheet, most likely because the two integrator nodes start together from zero and the common-mode loop keeps them together, so the correction pair starts balanced. The startup row therefore reads 0.017 ms against its 5 ms limit, and signoff voids it as a figure that seems to lack its unit's prefix. The startup bench needs `as_printed = ["settle_ms"]` in the configuration for the row to be judged. The servo cell's estimated area grows from 19913 to 27104 um² (`python3 scripts/area.py --out FILE`).
+
+The model's servo parameters are now taken across the integrator. The OTA's Gm is the differential current into the held nodes per volt of out - vref, and the capacitance and the correction pair's Gm come from driving the two nodes apart about vfix. The model then agrees with the transistors within 0.0015 to 0.0041 dB at 100 kHz over the five corners, and the fit of the servo path misses by up to 5.8% below 200 kHz (ss_cold), against 3.8% before. The planted fault (tests/faults/integrator_cap_slip.patch, rebased on the new cell) cuts all twelve units to a tenth, and the model's gain at 10 kHz reads 14.34 V/V at tt, 15.73 V/V at ss_cold and 12.79 V/V at ff_hot, so gain_10k_model fails as intended (`signoff sim signoff/tiara_bioz.toml model --corner tt,ss_cold,ff_hot` on a patched copy of 3a5a6c0).
+
+Attempt 3 was not made, since attempt 2 meets the 5 mV of the stretch row with every other row held. Attempt 2 is the design. A range change from gain 20 to 80 would now move the output by at most about 3 x 3.6 mV for a moment.
