@@ -299,7 +299,7 @@ The devices whose current match sets the offset (the tails, the fold sinks and t
 | Gm_i | 0.109 uS | 0.081 uS |
 | OTA gain | 75.7 dB (doc/model.md) | 70.9 dB |
 
-The new Gm_i, capacitance and gain figures are from the servo_ota bench at tt (`signoff sim signoff/tiara_bioz.toml servo_ota --corner tt`), which now holds and drives the two integrator nodes about vfix. The model bench measures the integrator the same way.
+The new Gm_i, capacitance and gain figures are from the servo_ota bench at tt (`signoff sim signoff/tiara_bioz.toml servo_ota --corner tt`), which now holds and drives the two integrator nodes about vfix. The model bench measures the integrator the same way. Over the five corners the same bench reads at least 69.8 dB of OTA gain (ff_hot) and reaches ±110 uA of steering at 0.21 to 0.27 V between the integrator nodes. At 200 mV on out, Gm_i falls to 0.87 to 0.92 of its small-signal value, where the old OTA stayed within 5%, since the tails now carry less current against the same signal.
 
 The first sizing had Mi1/Mi2 at 800/0.25 um and no capacitance on the fold nodes. It read 2.13 mV at worst over 30 samples, but gain_100k rose to 20.109 V/V at tt against 20.032 V/V, and the gain rows were centred on the old value. The source nodes of the long degeneration string give the OTA a zero. In a scratch deck of the servo alone with its integrator held, the OTA's transconductance at 100 kHz was 1.30 times its value at 1 kHz with -44 degrees, against 0.78 times with -46 degrees for the old OTA. Mi1/Mi2 became 400/0.5 um, the same area with less drain and overlap capacitance, and a 9 x 9 um MIM unit on each fold node (XCf1, XCf2) lowers the fold pole. The OTA then reads 1.06 times with -31 degrees, and gain_100k moves by less than 0.1% at every corner.
 
