@@ -44,6 +44,9 @@ def reference(noisy=True):
     return "Vref vref_src 0 0.5\nRref vref_src vref 1k" + ("" if noisy else " noisy=0") + "\n"
 
 
+R2_CHAIN = ("s3", "r2a", "r2b", "r2c", "r2d", "s4")
+
+
 def input_stage(s3, s4, negative="srcn", loop="d2", noisy=True):
     """Electrodes, the input core and loop A's capacitor, with s3 and s4 held at the given levels."""
     quiet = "" if noisy else " noisy=0"
@@ -57,9 +60,18 @@ Vs4 s4 0 dc {s4} ac 0 180
 """
 
 
-def output_stage(feedback="out", noisy=True):
-    """gm_out, amplifier B and the servo, with the integrator held so that the servo only loads e1 and e2."""
-    return reference(noisy) + f"""Xout {feedback} vref s3 s4 e1 e2 nbias vdd 0 gm_out
+def output_stage(feedback="out", noisy=True, r2_noiseless=None):
+    """gm_out, amplifier B and the servo, with the integrator held so that the servo only loads e1 and e2.
+
+    R2 lies in the input core, so the output stage takes a copy of its five units between s3 and s4.
+    The noise deck gives it as one noiseless resistor instead, because the input stage's noise
+    deck holds s3 and s4 and so already carries R2's noise."""
+    if r2_noiseless is None:
+        r2 = "".join(f"XR2{index} {a} {b} 0 sky130_fd_pr__res_high_po_5p73 l=16.3\n"
+                     for index, (a, b) in enumerate(zip(R2_CHAIN, R2_CHAIN[1:])))
+    else:
+        r2 = f"R2 s3 s4 {r2_noiseless:.6g} noisy=0\n"
+    return reference(noisy) + r2 + f"""Xout {feedback} vref s3 s4 e1 e2 nbias vdd 0 gm_out
 Xb e1 e2 out nbias vdd 0 amp_b
 Xservo out vref e1 e2 nbias vdd 0 servo
 Xload out 0 load
@@ -156,10 +168,12 @@ alter vsup acmag=1
 {SWEEP}
 let gsup = (i(vs3)-i(vs4))/v(vdd)
 alter vsup acmag=0
+* drive s3 and s4 together, so that R2 inside the core carries no signal
 alter vs3 acmag=0.5
 alter vs4 acmag=0.5
+alter vs4 acphase=0
 {SWEEP}
-let gtail = -(i(vs3)-i(vs4))/(v(s3)-v(s4))
+let gtail = -(i(vs3)+i(vs4))/(v(s3)+v(s4))
 wrdata input.txt ac1.gm ac3.loop ac4.gcm ac5.gsup ac6.gtail ac1.track
 .endc
 .end
@@ -238,7 +252,7 @@ wrdata servo.txt ac1.gms ac2.y ac2.gmi
 """
 
 
-def noise_decks(vdd, s3, s4, tail):
+def noise_decks(vdd, s3, s4, tail, r_unit):
     """Input-referred noise of each stage; .noise keeps the default solver."""
     first = preamble("TIARA-BIOZ model, input stage noise", vdd) + supply() + input_stage(s3, s4, negative="cm", noisy=False) + f"""
 Vcm cm 0 dc 0.5
@@ -255,7 +269,7 @@ wrdata noise_input.txt inoise_spectrum
 .endc
 .end
 """
-    second = preamble("TIARA-BIOZ model, output stage noise", vdd) + supply() + output_stage(noisy=False) + f"""
+    second = preamble("TIARA-BIOZ model, output stage noise", vdd) + supply() + output_stage(noisy=False, r2_noiseless=tiara.R2_UNITS * r_unit) + f"""
 It3 vdd s3 dc {tail} ac 1
 It4 vdd s4 dc {tail}
 
@@ -390,7 +404,7 @@ def characterise(folder, vdd, records=False):
     f_servo, (gm_s, y_int, gm_i) = read_complex(folder / "servo.txt", 3)
 
     # noise of each stage
-    first, second = noise_decks(vdd, point["s3"], point["s4"], tail)
+    first, second = noise_decks(vdd, point["s3"], point["s4"], tail, bias["r_unit"])
     run(folder, "noise_input", first)
     run(folder, "noise_output", second)
     f_noise, noise_in = read_real(folder / "noise_input.txt")

@@ -35,6 +35,13 @@ XMq3 s3 pc t3 vdd sky130_fd_pr__pfet_01v8 w=1200 l=0.5 nf=60 ad=176.9 as=176.9 p
 XMt4 t4 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=1 nf=60 ad=176.9 as=176.9 pd=1238 ps=1238
 XMq4 s4 pc t4 vdd sky130_fd_pr__pfet_01v8 w=1200 l=0.5 nf=60 ad=176.9 as=176.9 pd=1238 ps=1238
 
+* R2, which lies in the input core, between the tails
+XR2a s3 r2a vss sky130_fd_pr__res_high_po_5p73 l=16.3
+XR2b r2a r2b vss sky130_fd_pr__res_high_po_5p73 l=16.3
+XR2c r2b r2c vss sky130_fd_pr__res_high_po_5p73 l=16.3
+XR2d r2c r2d vss sky130_fd_pr__res_high_po_5p73 l=16.3
+XR2e r2d s4 vss sky130_fd_pr__res_high_po_5p73 l=16.3
+
 * differential tail current
 Id s4 s3 dc 0 sin(0 20u 1meg)
 
