@@ -2,17 +2,17 @@
 .subckt gm_out fb vref s3 s4 e1 e2 nbias vdd vss
 
 * output pair, wells on the sources
-XMo1 x3 fb s3 s3 sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=32 ad=239.2 as=239.2 pd=1660 ps=1660 $ copy of Mi, weak inversion at 140 uA
-XMo2 x4 vref s4 s4 sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=32 ad=239.2 as=239.2 pd=1660 ps=1660 $ copy of Mi
+XMo1 x3 fb s3 s3 sky130_fd_pr__pfet_01v8 w=6400 l=0.15 nf=128 ad=935.2 as=935.2 pd=6487 ps=6487 $ four times Mi, 0.68 V Vsg at ss 0 C leaves the tails 0.32 V at out = 0.7 V
+XMo2 x4 vref s4 s4 sky130_fd_pr__pfet_01v8 w=6400 l=0.15 nf=128 ad=935.2 as=935.2 pd=6487 ps=6487
 
 * bootstrapped drain cascodes
-XMc3 e1 g3 x3 s3 sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=32 ad=239.2 as=239.2 pd=1660 ps=1660 $ same size as Mo, so its Vsg cancels the replica's
-XMc4 e2 g4 x4 s4 sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=32 ad=239.2 as=239.2 pd=1660 ps=1660
-XMr3 g3 g3 s3 s3 sky130_fd_pr__pfet_01v8 w=48 l=0.22 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03 $ the input side's replica, about 0.2 V across Mo
-XMr4 g4 g4 s4 s4 sky130_fd_pr__pfet_01v8 w=48 l=0.22 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03
-XMk3 g3 vk vss vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=10 ad=31.9 as=31.9 pd=223.2 ps=223.2 $ as on the input side
+XMc3 e1 g3 x3 x3 sky130_fd_pr__pfet_01v8 w=6400 l=0.15 nf=128 ad=935.2 as=935.2 pd=6487 ps=6487 $ same size as Mo, well on its own source, so its Vsg is close to Mo's
+XMc4 e2 g4 x4 x4 sky130_fd_pr__pfet_01v8 w=6400 l=0.15 nf=128 ad=935.2 as=935.2 pd=6487 ps=6487
+XMr3 g3 g3 s3 s3 sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 0.14 V to 0.18 V across Mo, and g3 stays 0.13 V clear of ground at out = 0.3 V
+XMr4 g4 g4 s4 s4 sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMk3 g3 vk vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=20 ad=60.9 as=60.9 pd=426.1 ps=426.1 $ weak inversion, so it stays saturated with g3 at 0.13 V
 XMj3 g3 e1 jt jt sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87 $ as on the input side
-XMk4 g4 vk vss vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=10 ad=31.9 as=31.9 pd=223.2 ps=223.2
+XMk4 g4 vk vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=20 ad=60.9 as=60.9 pd=426.1 ps=426.1
 XMj4 g4 e2 jt jt sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
 XMjt jt pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA
 
@@ -20,11 +20,11 @@ XMjt jt pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 XMq pb nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ 10 uA
 XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMkp vk pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 uA, the replica current plus the pair share
-XMkd vk vk vss vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=10 ad=31.9 as=31.9 pd=223.2 ps=223.2
+XMkd vk vk vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=20 ad=60.9 as=60.9 pd=426.1 ps=426.1
 
 * diode loads
-XMn3 e1 e1 vss vss sky130_fd_pr__nfet_01v8 w=1280 l=2 nf=32 ad=191.4 as=191.4 pd=1330 ps=1330 $ same as the input mirror, low Vgs leaves room for the cascode
-XMn4 e2 e2 vss vss sky130_fd_pr__nfet_01v8 w=1280 l=2 nf=32 ad=191.4 as=191.4 pd=1330 ps=1330
+XMn3 e1 e1 vss vss sky130_fd_pr__nfet_01v8 w=5120 l=0.5 nf=128 ad=748.2 as=748.2 pd=5197 ps=5197 $ the area of the input mirror at W/L = 10240, so e1 sits low enough to leave Mc 0.1 V at out = 0.3 V, ff 70 C
+XMn4 e2 e2 vss vss sky130_fd_pr__nfet_01v8 w=5120 l=0.5 nf=128 ad=748.2 as=748.2 pd=5197 ps=5197
 
 * R2, five units in series
 XR2a s3 r2a vss sky130_fd_pr__res_high_po_5p73 l=16.3 $ the R1 unit, so R2/R1 is exactly 20
@@ -33,17 +33,17 @@ XR2c r2b r2c vss sky130_fd_pr__res_high_po_5p73 l=16.3
 XR2d r2c r2d vss sky130_fd_pr__res_high_po_5p73 l=16.3
 XR2e r2d s4 vss sky130_fd_pr__res_high_po_5p73 l=16.3
 
-* wire estimates
-Cw_fb fb vss 30f
-Cw_vref vref vss 30f
-Cw_s3 s3 vss 60f
-Cw_s4 s4 vss 60f
-Cw_x3 x3 vss 30f
-Cw_x4 x4 vss 30f
+* wire estimates, doubled on the nets that cross the four times wider pair
+Cw_fb fb vss 60f
+Cw_vref vref vss 60f
+Cw_s3 s3 vss 120f
+Cw_s4 s4 vss 120f
+Cw_x3 x3 vss 60f
+Cw_x4 x4 vss 60f
 Cw_g3 g3 vss 10f
 Cw_g4 g4 vss 10f
-Cw_e1 e1 vss 40f
-Cw_e2 e2 vss 40f
+Cw_e1 e1 vss 80f
+Cw_e2 e2 vss 80f
 Cw_r2a r2a vss 5f
 Cw_r2b r2b vss 5f
 Cw_r2c r2c vss 5f
