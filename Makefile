@@ -108,6 +108,11 @@ long-spectrum: setup all
 	signoff sim $(CONFIG) main_long --corner tt $(LONG_FLAGS)
 	$(PYTHON) scripts/plot_spectrum.py $(LONG_RUN)/long_wave.txt --out doc/long_spectrum.png
 
+# Sweep the output swing with the thd bench at the five corners and write doc/output_range.md
+.PHONY: output-range
+output-range: setup all
+	$(PYTHON) scripts/output_range.py
+
 # Run the short benches at the crossing corners and write doc/crossings.md
 JOBS ?= 3
 crossings:
