@@ -280,3 +280,33 @@ A looser tolerance was tried as well and not kept. With reltol = 1e-3 in the mai
 `make long-spectrum` runs the main deck for 660 us at tt (line phase 90) and takes the last 25 counter periods, 640 us, so that the counter's lines (multiples of 39.0625 kHz) and the signal's harmonics (multiples of 100 kHz) all fall on bins of 1.5625 kHz. The run on the extracted core took 97 minutes (deck of b7d3fff, KLU, alone on the machine for most of its length). It read a gain of 20.032 V/V and 1.77 degrees. With a Hann window the second harmonic is -77.3 dBc, the third -87.3 dBc, and the largest counter line lies at 1601.6 kHz (the 41st) at 5.2e-5% of the fundamental, -126 dBc. No counter line in the band reaches -110 dBc. An earlier run on the core's schematic with the default solver (deck of 0fbd704, 63 minutes) gave the same harmonics within 0.05 dB and a largest counter line of 4.5e-5%, at the same frequency.
 
 The first cut of the spectrum used no window, and read 0.013% at 39.06 kHz. The main bench's least-squares fit of the same run reads 0.0036% there. Both come from the servo's settling from the start of the run (a time constant near 130 us), which is not periodic in the window and leaks into the lowest counter lines. The Hann window takes it out, and the plot script's test now includes such a settling tail. The main bench's counter_line_pct (0.0095% at worst in CI) is therefore an upper bound set by the settling, not by the counter. Below about 80 kHz the spectrum shows the settling's skirt (-100 dBc at 10.9 kHz).
+
+## Output range at 400 mVpp
+
+The datasheet stated a linear output of 0.3 to 0.7 V, but only 200 mVpp was measured. At a5b1ec1 the thd bench at 400 mVpp read -44.6 dBc at ss_cold and -65.3 dBc at tt (`signoff sim signoff/tiara_bioz.toml thd --corner ss_cold --samples 0 --at swing_mvpp=400`). Scratch copies of the deck that this run wrote, with the model sections of the other corners swapped in and the inner nets saved, reproduced both figures and read -52.4 dBc at ff_hot, -64.6 dBc at ss_hot and -64.8 dBc at ff_cold. The range is limited at both ends, at different corners.
+
+Top end, ss_cold. Mo1's source s3 sits 0.77 V above the output, so at out = 0.7 V the output tail Mt3 and its cascode Mtc3 are left 0.23 V, of which Mtc3 gets 59 mV and Mt3 170 mV. The same scratch deck with the supply at 1.8 V instead of 1.7 V gave Mtc3 123 mV and -65.7 dBc, and at 1.75 V 85 mV and -53.9 dBc. The suspect is confirmed. The tails need about 0.30 V in all at that corner, and -60 dBc at 400 mVpp needs a source-gate voltage of Mo of at most about 0.70 V at ss 0 C. Moving the split inside the core does not help. Mtc3 and Mtc4 at L = 0.7 um instead of 0.5 um (scratch deck on the core's schematic) gave Mtc3 110 mV but left Mt3 163 mV, and read -52.6 dBc with the gain 1.3% low, because Mt3 then leaves saturation and no longer copies Mt1.
+
+Bottom end, ff_hot. The harmonics are in the current through R2 (second harmonic -47 dB on s3 - s4, while the voltage across R1 is clean to -81 dB). At out = 0.3 V the replica sink Mk3's drain g3 falls to 74 mV, because the replica Mr3 (48/0.22) has a source-gate voltage of 0.68 V there, so Mk3 leaves saturation and the replica current follows the signal (second harmonic 0.38 uA). Below that, Mo1 and its cascode Mc3 must fit between s3 and e1, about 0.25 V in all.
+
+### Attempt 1, not kept (a78aafd)
+
+Mo and Mc were widened to 6400/0.15 (0.69 V at ss 0 C), Mc's well was moved to its own source, the replica was made 24/0.15, the replica sinks and their reference 400/2, and the diode loads Mn3/Mn4 5120/0.5 to lower e1 by 75 mV. THD at 400 mVpp read -73.5 (tt), -63.8 (ss_cold), -65.1 (ss_hot), -71.5 (ff_cold) and -67.0 dBc (ff_hot), and every row that was checked at tt, ss_cold and ff_hot held (`signoff sim ... --samples 0` at a78aafd). The design was not kept, because the lower e1 undid the servo headroom fix above. At ff 70 C with high resistors and +10 mV of electrode offset, line rejection read 0.17 dB against 20 dB (`signoff sim build/xcheck/crossings.toml ac --corner ff_hot_rc_high`, configuration from `scripts/crossings.py --config-only`, cells of a78aafd). In scratch decks of the same case, e1 40 mV lower than before gave 10.2 dB, so e1 must stay where the original diode loads put it.
+
+### Attempt 2 (598e35d)
+
+With e1 fixed, the two ends pull Mo's source-gate voltage in opposite directions. The top needs at most 0.70 V at ss 0 C, and the bottom at least about 0.42 V at ff 70 C (0.25 V of Mo and Mc above e1 = 0.47 V, less the 0.3 V trough). That is a window of 0.28 V, but the source-gate voltage of a pfet_01v8 at L = 0.15 um moves 0.32 to 0.35 V between those corners at any width (0.775 and 0.454 V at 1600 um, 0.689 and 0.344 V at 6400 um, 140 uA). A longer L narrows the spread but raises the voltage at ss 0 C far above 0.70 V. Therefore no pfet_01v8 Mo reaches -60 dBc at 400 mVpp at both ends, and the sizes were chosen to balance them. Mo and Mc are 4800/0.15 (0.70 V at ss 0 C), Mc's well is on its own source, the replica is 32/0.15, the replica sinks and their reference are 400/2, and the diode loads are as before. In scratch decks, Mo at 4000 um read -56.9 dBc at ff_hot and -54.0 dBc at ss_cold, and at 6400 um with the replica set for the fixed e1 -46.7 and -53.4 dBc.
+
+The measured range of this design is in doc/output_range.md (`make output-range` at 598e35d), and its figures are below.
+
+| corner | THD at 200 mVpp (dBc) | THD at 400 mVpp (dBc) | -60 dBc reached at (mVpp) |
+|---|---|---|---|
+| tt | -76.6 | -69.3 | 765 |
+| ss_cold | -74.1 | -57.2 | 371 |
+| ss_hot | -82.5 | -74.7 | 610 |
+| ff_cold | -66.7 | -58.7 | 364 |
+| ff_hot | -67.3 | -58.2 | 361 |
+
+The best figure at 400 mVpp is therefore -57.2 dBc at ss_cold, against -44.6 dBc at a5b1ec1, and the measured linear range is 0.32 to 0.68 V. The ff_hot case with high resistors and +10 mV of electrode offset reads 23.4 dB of line rejection again (`signoff sim build/xcheck/crossings.toml ac --corner ff_hot_rc_high` at 598e35d). The nominal rows checked at 598e35d held (`signoff sim ... --samples 0`): gain at 100 kHz 19.93 (ss_cold), 20.08 (tt), 20.19 V/V (ff_cold and ff_hot), bandwidth at least 4.98 MHz, line rejection at least 24.2 dB, CMRR at 100 kHz at least 86.9 dB, PSRR at least 94.2 dB at 10 kHz and 62.4 dB at 1 MHz, noise at most 17.4 nV/rtHz, loop A and B phase margins at least 52.8 and 62.4 degrees, servo 89.3 degrees, 1.029 mA at tt, gain spread at most 0.29%, and every headroom figure at least 151.8 mV at both common-mode ends (the output tail cascodes 180.1 mV at ss_cold, against 118 mV before).
+
+The wider output pair raises the gain at the fast corners by about 0.65% (ff_cold 20.056 to 20.186 V/V), through the output stage's source-following term. gain_100k_mismatch then misses at ff_cold, with 20.411 V/V at sample 4 against at most 20.4 V/V (`signoff sim signoff/tiara_bioz.toml ac --corner ff_cold --samples 30` at 598e35d, 30 values from 20.055 to 20.411). cmrr_100k_mismatch holds at ss_cold with 75.6 dB at worst (`signoff sim signoff/tiara_bioz.toml cmrr --corner ss_cold --samples 30` at 598e35d). This netlist must not be merged until the gain at the fast corners is brought back by about 0.1 V/V. No third attempt was made, and the main bench was not run on it.
