@@ -26,8 +26,6 @@ XMkd vk vk vss vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=10 ad=31.9 as=31.9 pd=22
 XMn3 e1 e1 vss vss sky130_fd_pr__nfet_01v8 w=1280 l=2 nf=32 ad=191.4 as=191.4 pd=1330 ps=1330 $ same as the input mirror, low Vgs leaves room for the cascode
 XMn4 e2 e2 vss vss sky130_fd_pr__nfet_01v8 w=1280 l=2 nf=32 ad=191.4 as=191.4 pd=1330 ps=1330
 
-* R2, five units in series
-
 * wire estimates
 Cw_fb fb vss 30f
 Cw_vref vref vss 30f
