@@ -22,7 +22,7 @@ build/counter_syn.v: logic/counter.sv logic/synth.tcl
 build/counter.spice: build/counter_syn.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py build/counter_syn.v $(KIT_SPICE) -o $@
 
-test: setup all wiring
+test: setup all wiring antenna
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup all

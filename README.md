@@ -9,19 +9,19 @@ The [datasheet](doc/datasheet.md) is the user's guide to the amplifier: its port
 ```
  inp ──► input core: Mi1/Mi2, R1 = 250 Ohm ──d1,d2──► amplifier A ──► tails I1..I4
  inn ──►      ▲                                                      │      │
-              └──────────────── I1, I2 ◄─────────────────────────────┘      │ I3, I4
+              └──────────────── I1, I2 ◄─────────────────────────────┘      │ I3, I4, R2 = 5 kOhm
                                                                              ▼
- vref ─────────────────────────► gm_out (Mo1/Mo2, R2 = 5 kOhm) ──e1,e2──► amp_b ──► out
-                                        ▲ fb                       ▲                 │
-                                        └──────────────────────────┼─────────────────┤
-                                                                   └── servo ◄───────┘
+ vref ─────────────────────────► gm_out (Mo1/Mo2) ──e1,e2──► amp_b ──► out
+                                        ▲ fb                  ▲                 │
+                                        └─────────────────────┼─────────────────┤
+                                                              └── servo ◄───────┘
  ibias ──► bias ──► nbias (every block)
 ```
 Amplifier A balances the currents of the input pair, so the input difference appears across R1 and the tails I1/I2 differ by 2·Vin/R1. The matched tails I3/I4 carry the same difference into the output transconductor, and amplifier B drives the output until Mo1 and Mo2 balance. The gain is therefore R2/R1 = 20, set by a ratio of identical resistor units. The servo integrates the output against the reference and steers a correction current into e1/e2, which sets a high-pass corner near 1 kHz.
 
 Each of Mi1, Mi2, Mo1 and Mo2 has a drain cascode whose gate follows its source through a replica diode, so its drain voltage stays fixed under signal and common mode. A small PMOS pair on the drain nodes (d1/d2, and e1/e2 on the output side) steers replica current between the two sides and cancels what the remaining drain swing does through the cascode. Its tail sets its strength, so the gain does not move with electrode offset, common mode or signal level.
 
-The input core (Mi1/Mi2 with their cascodes and replicas, the NMOS mirror, R1, amplifier A and the four tails) is one drawn, common-centroid cell. Every bench simulates it from its extracted layout. The other blocks are schematics with estimated wire loads.
+The input core (Mi1/Mi2 with their cascodes and replicas, the NMOS mirror, R1 and R2, amplifier A and the four tails) is one drawn, common-centroid cell. R2 runs between s3 and s4 inside it, so the wires to the Mo sources in gm_out carry only Mo's constant current. Every bench simulates the core from its extracted layout, with the parallel fingers of each device merged into one device (scripts/merge_fingers.py). The other blocks are schematics with estimated wire loads.
 
 ## Ports
 
@@ -147,7 +147,7 @@ Extraction gives capacitance only, so `make wiring` (part of `make test`) checks
 | planted fault (s2's Kelvin via left out) | LVS fails | caught |
 | area | | 305.4 x 400.0 um (0.122 mm²) |
 
-These figures come from `signoff run signoff/input_core.toml` (SIGNOFF PASS), `make wiring` and `make antenna` on the layout script of commit 1325ca2, run outside CI. The models configuration lists the core's layout, so every bench of the whole amplifier simulates the extracted core, one device for each finger, each with its own mismatch draw.
+These figures come from `signoff run signoff/input_core.toml` (SIGNOFF PASS), `make wiring` and `make antenna` on the layout script of commit 1325ca2, run outside CI. The models configuration lists the core's layout, so every bench of the whole amplifier simulates the extracted core. `make merged` extracts it and merges the parallel fingers of each device, which share their nets and size, into one device (build/merged/input_core.spice, through signoff's extracted key). The kit's mismatch scales with the whole device's area, so a merged device draws the same spread as its fingers would together. The 488 fingers become 40 transistors, and CMRR at tt reads the same to 0.001 dB on either netlist.
 
 ## Model
 
@@ -214,7 +214,7 @@ On the same machine `make layout` takes 4 s, `make wiring` 14 s, `signoff extrac
 | benches/ | ngspice decks, the shared fixture (electrodes, supply grid, load), the spectrum measurement, and the datasheet sweeps in benches/curves/ |
 | logic/ | the counter that shares the supply, its Yosys script, its testbench and reset test, and its OpenROAD flow settings |
 | model/ | the small-signal model, its bench and its records |
-| scripts/ | the writer of the counter's SPICE netlist, the counter's bench and flow scripts, the gain, rejection, noise and spectrum plots, the per-corner figures, the area estimate, the crossing runs, and the input core's layout, wiring check and picture |
+| scripts/ | the writer of the counter's SPICE netlist, the counter's bench and flow scripts, the gain, rejection, noise and spectrum plots, the per-corner figures, the area estimate, the crossing runs, the output-range sweep, and the input core's layout, wiring and antenna checks, finger merging and picture |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the project's own measurements and scripts, with self-made inputs in tests/cases/ |
 | doc/ | the datasheet, design notes, the design review, the model records, the crossing record, the curves, the per-corner figures and the area estimate |

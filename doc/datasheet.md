@@ -7,12 +7,12 @@ TIARA-BIOZ is the voltage-sense instrumentation amplifier of a wearable bioimped
 ```
  inp ──► input core: Mi1/Mi2, R1 = 250 Ohm ──d1,d2──► amplifier A ──► tails I1..I4
  inn ──►      ▲                                                      │      │
-              └──────────────── I1, I2 ◄─────────────────────────────┘      │ I3, I4
+              └──────────────── I1, I2 ◄─────────────────────────────┘      │ I3, I4, R2 = 5 kOhm
                                                                              ▼
- vref ─────────────────────────► gm_out (Mo1/Mo2, R2 = 5 kOhm) ──e1,e2──► amp_b ──► out
-                                        ▲ fb                       ▲                 │
-                                        └──────────────────────────┼─────────────────┤
-                                                                   └── servo ◄───────┘
+ vref ─────────────────────────► gm_out (Mo1/Mo2) ──e1,e2──► amp_b ──► out
+                                        ▲ fb                  ▲                 │
+                                        └─────────────────────┼─────────────────┤
+                                                              └── servo ◄───────┘
  ibias ──► bias ──► nbias (every block)
 ```
 
@@ -111,7 +111,7 @@ Where a typical entry holds two figures, they are for -10 mV and +10 mV of elect
 - CMRR falls 20 dB a decade above 100 kHz, to 65.8 dB at 1 MHz at the worst corner without mismatch. Under mismatch, CMRR was measured at 100 kHz only.
 - The output offset from vref reaches 3.63 mV in 300 mismatch samples at tt, with an rms of 1.25 mV. The servo OTA's own offset sets it, through the match of its input pair, tails, fold sinks and output sources. The stage that samples out must tolerate an offset of that order.
 - The high-pass corner moves from 1.0 to 1.5 kHz over the corners, which sets the 50 Hz rejection at 24 to 30 dB.
-- Only the input core is drawn. The other blocks are simulated from their schematics, so their parasitics are estimates, and R2's wiring is neither drawn nor checked.
+- Only the input core, which holds R1 and R2, is drawn. The other blocks are simulated from their schematics, so their parasitics are estimates.
 
 ## Area
 

@@ -337,7 +337,7 @@ The array is D ABBAC ABBAC C CABBA CABBA D, so R1's two groups and R2 share one 
 
 With R2 gone from gm_out, its four wire loads (Cw_r2a to Cw_r2d) were left on nodes with nothing else on them, and signoff refused core_loop_a ("nothing but Cw_r2a is on the node r2a"). They were removed with R2.
 
-The planted fault tests/faults/r2_four_units.patch first changed only the core's schematic. On a patched copy the ac bench still read 20.03 V/V at tt, because the benches simulate the extracted layout, which still had five units. The patch now draws four units as well, with a shorted dummy in the fifth unit's place, and on a patched copy of d4fc1a3 rebuilt with `make -B layout` the ac bench reads gain_100k 15.97 V/V at tt (`signoff sim signoff/tiara_bioz.toml ac --corner tt --samples 0`). The fault's row must therefore rebuild the layout (`build = "make -B layout"`) before it runs.
+The planted fault tests/faults/r2_four_units.patch first changed only the core's schematic. On a patched copy the ac bench still read 20.03 V/V at tt, because the benches simulate the extracted layout, which still had five units. The patch now draws four units as well, with a shorted dummy in the fifth unit's place, and on a patched copy of d4fc1a3 rebuilt with `make -B layout` the ac bench reads gain_100k 15.97 V/V at tt (`signoff sim signoff/tiara_bioz.toml ac --corner tt --samples 0`). The fault's entry therefore rebuilds the layout and the merged netlist (`build = "make -B build/gds/input_core.gds build/merged/input_core.spice"`) before its row runs, and on a patched copy built that way the ac bench reads 15.97 V/V at tt.
 
 ### Wiring check and missing units
 
@@ -362,7 +362,7 @@ Each figure is from `signoff sim signoff/tiara_bioz.toml BENCH --corner tt --sam
 
 ### Block decks that held R2 in gm_out
 
-The model bench's output-stage deck (model/bench.py) and the loop B block bench (benches/blocks/loop_b.sp) simulate gm_out alone, so with R2 moved into the core they have no resistor between s3 and s4. At 1325ca2 the model reads gain_diff_db 3.64 dB and gain_10k 1.64 V/V at tt, and loop_b fails in ngspice (`signoff sim signoff/tiara_bioz.toml model --corner tt` and `... loop_b --corner tt`). On a copy with R2's five units added between s3 and s4 in both decks, loop_b reads 5.017 kOhm and a phase margin of 77.0 deg, but the model reads 9.98 V/V, half the transistors' 20.03 V/V. The likely cause, not yet confirmed by a run, is the input stage's deck, which now also holds R2 inside the core between its driven s3 and s4, so R2's conductance is taken as the tails' own and its load is counted a second time. The model's fit must then take R2 out of the tails' conductance before the model rows can pass again.
+The model bench's output-stage deck (model/bench.py) and the loop B block bench (benches/blocks/loop_b.sp) simulate gm_out alone, so with R2 moved into the core they have no resistor between s3 and s4. At 1325ca2 the model reads gain_diff_db 3.64 dB and gain_10k 1.64 V/V at tt, and loop_b fails in ngspice (`signoff sim signoff/tiara_bioz.toml model --corner tt` and `... loop_b --corner tt`). On a copy with R2's five units added between s3 and s4 in both decks, loop_b reads 5.017 kOhm and a phase margin of 77.0 deg, but the model reads 9.98 V/V, half the transistors' 20.03 V/V. The cause was the input stage's deck, which holds s3 and s4 with sources and drove them apart to measure the tails' conductance, so R2's own conductance (2/R2) was taken as the tails'. The deck now drives s3 and s4 together for that measurement, so R2 carries no signal, and the output stage's decks take a copy of R2's five units between s3 and s4. In the noise deck of the output stage that copy is one noiseless resistor, because the input stage's noise deck holds s3 and s4 and so already carries R2's noise. The model then reads gain_diff_db 0.0028 dB and gain_10k 19.875 V/V at tt, and loop_b 5.017 kOhm with 77.0 deg (`signoff sim signoff/tiara_bioz.toml model --corner tt` and `... loop_b --corner tt` after the servo and core merges).
 
 ## Output offset with a fully differential servo
 
@@ -462,4 +462,15 @@ The measured range of this design is in doc/output_range.md (`make output-range`
 
 The best figure at 400 mVpp is therefore -57.2 dBc at ss_cold, against -44.6 dBc at a5b1ec1, and the measured linear range is 0.32 to 0.68 V. The ff_hot case with high resistors and +10 mV of electrode offset reads 23.4 dB of line rejection again (`signoff sim build/xcheck/crossings.toml ac --corner ff_hot_rc_high` at 598e35d). The nominal rows checked at 598e35d held (`signoff sim ... --samples 0`): gain at 100 kHz 19.93 (ss_cold), 20.08 (tt), 20.19 V/V (ff_cold and ff_hot), bandwidth at least 4.98 MHz, line rejection at least 24.2 dB, CMRR at 100 kHz at least 86.9 dB, PSRR at least 94.2 dB at 10 kHz and 62.4 dB at 1 MHz, noise at most 17.4 nV/rtHz, loop A and B phase margins at least 52.8 and 62.4 degrees, servo 89.3 degrees, 1.029 mA at tt, gain spread at most 0.29%, and every headroom figure at least 151.8 mV at both common-mode ends (the output tail cascodes 180.1 mV at ss_cold, against 118 mV before).
 
-The wider output pair raises the gain at the fast corners by about 0.65% (ff_cold 20.056 to 20.186 V/V), through the output stage's source-following term. gain_100k_mismatch then misses at ff_cold, with 20.411 V/V at sample 4 against at most 20.4 V/V (`signoff sim signoff/tiara_bioz.toml ac --corner ff_cold --samples 30` at 598e35d, 30 values from 20.055 to 20.411). cmrr_100k_mismatch holds at ss_cold with 75.6 dB at worst (`signoff sim signoff/tiara_bioz.toml cmrr --corner ss_cold --samples 30` at 598e35d). This netlist must not be merged until the gain at the fast corners is brought back by about 0.1 V/V. No third attempt was made, and the main bench was not run on it.
+The wider output pair raises the gain at the fast corners by about 0.65% (ff_cold 20.056 to 20.186 V/V), through the output stage's source-following term. gain_100k_mismatch then misses at ff_cold, with 20.411 V/V at sample 4 against at most 20.4 V/V (`signoff sim signoff/tiara_bioz.toml ac --corner ff_cold --samples 30` at 598e35d, 30 values from 20.055 to 20.411). cmrr_100k_mismatch holds at ss_cold with 75.6 dB at worst (`signoff sim signoff/tiara_bioz.toml cmrr --corner ss_cold --samples 30` at 598e35d). It was therefore not merged, and the output stage stays as at a5b1ec1 until the gain at the fast corners can be brought back by about 0.1 V/V. No third attempt was made, and the main bench was not run on it.
+
+### Range of the merged design
+
+The merged design has the output stage of a5b1ec1, the redrawn core and the fully differential servo. Its range is in doc/output_range.md (`make output-range` at 633c122). THD reaches -60 dBc at 226 mVpp and -40 dBc at 464 mVpp at ss_cold, the worst corner, so the output is linear to -60 dBc from 0.39 to 0.61 V. At 400 mVpp THD reads -58.5 (tt), -44.9 (ss_cold), -58.2 (ss_hot), -59.2 (ff_cold) and -51.7 dBc (ff_hot), and thd_400mvpp stays in signoff/pending with -44.9 dBc as its figure.
+
+## THD cost of the fully differential servo
+
+The servo's path still reaches 100 kHz (it lifts the gain there by about 0.75%, and the gain rows are centred with that lift), so the OTA's own distortion at the output's swing reaches the output. The fully differential OTA runs 27 nA a side through 9.6 MOhm, and its signal current is a third of its tail at 100 mV on out. Its transconductance at 200 mV on out is 0.87 to 0.92 of its small-signal value, where the OTA of a5b1ec1 kept 0.96. At tt, THD at 100 kHz reads -69.8 dBc at 200 mVpp and -58.5 dBc at 400 mVpp with this servo, and -76.8 and -65.3 dBc on a copy of 633c122 with the servo of a5b1ec1 put back (`signoff sim signoff/tiara_bioz.toml thd --corner tt --at swing_mvpp=200,400` on both). At ss_cold the tails' headroom still dominates (-62.5 dBc at 200 mVpp against -63.5 dBc before), so the stretch row thd_100k holds with 2.5 dB to spare.
+
+The servo was kept, because it meets the offset's stretch limit (3.63 mV worst of 300 samples at tt, against 19.30 mV) and the gain range change moves the output by a multiple of that offset. The distortion and the offset trade against each other through the product of the OTA's tail current and its degeneration, since the offset that the tails, sinks and sources give is their relative current mismatch times that product, and the linearity at a given swing rises with it. Either the OTA's devices get more area for the same product, or the servo's path at 100 kHz gets smaller, which moves the gain at 100 kHz by up to 0.75% and asks for the gain to be centred again.
+
