@@ -30,7 +30,7 @@ The input core (Mi1/Mi2 with their cascodes and replicas, the NMOS mirror, R1 an
 | inp, inn | input | electrodes, common mode 0.5 V |
 | vref | input | 0.5 V output reference |
 | ibias | input | 10 uA bias current, sunk by the amplifier |
-| out | output | single-ended output, 0.5 V +/- 0.2 V, 2 pF load |
+| out | output | single-ended output about 0.5 V, THD at most -60 dBc from 0.39 to 0.61 V (datasheet), 2 pF load |
 | vdd, vss | supply | 1.7 V to 1.9 V |
 
 ## Results

@@ -39,7 +39,7 @@ Amplifier A steers the tails until the input pair carries equal currents, which 
 | input common mode, including 50 mV peak of 50 Hz pickup | 0.45 | 0.5 | 0.55 | V |
 | DC offset between the electrodes | -10 | | 10 | mV |
 | load at out | | 2 | | pF |
-| output, THD at most -60 dBc at 100 kHz | 0.32 | 0.5 | 0.68 | V |
+| output, THD at most -60 dBc at 100 kHz | 0.39 | 0.5 | 0.61 | V |
 
 The testbenches model each electrode as 1 kOhm in series with 51 kOhm parallel 47 nF, with the second electrode exactly 10% higher in impedance. The supply reaches the amplifier and a 10 MHz sky130_fd_sc_hd counter through a shared resistive grid. You must provide vref and ibias yourself, because the amplifier contains no reference.
 
@@ -53,7 +53,7 @@ Every figure comes from the whole amplifier with the input core simulated from i
 - make corner-figures at dd96608: doc/corner_figures.md, nominal runs at the five corners.
 - make curves at 273e9da: doc/curves.md, sweeps from 10 Hz to 100 MHz at the five corners.
 - make model-records at 9d25156: doc/model.md, the model fitted to block simulations at the five corners.
-- make output-range at 598e35d: doc/output_range.md, THD of the thd bench from 200 to 800 mVpp at the five corners.
+- make output-range at 633c122: doc/output_range.md, THD of the thd bench from 200 to 800 mVpp at the five corners.
 
 | parameter | conditions | min | typ | max | unit | limit | netlist | run |
 |---|---|---|---|---|---|---|---|---|
@@ -93,17 +93,17 @@ Every figure comes from the whole amplifier with the input core simulated from i
 | output offset from vref, mismatch run | tt only, 300 samples (first 30: 3.31 mV) | | 1.02 mean, 0.73 standard deviation | 3.63 | mV | at most 5 (stretch) | extracted core | `signoff sim signoff/tiara_bioz.toml offset --corner tt --samples 300` at 3a5a6c0 |
 | overload recovery | 200 mV differential of either sign or 0.3 V common-mode step, 300 us | | | 0.83 | ms | at most 2 | extracted core | CI run of e6422c0 |
 | overload recovery, mismatch run | ff_hot only | | | 0.71 | ms | at most 2 | extracted core | CI run of e6422c0 |
-| output range | THD at most -60 dBc at 100 kHz, about vref | 0.32 | | 0.68 | V | | extracted core | make output-range at 598e35d |
-| output swing at -60 dBc THD | 100 kHz, worst corner ff_hot | 361 | 765 | | mVpp | | extracted core | make output-range at 598e35d |
-| output swing at -40 dBc THD | 100 kHz, worst corner ss_cold | 615 | | | mVpp | | extracted core | make output-range at 598e35d |
-| THD | 100 kHz, 400 mVpp output | | -69.3 | -57.2 | dBc | | extracted core | make output-range at 598e35d |
+| output range | THD at most -60 dBc at 100 kHz, about vref | 0.39 | | 0.61 | V | | extracted core | make output-range at 633c122 |
+| output swing at -60 dBc THD | 100 kHz, worst corner ss_cold | 226 | 369 | | mVpp | | extracted core | make output-range at 633c122 |
+| output swing at -40 dBc THD | 100 kHz, worst corner ss_cold | 464 | | | mVpp | | extracted core | make output-range at 633c122 |
+| THD | 100 kHz, 400 mVpp output | | -58.5 | -44.9 | dBc | at most -60 (project's own), not met | extracted core | make output-range at 633c122 |
 | static nonlinearity, model | 0.3 to 0.7 V out, largest deviation from a straight line | 0.06 | 0.16 | 0.94 | mV | | model | make model-records at 9d25156 |
 | drain cascode headroom | 200 mVpp output, common mode at its trough | 180 | | | mV | at least 100 | extracted core | CI run of e6422c0 |
 | counter line at the output | largest line by a least-squares fit over one counter period, an upper bound | | | 0.0095 | % | at most 0.1 | extracted core | CI run of e6422c0 |
 | counter line at the output | largest line in a 640 us Hann-windowed spectrum at tt | | 5.2e-5 | | % | at most 0.1 | extracted core | make long-spectrum at b7d3fff |
 | harmonics at the output | 100 kHz, 200 mVpp, 640 us spectrum at tt | | -77.3, -87.3 | | dBc | | extracted core | make long-spectrum at b7d3fff |
 
-Where a typical entry holds two figures, they are for -10 mV and +10 mV of electrode offset. The high-pass corner is 1.0 kHz at both ss corners, 1.2 kHz at tt and 1.5 kHz at both ff corners. Overload recovery is counted from the release of a differential overload and from the first edge of the common-mode step, until the output stays within 10 mV of its own level before the overload. The output range is measured with the thd bench from 200 to 800 mVpp at the five corners (doc/output_range.md). THD reaches -60 dBc at 361 mVpp at ff_hot, 364 mVpp at ff_cold and 371 mVpp at ss_cold, so the linear range is 0.32 to 0.68 V at every corner, and not the 0.3 to 0.7 V of the design. At ss_cold the output tails run out of headroom at the top of the swing, and at the fast corners the output transconductor's cascodes run out at the bottom. The headroom and counter rows are measured at 200 mVpp (0.4 to 0.6 V). Over 0.3 to 0.7 V, the model composes the DC transfers of the input and output stages, and their largest deviation from a straight line is 0.94 mV at ff_hot (0.23% of the range). That figure is static and leaves out the servo and every dynamic term.
+Where a typical entry holds two figures, they are for -10 mV and +10 mV of electrode offset. The high-pass corner is 1.0 kHz at both ss corners, 1.2 kHz at tt and 1.5 kHz at both ff corners. Overload recovery is counted from the release of a differential overload and from the first edge of the common-mode step, until the output stays within 10 mV of its own level before the overload. The output range is measured with the thd bench from 200 to 800 mVpp at the five corners (doc/output_range.md). THD reaches -60 dBc at 226 mVpp at ss_cold, 308 mVpp at ff_hot and 353 mVpp at ss_hot, so the linear range is 0.39 to 0.61 V at every corner, and not the 0.3 to 0.7 V of the design. At ss_cold the output tails run out of headroom at the top of the swing, and at ff_hot the output transconductor's replica sinks at the bottom. At tt the servo's own distortion sets THD, -69.8 dBc at 200 mVpp and -58.5 dBc at 400 mVpp. The headroom and counter rows are measured at 200 mVpp (0.4 to 0.6 V). Over 0.3 to 0.7 V, the model composes the DC transfers of the input and output stages, and their largest deviation from a straight line is 0.94 mV at ff_hot (0.23% of the range). That figure is static and leaves out the servo and every dynamic term.
 
 ## Limits of use
 
