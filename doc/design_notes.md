@@ -325,6 +325,20 @@ With mismatch (30 samples a corner, `signoff sim signoff/tiara_bioz.toml cmrr --
 
 The worst at 1 MHz was 62.3 dB (ss_hot) on the core of a5b1ec1, from the same kind of run.
 
+### CMRR of the redrawn core over 300 samples
+
+The margins were judged on 300 samples at every corner, with the larger electrode on either input, on the merged extracted core and on the core's schematic (`signoff sim signoff/tiara_bioz.toml cmrr --corner CORNER --samples 300`, and the same with `--schematic`, both on the cells of 633c122). Each figure is the worst of 600 runs, 300 samples with each electrode order.
+
+| corner | 100 kHz, extracted | 100 kHz, schematic | 1 MHz, extracted | 1 MHz, schematic |
+|---|---|---|---|---|
+| tt | 76.25 dB | 78.25 dB | 69.44 dB | 72.87 dB |
+| ss_cold | 72.66 dB | 75.25 dB | 68.27 dB | 72.87 dB |
+| ss_hot | 73.68 dB | 76.53 dB | 68.18 dB | 73.10 dB |
+| ff_cold | 77.72 dB | 78.64 dB | 67.55 dB | 71.20 dB |
+| ff_hot | 76.46 dB | 79.51 dB | 67.67 dB | 70.96 dB |
+
+The margin at 1 MHz is 2.5 dB (ff_cold) over 3000 extracted samples, and 7.7 dB at 100 kHz (ss_cold). The extracted core's worst sample at 1 MHz has the larger electrode on inp at every corner, and the schematic's has it on inn, so the wiring's remaining imbalance adds to one order's electrode imbalance.
+
 ### Replica diodes and sinks side by side
 
 Mr1 and Mr2 now sit in a row of their own under the quads, one column pitch (12.4 um) apart, with a dummy of the same size outside each, tied to s1 and s2. Mk1 and Mk2 sit next to each other in the small row, with a two-finger dummy of their own finger at each end and Mkd beyond.
