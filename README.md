@@ -35,61 +35,70 @@ The input core (Mi1/Mi2 with their cascodes and replicas, the NMOS mirror, R1 an
 
 ## Results
 
-The figures below come from the CI run of commit e6422c0 (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/input_core.toml and signoff/tiara_bioz.toml, 2026-12-23). Both ended in SIGNOFF PASS. Every bench simulates the input core from its extracted layout, one device for each finger with its own mismatch draw, and the other blocks from their schematics with estimated wire loads. signoff labels such a mixed run "schematic" in its own tables, and this page calls it "extracted core". Each figure is the worst over the five corners (tt; ss at 1.7 V, 0 C and 70 C; ff at 1.9 V, 0 C and 70 C), and over 30 fixed-seed mismatch samples at each corner where the row says so. Figures tagged model come from the Python model, fitted at each corner to block simulations of the same netlists.
+The figures below come from the CI run of commit 7c46983 (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/input_core.toml and signoff/tiara_bioz.toml, 2026-12-23). signoff/input_core.toml ended in SIGNOFF PASS. signoff/tiara_bioz.toml ended in SIGNOFF OPEN, because the project's own row thd_400mvpp is missed and listed in signoff/pending, and every other row passed. Every bench simulates the input core from its extracted layout, with the parallel fingers of each device merged, and the other blocks from their schematics with estimated wire loads. signoff labels such a mixed run "schematic" in its own tables, and this page calls it "extracted core". Each figure is the worst over the five corners (tt; ss at 1.7 V, 0 C and 70 C; ff at 1.9 V, 0 C and 70 C), and over 30 fixed-seed mismatch samples at each corner where the row says so. Figures tagged model come from the Python model, fitted at each corner to block simulations of the same netlists.
 
 | row | limit | result | where | netlist | status |
 |---|---|---|---|---|---|
-| gain at 100 kHz | 19.6 to 20.4 V/V | 19.93 to 20.06 V/V | all corners | extracted core | met |
-| gain at 100 kHz, mismatch | 19.6 to 20.4 V/V | 19.80 to 20.28 V/V | ff_cold sample 4 highest | extracted core | met |
-| upper -3 dB bandwidth | at least 1.5 MHz | 4.66 MHz | ss_cold | extracted core | met |
-| gain at 10 kHz over gain at 50 Hz | at least 20 dB | 26.0 dB | ss_cold | extracted core | met |
-| CMRR at 100 kHz | at least 65 dB | 86.0 dB | ss_hot | extracted core | met |
-| CMRR at 100 kHz, mismatch | at least 65 dB | 75.6 dB | ss_cold sample 30 | extracted core | met |
-| PSRR at 10 kHz, input-referred | at least 60 dB | 93.6 dB | ff_cold | extracted core | met |
-| PSRR at 1 MHz, input-referred | at least 35 dB | 62.1 dB | ss_cold | extracted core | met |
-| input noise at 100 kHz | at most 25 nV/rtHz | 17.7 nV/rtHz | ss_hot | extracted core | met |
+| gain at 100 kHz | 19.6 to 20.4 V/V | 19.94 to 20.05 V/V | all corners | extracted core | met |
+| gain at 100 kHz, mismatch | 19.6 to 20.4 V/V | 19.85 to 20.18 V/V | ff_hot sample 1 highest | extracted core | met |
+| upper -3 dB bandwidth | at least 1.5 MHz | 4.00 MHz | ss_cold | extracted core | met |
+| gain at 10 kHz over gain at 50 Hz | at least 20 dB | 25.9 dB | ss_hot | extracted core | met |
+| CMRR at 100 kHz | at least 65 dB | 103.6 dB | ff_hot | extracted core | met |
+| CMRR at 100 kHz, mismatch | at least 65 dB | 76.2 dB | ss_cold sample 23 | extracted core | met |
+| PSRR at 10 kHz, input-referred | at least 60 dB | 89.8 dB | ss_cold | extracted core | met |
+| PSRR at 1 MHz, input-referred | at least 35 dB | 62.5 dB | ss_cold | extracted core | met |
+| input noise at 100 kHz | at most 25 nV/rtHz | 17.8 nV/rtHz | ss_hot | extracted core | met |
 | supply current | at most 1.2 mA | 1.029 mA | tt | extracted core | met |
-| loop A phase margin | at least 45 deg | 52.8 deg | ss_cold | extracted core | met |
-| loop B phase margin | at least 45 deg | 71.3 deg | ff_hot | extracted core | met |
-| servo phase margin | at least 45 deg | 89.2 deg | ff_hot | extracted core | met |
-| start-up, supply ramp to within 10 mV | at most 5 ms | 0.31 ms | ss_cold | extracted core | met |
-| whole circuit with the counter, tt | 19.6 to 20.4 V/V | 20.03 to 20.03 V/V | both 50 Hz peaks | extracted core | met |
-| whole circuit with the counter | 19.6 to 20.4 V/V | 19.91 to 20.07 V/V | ss_cold lowest | extracted core | met |
-| model against the transistors, gain at 100 kHz | at most 0.2 dB | 0.0003 to 0.0015 dB | tt largest | model | met |
+| loop A phase margin | at least 45 deg | 53.2 deg | ss_cold | extracted core | met |
+| loop B phase margin | at least 45 deg | 71.2 deg | ff_hot | extracted core | met |
+| servo phase margin | at least 45 deg | 89.5 deg | ff_hot | extracted core | met |
+| start-up, supply ramp to within 10 mV | at most 5 ms | 0.017 ms | ss_cold | extracted core | met |
+| whole circuit with the counter, tt | 19.6 to 20.4 V/V | 20.03 to 20.04 V/V | both 50 Hz peaks | extracted core | met |
+| whole circuit with the counter | 19.6 to 20.4 V/V | 19.93 to 20.07 V/V | ss_cold lowest | extracted core | met |
+| model against the transistors, gain at 100 kHz | at most 0.2 dB | 0.0014 to 0.0041 dB | ff_cold largest | model | met |
 | counter bench, mismatches | 0 | 0 | | RTL | met |
 | counter reset test, unknown outputs | 0 | 0 | | RTL | met |
 | counter setup slack, slow and fast corners, 5% derate | at least 0 ns | 78.18 and 79.41 ns | | routed counter | met |
 | counter hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.933 and 0.273 ns | | routed counter | met |
 | counter routing DRC and antenna violations | 0 | 0 | | routed counter | met |
-| THD at 100 kHz, 200 mVpp (stretch) | at most -60 dBc | -63.5 dBc | ss_cold | extracted core | met |
-| output offset, mismatch at tt (stretch) | at most 5 mV | 14.91 mV | sample 25 | extracted core | not met |
+| THD at 100 kHz, 200 mVpp (stretch) | at most -60 dBc | -62.5 dBc | ss_cold | extracted core | met |
+| output offset, mismatch at tt (stretch) | at most 5 mV | 2.85 mV | sample 3 | extracted core | met |
 
-The project's own rows were met in the same run.
+The project's own rows, in the same run:
 
-| row | limit | result | where |
-|---|---|---|---|
-| least source-drain voltage of the input and output drain cascodes over a 200 mVpp period, common mode at its trough | at least 100 mV | 182 mV and 180 mV | ff_hot |
-| gain with 10 mV of electrode offset of either sign | 19.6 to 20.4 V/V | 19.90 to 20.06 V/V | ss_cold lowest |
-| line rejection with that offset | at least 20 dB | 24.1 dB | ss_cold |
-| start-up with that offset | at most 5 ms | 0.54 ms | ss_cold |
-| line rejection from the high-pass time constant with a 200 mVpp, 100 kHz output | at least 20 dB | 25.6 dB | ss_cold |
-| spread of the gain over the input common-mode ends (0.45, 0.55 V) and ±10 mV of electrode offset | at most 0.5% | 0.29% | ff_hot |
-| phase of the output against the source at 100 kHz, main bench | at most 10 deg | 2.2 deg | ss_hot |
-| recovery after a 200 mV, 300 us overload of either sign or a 0.3 V common-mode step | at most 2 ms | 0.83 ms | ss_cold, -200 mV |
-| the same, 30 mismatch samples at ff_hot | at most 2 ms | 0.71 ms | sample 28 |
-| the model's gain at 10 kHz, the lower edge of the band | 19.6 to 20.4 V/V | 19.89 to 19.99 V/V (model) | ff_cold lowest |
+| row | limit | result | where | status |
+|---|---|---|---|---|
+| least source-drain voltage of the input and output drain cascodes over a 200 mVpp period, common mode at 0.45 and 0.55 V | at least 100 mV | 182 mV and 180 mV | ff_hot | met |
+| the same for the input tails and their cascodes | at least 100 mV | 210 mV and 151 mV | ss_cold, 0.55 V | met |
+| the same for the output tails and their cascodes | at least 100 mV | 206 mV and 116 mV | ss_cold, 0.55 V | met |
+| THD at 100 kHz, 400 mVpp | at most -60 dBc | -44.9 dBc | ss_cold | not met, in signoff/pending |
+| CMRR at 1 MHz, larger electrode on either input | at least 65 dB | 77.8 dB | ss_hot | met |
+| the same, mismatch | at least 65 dB | 68.0 dB | ff_cold sample 1 | met |
+| CMRR at 100 kHz with the larger electrode on inp, nominal and mismatch | at least 65 dB | 107.2 dB and 76.2 dB | ff_cold, ss_cold sample 23 | met |
+| gain at 100 kHz with the larger electrode on inp, nominal and mismatch | 19.6 to 20.4 V/V | 19.94 to 20.05 and 19.85 to 20.18 V/V | ss_cold lowest, ff_hot highest | met |
+| gain with 10 mV of electrode offset of either sign, either electrode order | 19.6 to 20.4 V/V | 19.91 to 20.04 V/V | ss_cold lowest | met |
+| line rejection with that offset | at least 20 dB | 25.5 dB | ss_hot | met |
+| start-up with that offset | at most 5 ms | 0.73 ms | ss_cold | met |
+| line rejection from the high-pass time constant with a 200 mVpp, 100 kHz output | at least 20 dB | 23.8 dB | ss_cold | met |
+| spread of the gain over the input common-mode ends (0.45, 0.55 V) and ±10 mV of electrode offset, either electrode order | at most 0.5% | 0.29% | ff_hot | met |
+| phase of the output against the source at 100 kHz, main bench | at most 10 deg | 2.1 deg | ss_hot | met |
+| recovery after a 200 mV, 300 us overload of either sign or a 0.3 V common-mode step | at most 2 ms | 0.65 ms | ss_hot, +200 mV | met |
+| the same, 30 mismatch samples at ff_hot | at most 2 ms | 0.54 ms | sample 19 | met |
+| the model's gain at 10 kHz, the lower edge of the band | 19.6 to 20.4 V/V | 19.77 to 19.89 V/V (model) | ff_cold lowest | met |
 
-The three planted faults of this configuration were caught: R2 built from four units (gain_100k read 15.96 to 16.05 V/V), the integrator capacitor cut to a tenth (the model's gain at 10 kHz read 13.03 to 16.76 V/V), and the counter's reset slip (2569 unknown bits). signoff/input_core.toml passed whole in the same run (DRC, LVS, extraction, loop A's phase margin on the core, and the layout fault caught).
+The rows that pick a worst over the electrodes run with the larger electrode on either input: CMRR at 100 kHz and 1 MHz, nominal and mismatch, and the gain rows of the ac and gain_spread benches. The main bench's rows run with the larger electrode on inn only, because each main run takes minutes and the order leaves the ac bench's gain unchanged to five digits (20.032 V/V at tt with either order).
 
-The main bench prints the largest counter line that a least-squares fit finds at the output, 0.0095% of the fundamental (ss_cold), against a design aim of 0.1%. Its one-period window also takes in the servo's settling from the start of the run, so that figure is an upper bound. The long spectrum resolves the lines themselves.
+The three planted faults of this configuration were caught: R2 built from four units in the core's schematic and drawing (gain_100k read 15.86 to 15.93 V/V), the integrator capacitor cut to a tenth (the model's gain at 10 kHz read 12.36 to 16.10 V/V), and the counter's reset slip (2569 unknown bits). signoff/input_core.toml passed whole in the same run (DRC, LVS, extraction, loop A's phase margin on the core, and the layout fault caught).
 
-Margins are judged on 300 samples a corner, not on the 30 of CI. On the extracted core the worst CMRR of 1500 samples is 73.8 dB (ss_cold) and the gain lies within 19.64 to 20.33 V/V (doc/design_notes.md, extracted core against the schematic). Everything that is open stands in signoff/pending, and the runs at the crossing corners are in doc/crossings.md.
+The main bench prints the largest counter line that a least-squares fit finds at the output, 0.0118% of the fundamental (ss_cold), against a design aim of 0.1%. Its one-period window also takes in the servo's settling from the start of the run, so that figure is an upper bound. The long spectrum resolves the lines themselves.
+
+Margins are judged on 300 samples a corner, not on the 30 of CI. On the redrawn core the worst CMRR of 3000 samples (both electrode orders) is 72.7 dB at 100 kHz (ss_cold) and 67.6 dB at 1 MHz (ff_cold), and the gain lies within 19.68 to 20.25 V/V over 1500 samples (doc/design_notes.md). Everything that is open stands in signoff/pending, and the runs at the crossing corners are in doc/crossings.md.
 
 ## Frequency response
 
 ![Differential gain against frequency at the five corners](doc/gain.png)
 
-The curves are the ac bench at each corner in the CI run of commit e6422c0, with the extracted core, drawn by scripts/plot_gain.py (`python3 scripts/plot_gain.py --runs DIR`, or `make plots` on the last sign-off in build/). The high-pass corner sits near 1.2 kHz at tt, 1.0 kHz at ss and 1.5 kHz at ff (carrier bench), and the upper -3 dB point between 4.7 and 7.0 MHz.
+The curves are the ac bench at each corner in the CI run of commit 7c46983, with the extracted core, drawn by scripts/plot_gain.py (`python3 scripts/plot_gain.py --runs DIR`, or `make plots` on the last sign-off in build/). The high-pass corner sits near 1.0 kHz at tt, 0.8 kHz at ss and 1.3 kHz at ff (carrier bench, with a 200 mVpp output present), and the upper -3 dB point between 4.0 and 6.8 MHz.
 
 ## Long spectrum
 
@@ -159,11 +168,13 @@ where T_A and T_B are the loop gains of loops A and B (a DC gain with real poles
 
 The model bench (model/bench.py, bench `model`) writes its own decks through signoff's header and netlist, simulates the input stage, the output stage, the servo and one resistor unit at the corner, fits every parameter, sweeps 1 Hz to 100 MHz, and compares the gain at 100 kHz with the whole amplifier's ac deck, which it also runs. It prints model.gain_diff_db (row model_agreement) and the model's own figures, among them model.gain_10k, which the project's row gain_10k_model holds within 19.6 to 20.4 V/V. The planted fault tests/faults/integrator_cap_slip.patch cuts the integrator capacitor to a tenth, and that row catches it.
 
+R2 lies in the input core, so the input stage's deck drives s3 and s4 together to read the tails' conductance, with no signal across R2, and the output stage's decks take a copy of R2's five units between s3 and s4.
+
 `make model-records` runs the same bench with the stages' DC transfers at the five corners and writes doc/model.md (parameters, the gain from 1 Hz to 100 MHz against the transistors, CMRR, PSRR and noise against frequency, and linearity over the output range) and doc/model_gain.png.
 
 ![Gain and phase against frequency, model and transistors](doc/model_gain.png)
 
-The plot is from `make model-records` at 9d25156, with the model as lines and the whole amplifier's ac deck as dots, at the five corners (extracted core). Above about 2 MHz the model leaves out the input capacitance and the poles past the fitted range of its loops.
+The plot is from `make model-records` at 8d5fbed, with the model as lines and the whole amplifier's ac deck as dots, at the five corners (extracted core). Above about 2 MHz the model leaves out the input capacitance and the poles past the fitted range of its loops.
 
 ## Counter
 
@@ -197,14 +208,15 @@ The records that are too long for CI have make targets of their own, and their r
 | `make long-spectrum` | doc/long_spectrum.png, the whole circuit with the counter over a 640 us window at tt | about 2 hours |
 | `make corner-figures` | doc/corner_figures.md, the short benches at the five corners | about 10 minutes, two runs at a time |
 | `make crossings` | doc/crossings.md | about 6 minutes, three runs at a time |
+| `make output-range RANGE_JOBS=6` | doc/output_range.md, THD against the output swing at the five corners | about 5 minutes, six runs at a time |
 
 `make curves` runs the sweeps in benches/curves/ (CMRR, input-referred PSRR and input noise from 10 Hz to 100 MHz) at the five corners, each run in about 20 s, and then scripts/plot_curves.py draws doc/cmrr.png, doc/psrr.png and doc/noise.png and writes the datasheet figures to doc/curves.md. With `make -j2 curves` the fifteen runs take about 3 minutes. `make area` writes the area estimate to doc/area.md, from the input core's layout and the device areas of the other cells.
 
 ## Run times
 
-In the CI run of commit e6422c0 on the 8-core machine, `bash .ci/run` took 22.6 minutes of wall time, against the 30-minute aim, with one more ngspice run (the long spectrum) sharing the machine throughout. Its spec check of tiara_bioz took 20.7 minutes and the three faults 53 s. A second CI run, of bb5e08e on a clean clone with nothing else running, was green as well and took 24.8 minutes (spec check 22.9 minutes). Each 45 us run of the main bench took 8.2 to 10.1 minutes, with ten of them sharing the machine, and the bench allows 30 minutes. Before the transient benches moved to ngspice's KLU solver, the same runs took 15 to 17 minutes and CI 33.1 minutes (CI run of 99a8575). The extracted core has about 450 transistors where the schematic had 45, which is most of the time. A machine with two cores takes about four times as long.
+In the CI run of commit 7c46983 on the 8-core machine, with nothing else running, `bash .ci/run` took 10.6 minutes of wall time, against the 30-minute aim. Its spec check of tiara_bioz took 7.5 minutes and the three faults 28 s. Each 45 us run of the main bench took 3.2 to 4.1 minutes, with ten of them sharing the machine, and the bench allows 30 minutes. The benches simulate the extracted core with its parallel fingers merged, 40 transistors where Magic extracts 488 fingers. Before the merge, each main run took 8.2 to 10.1 minutes and CI 22.6 to 24.8 minutes (CI runs of e6422c0 and bb5e08e), and before the transient benches moved to ngspice's KLU solver CI took 33.1 minutes (CI run of 99a8575). A machine with two cores takes about four times as long.
 
-On the same machine `make layout` takes 4 s, `make wiring` 14 s, `signoff extract signoff/input_core.toml input_core` 14 to 20 s, and the whole `signoff run signoff/input_core.toml` about a minute.
+On the same machine `make layout` takes 4 s, `make merged` about 20 s, `make wiring` 15 s, `make antenna` about 80 s, `signoff extract signoff/input_core.toml input_core` 14 to 20 s, and the whole `signoff run signoff/input_core.toml` about a minute.
 
 ## Layout of the repository
 

@@ -5,9 +5,9 @@ and its run time. You can run the sweeps again and rewrite it with `make curves`
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| cmrr_sweep | 273e9da, 19 s | 273e9da, 19 s | 273e9da, 19 s | 273e9da, 19 s | 273e9da, 18 s |
-| psrr_sweep | 273e9da, 19 s | 273e9da, 19 s | 273e9da, 19 s | 273e9da, 19 s | 273e9da, 18 s |
-| noise_sweep | 273e9da, 17 s | 273e9da, 18 s | 273e9da, 17 s | 273e9da, 18 s | 273e9da, 18 s |
+| cmrr_sweep | 8d5fbed, 15 s | 8d5fbed, 16 s | 8d5fbed, 15 s | 8d5fbed, 16 s | 8d5fbed, 15 s |
+| psrr_sweep | 8d5fbed, 14 s | 8d5fbed, 17 s | 8d5fbed, 14 s | 8d5fbed, 16 s | 8d5fbed, 16 s |
+| noise_sweep | 8d5fbed, 14 s | 8d5fbed, 16 s | 8d5fbed, 14 s | 8d5fbed, 16 s | 8d5fbed, 16 s |
 
 Each run is one ngspice sweep from 10 Hz to 100 MHz of a deck in benches/curves/ at one corner, without
 mismatch, with input_core from its extracted layout and bias, comp_a, gm_out, amp_b, servo as schematics. The
@@ -20,11 +20,11 @@ differential gain over the gain from the supply. Both are in dB.
 
 | corner | CMRR 10 kHz | CMRR 100 kHz | CMRR 1 MHz | PSRR 10 kHz | PSRR 1 MHz |
 |---|---|---|---|---|---|
-| tt | 107.7 | 87.7 | 67.7 | 94.3 | 69.2 |
-| ss_cold | 106.9 | 86.9 | 66.8 | 94.8 | 62.1 |
-| ss_hot | 106.0 | 86.0 | 65.8 | 94.9 | 63.1 |
-| ff_cold | 110.6 | 90.6 | 70.6 | 93.6 | 77.8 |
-| ff_hot | 109.4 | 89.4 | 69.4 | 96.2 | 74.3 |
+| tt | 125.4 | 105.6 | 81.8 | 92.0 | 69.4 |
+| ss_cold | 125.5 | 105.5 | 80.1 | 89.8 | 62.5 |
+| ss_hot | 124.7 | 104.7 | 77.8 | 91.7 | 63.1 |
+| ff_cold | 124.2 | 104.6 | 83.5 | 92.3 | 79.2 |
+| ff_hot | 123.3 | 103.6 | 81.4 | 92.1 | 74.4 |
 
 ## Input noise
 
@@ -33,8 +33,8 @@ from 10 kHz to 1 MHz, in uVrms.
 
 | corner | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 10 kHz to 1 MHz |
 |---|---|---|---|---|---|
-| tt | 164.5 | 38.3 | 16.7 | 12.3 | 13.99 |
-| ss_cold | 143.7 | 39.1 | 16.9 | 11.8 | 13.86 |
-| ss_hot | 149.6 | 38.8 | 17.7 | 13.9 | 15.21 |
-| ff_cold | 186.1 | 38.1 | 16.0 | 11.4 | 13.27 |
-| ff_hot | 197.1 | 39.1 | 17.4 | 13.6 | 14.99 |
+| tt | 108.6 | 36.8 | 16.8 | 12.3 | 14.03 |
+| ss_cold | 112.2 | 40.1 | 17.6 | 12.1 | 14.31 |
+| ss_hot | 107.8 | 37.9 | 17.8 | 14.0 | 15.27 |
+| ff_cold | 110.6 | 35.7 | 16.0 | 11.4 | 13.25 |
+| ff_hot | 113.1 | 36.0 | 17.2 | 13.7 | 14.90 |

@@ -49,107 +49,110 @@ The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.7 V, 0 and 70 C, pas
 
 Every figure comes from the whole amplifier with the input core simulated from its extracted layout and the other blocks from their schematics with estimated wire loads. The table tags these "extracted core". signoff prints "schematic" for such runs in its own output, because not every block is extracted. The run column names where each figure was made:
 
-- CI run of e6422c0: the project's `bash .ci/run`, whose figures are in the README.
-- make corner-figures at dd96608: doc/corner_figures.md, nominal runs at the five corners.
-- make curves at 273e9da: doc/curves.md, sweeps from 10 Hz to 100 MHz at the five corners.
-- make model-records at 9d25156: doc/model.md, the model fitted to block simulations at the five corners.
+- CI run of 7c46983: the project's `bash .ci/run`, whose figures are in the README.
+- make corner-figures at 8d5fbed: doc/corner_figures.md, nominal runs at the five corners.
+- make curves at 8d5fbed: doc/curves.md, sweeps from 10 Hz to 100 MHz at the five corners.
+- make model-records at 8d5fbed: doc/model.md, the model fitted to block simulations at the five corners.
 - make output-range at 633c122: doc/output_range.md, THD of the thd bench from 200 to 800 mVpp at the five corners.
 
 | parameter | conditions | min | typ | max | unit | limit | netlist | run |
 |---|---|---|---|---|---|---|---|---|
-| gain | 100 kHz | 19.93 | 20.03 | 20.06 | V/V | 19.6 to 20.4 | extracted core | make corner-figures at dd96608 |
-| gain, mismatch run | 100 kHz | 19.80 | | 20.28 | V/V | 19.6 to 20.4 | extracted core | CI run of e6422c0 |
-| gain | 10 kHz | 19.89 | 19.98 | 19.98 | V/V | | extracted core | make corner-figures at dd96608 |
-| gain | 100 kHz, ±10 mV electrode offset | 19.90 | 20.02, 20.04 | 20.06 | V/V | 19.6 to 20.4 | extracted core | make corner-figures at dd96608 |
-| gain spread | common mode 0.45 and 0.55 V, ±10 mV electrode offset | | | 0.29 | % | at most 0.5 | extracted core | CI run of e6422c0 |
-| gain with the counter running | 100 kHz transient, both 50 Hz peaks | 19.91 | 20.03 | 20.07 | V/V | 19.6 to 20.4 | extracted core | CI run of e6422c0 |
-| upper -3 dB bandwidth | relative to the gain at 100 kHz | 4.66 | 6.31 | 7.02 | MHz | at least 1.5 | extracted core | make corner-figures at dd96608 |
-| 50 Hz rejection | gain at 10 kHz over gain at 50 Hz | 26.0 | 28.0 | 30.2 | dB | at least 20 | extracted core | make corner-figures at dd96608 |
-| 50 Hz rejection | ±10 mV electrode offset | 24.1 | 26.7, 27.9 | 29.8 | dB | at least 20 | extracted core | make corner-figures at dd96608 |
-| 50 Hz rejection | from the high-pass time constant, 200 mVpp output at 100 kHz | 25.6 | | | dB | at least 20 | extracted core | CI run of e6422c0 |
-| high-pass corner | carrier bench | 1.0 | 1.2 | 1.5 | kHz | | extracted core | CI run of e6422c0 |
-| gain, model | 10 kHz | 19.89 | 19.99 | 19.99 | V/V | 19.6 to 20.4 | model | make model-records at 9d25156 |
-| high-pass corner, model | Gm_s·Gm_i·(R2/2 + 1/gm_Mo)/(2πC) | 0.99 | 1.25 | 1.61 | kHz | | model | make model-records at 9d25156 |
-| model against transistors | magnitude of the gain difference at 100 kHz | 0.0003 | 0.0015 | 0.0015 | dB | at most 0.2 | model | make model-records at 9d25156 |
-| CMRR | 10 kHz | 106.0 | 107.7 | 110.6 | dB | | extracted core | make curves at 273e9da |
-| CMRR | 100 kHz | 86.0 | 87.7 | 90.6 | dB | at least 65 | extracted core | make corner-figures at dd96608 |
-| CMRR, mismatch run | 100 kHz | 75.6 | | | dB | at least 65 | extracted core | CI run of e6422c0 |
-| CMRR | 1 MHz | 65.8 | 67.7 | 70.6 | dB | | extracted core | make curves at 273e9da |
-| PSRR, input-referred | 10 kHz | 93.6 | 94.3 | 96.2 | dB | at least 60 | extracted core | make corner-figures at dd96608 |
-| PSRR, input-referred | 1 MHz | 62.1 | 69.2 | 77.8 | dB | at least 35 | extracted core | make corner-figures at dd96608 |
-| input noise density | 1 kHz | 143.7 | 164.5 | 197.1 | nV/rtHz | | extracted core | make curves at 273e9da |
-| input noise density | 10 kHz | 38.1 | 38.3 | 39.1 | nV/rtHz | | extracted core | make curves at 273e9da |
-| input noise density | 100 kHz | 16.0 | 16.7 | 17.7 | nV/rtHz | at most 25 | extracted core | make corner-figures at dd96608 |
-| input noise density | 1 MHz | 11.4 | 12.3 | 13.9 | nV/rtHz | | extracted core | make curves at 273e9da |
-| input noise, integrated | 10 kHz to 1 MHz | 13.27 | 13.99 | 15.21 | uVrms | | extracted core | make curves at 273e9da |
-| supply current | settled, from a transient | 0.991 | 1.029 | 1.066 | mA | at most 1.2 at tt | extracted core | make corner-figures at dd96608 |
-| loop A phase margin | | 52.8 | 57.9 | 65.7 | deg | at least 45 | extracted core | make corner-figures at dd96608 |
-| loop B phase margin | | 71.3 | 78.4 | 83.1 | deg | at least 45 | extracted core | make corner-figures at dd96608 |
-| servo phase margin | | 89.2 | 89.3 | 89.4 | deg | at least 45 | extracted core | make corner-figures at dd96608 |
-| start-up | supply ramp from zero until out stays within 10 mV of vref | 0.21 | 0.26 | 0.31 | ms | at most 5 | extracted core | make corner-figures at dd96608 |
-| start-up | ±10 mV electrode offset | 0.28 | 0.37, 0.43 | 0.54 | ms | at most 5 | extracted core | make corner-figures at dd96608 |
-| THD | 100 kHz, 200 mVpp output | | | -63.5 | dBc | at most -60 (stretch) | extracted core | CI run of e6422c0 |
-| output offset from vref | no mismatch | 0.00002 | 0.00005 | 0.00009 | mV | | extracted core | `signoff sim signoff/tiara_bioz.toml offset --samples 0` at the five corners at 3a5a6c0 |
+| gain | 100 kHz | 19.94 | 20.03 | 20.05 | V/V | 19.6 to 20.4 | extracted core | make corner-figures at 8d5fbed |
+| gain, mismatch run | 100 kHz, either electrode order | 19.85 | | 20.18 | V/V | 19.6 to 20.4 | extracted core | CI run of 7c46983 |
+| gain | 10 kHz | 19.78 | 19.88 | 19.88 | V/V | | extracted core | make corner-figures at 8d5fbed |
+| gain | 100 kHz, ±10 mV electrode offset | 19.91 | 20.02, 20.02 | 20.04 | V/V | 19.6 to 20.4 | extracted core | make corner-figures at 8d5fbed |
+| gain spread | common mode 0.45 and 0.55 V, ±10 mV electrode offset, either electrode order | | | 0.29 | % | at most 0.5 | extracted core | CI run of 7c46983 |
+| gain with the counter running | 100 kHz transient, both 50 Hz peaks | 19.93 | 20.03 | 20.07 | V/V | 19.6 to 20.4 | extracted core | CI run of 7c46983 |
+| upper -3 dB bandwidth | relative to the gain at 100 kHz | 4.00 | 6.06 | 6.83 | MHz | at least 1.5 | extracted core | make corner-figures at 8d5fbed |
+| 50 Hz rejection | gain at 10 kHz over gain at 50 Hz | 25.9 | 28.0 | 30.1 | dB | at least 20 | extracted core | make corner-figures at 8d5fbed |
+| 50 Hz rejection | ±10 mV electrode offset | 25.5 | 27.5, 27.5 | 29.5 | dB | at least 20 | extracted core | make corner-figures at 8d5fbed |
+| 50 Hz rejection | from the high-pass time constant, 200 mVpp output at 100 kHz | 23.8 | 26.1 | | dB | at least 20 | extracted core | CI run of 7c46983 |
+| high-pass corner | carrier bench, 200 mVpp output at 100 kHz | 0.77 | 1.01 | 1.30 | kHz | | extracted core | CI run of 7c46983 |
+| gain, model | 10 kHz | 19.77 | 19.88 | 19.89 | V/V | 19.6 to 20.4 | model | make model-records at 8d5fbed |
+| high-pass corner, model | Gm_s·Gm_i·(R2/2 + 1/gm_Mo)/(2πC) | 0.98 | 1.26 | 1.62 | kHz | | model | make model-records at 8d5fbed |
+| model against transistors | magnitude of the gain difference at 100 kHz | 0.0014 | 0.0028 | 0.0041 | dB | at most 0.2 | model | make model-records at 8d5fbed |
+| CMRR | 10 kHz | 123.3 | 125.4 | 125.5 | dB | | extracted core | make curves at 8d5fbed |
+| CMRR | 100 kHz | 103.6 | 105.6 | 105.6 | dB | at least 65 | extracted core | make corner-figures at 8d5fbed |
+| CMRR, mismatch run | 100 kHz, either electrode order | 76.2 | | | dB | at least 65 | extracted core | CI run of 7c46983 |
+| CMRR | 1 MHz | 77.8 | 81.8 | 83.5 | dB | at least 65 (project's own) | extracted core | make curves at 8d5fbed |
+| CMRR, mismatch run | 1 MHz, either electrode order | 68.0 | | | dB | at least 65 (project's own) | extracted core | CI run of 7c46983 |
+| PSRR, input-referred | 10 kHz | 89.8 | 92.0 | 92.3 | dB | at least 60 | extracted core | make corner-figures at 8d5fbed |
+| PSRR, input-referred | 1 MHz | 62.5 | 69.4 | 79.2 | dB | at least 35 | extracted core | make corner-figures at 8d5fbed |
+| input noise density | 1 kHz | 107.8 | 108.6 | 113.1 | nV/rtHz | | extracted core | make curves at 8d5fbed |
+| input noise density | 10 kHz | 35.7 | 36.8 | 40.1 | nV/rtHz | | extracted core | make curves at 8d5fbed |
+| input noise density | 100 kHz | 16.0 | 16.8 | 17.8 | nV/rtHz | at most 25 | extracted core | make corner-figures at 8d5fbed |
+| input noise density | 1 MHz | 11.4 | 12.3 | 14.0 | nV/rtHz | | extracted core | make curves at 8d5fbed |
+| input noise, integrated | 10 kHz to 1 MHz | 13.25 | 14.03 | 15.27 | uVrms | | extracted core | make curves at 8d5fbed |
+| supply current | settled, from a transient | 0.994 | 1.029 | 1.063 | mA | at most 1.2 at tt | extracted core | make corner-figures at 8d5fbed |
+| loop A phase margin | | 53.2 | 58.4 | 66.1 | deg | at least 45 | extracted core | make corner-figures at 8d5fbed |
+| loop B phase margin | | 71.2 | 78.9 | 84.2 | deg | at least 45 | extracted core | make corner-figures at 8d5fbed |
+| servo phase margin | | 89.5 | 89.6 | 89.6 | deg | at least 45 | extracted core | make corner-figures at 8d5fbed |
+| start-up | supply ramp from zero until out stays within 10 mV of vref | 0.013 | 0.014 | 0.017 | ms | at most 5 | extracted core | make corner-figures at 8d5fbed |
+| start-up | ±10 mV electrode offset | 0.45 | 0.58, 0.57 | 0.73 | ms | at most 5 | extracted core | make corner-figures at 8d5fbed |
+| THD | 100 kHz, 200 mVpp output | | -69.8 | -62.5 | dBc | at most -60 (stretch) | extracted core | CI run of 7c46983, typical from make output-range at 633c122 |
+| output offset from vref | no mismatch | 0.00002 | 0.00005 | 0.00008 | mV | | extracted core | make corner-figures at 8d5fbed |
 | output offset from vref, mismatch run | tt only, 300 samples (first 30: 3.31 mV) | | 1.02 mean, 0.73 standard deviation | 3.63 | mV | at most 5 (stretch) | extracted core | `signoff sim signoff/tiara_bioz.toml offset --corner tt --samples 300` at 3a5a6c0 |
-| overload recovery | 200 mV differential of either sign or 0.3 V common-mode step, 300 us | | | 0.83 | ms | at most 2 | extracted core | CI run of e6422c0 |
-| overload recovery, mismatch run | ff_hot only | | | 0.71 | ms | at most 2 | extracted core | CI run of e6422c0 |
+| output offset from vref, mismatch run | tt only, 30 samples | | | 2.85 | mV | at most 5 (stretch) | extracted core | CI run of 7c46983 |
+| overload recovery | 200 mV differential of either sign or 0.3 V common-mode step, 300 us | | | 0.65 | ms | at most 2 | extracted core | CI run of 7c46983 |
+| overload recovery, mismatch run | ff_hot only | | | 0.54 | ms | at most 2 | extracted core | CI run of 7c46983 |
 | output range | THD at most -60 dBc at 100 kHz, about vref | 0.39 | | 0.61 | V | | extracted core | make output-range at 633c122 |
 | output swing at -60 dBc THD | 100 kHz, worst corner ss_cold | 226 | 369 | | mVpp | | extracted core | make output-range at 633c122 |
 | output swing at -40 dBc THD | 100 kHz, worst corner ss_cold | 464 | | | mVpp | | extracted core | make output-range at 633c122 |
 | THD | 100 kHz, 400 mVpp output | | -58.5 | -44.9 | dBc | at most -60 (project's own), not met | extracted core | make output-range at 633c122 |
-| static nonlinearity, model | 0.3 to 0.7 V out, largest deviation from a straight line | 0.06 | 0.16 | 0.94 | mV | | model | make model-records at 9d25156 |
-| drain cascode headroom | 200 mVpp output, common mode at its trough | 180 | | | mV | at least 100 | extracted core | CI run of e6422c0 |
-| counter line at the output | largest line by a least-squares fit over one counter period, an upper bound | | | 0.0095 | % | at most 0.1 | extracted core | CI run of e6422c0 |
+| static nonlinearity, model | 0.3 to 0.7 V out, largest deviation from a straight line | 0.06 | 0.16 | 0.94 | mV | | model | make model-records at 8d5fbed |
+| drain cascode headroom | 200 mVpp output, common mode at 0.45 and 0.55 V | 180 | | | mV | at least 100 | extracted core | CI run of 7c46983 |
+| tail and tail cascode headroom | 200 mVpp output, common mode at 0.45 and 0.55 V | 116 | | | mV | at least 100 | extracted core | CI run of 7c46983 |
+| counter line at the output | largest line by a least-squares fit over one counter period, an upper bound | | | 0.0118 | % | at most 0.1 | extracted core | CI run of 7c46983 |
 | counter line at the output | largest line in a 640 us Hann-windowed spectrum at tt | | 5.2e-5 | | % | at most 0.1 | extracted core | make long-spectrum at b7d3fff |
 | harmonics at the output | 100 kHz, 200 mVpp, 640 us spectrum at tt | | -77.3, -87.3 | | dBc | | extracted core | make long-spectrum at b7d3fff |
 
-Where a typical entry holds two figures, they are for -10 mV and +10 mV of electrode offset. The high-pass corner is 1.0 kHz at both ss corners, 1.2 kHz at tt and 1.5 kHz at both ff corners. Overload recovery is counted from the release of a differential overload and from the first edge of the common-mode step, until the output stays within 10 mV of its own level before the overload. The output range is measured with the thd bench from 200 to 800 mVpp at the five corners (doc/output_range.md). THD reaches -60 dBc at 226 mVpp at ss_cold, 308 mVpp at ff_hot and 353 mVpp at ss_hot, so the linear range is 0.39 to 0.61 V at every corner, and not the 0.3 to 0.7 V of the design. At ss_cold the output tails run out of headroom at the top of the swing, and at ff_hot the output transconductor's replica sinks at the bottom. At tt the servo's own distortion sets THD, -69.8 dBc at 200 mVpp and -58.5 dBc at 400 mVpp. The headroom and counter rows are measured at 200 mVpp (0.4 to 0.6 V). Over 0.3 to 0.7 V, the model composes the DC transfers of the input and output stages, and their largest deviation from a straight line is 0.94 mV at ff_hot (0.23% of the range). That figure is static and leaves out the servo and every dynamic term.
+Where a typical entry holds two figures, they are for -10 mV and +10 mV of electrode offset. The carrier bench's high-pass corner, measured with a 200 mVpp output present, is 0.77 and 0.78 kHz at the ss corners, 1.01 kHz at tt and 1.30 and 1.27 kHz at the ff corners. The model's small-signal corner is about a quarter higher, because the servo OTA's transconductance falls with the swing on out. Overload recovery is counted from the release of a differential overload and from the first edge of the common-mode step, until the output stays within 10 mV of its own level before the overload. The output range is measured with the thd bench from 200 to 800 mVpp at the five corners (doc/output_range.md). THD reaches -60 dBc at 226 mVpp at ss_cold, 308 mVpp at ff_hot and 353 mVpp at ss_hot, so the linear range is 0.39 to 0.61 V at every corner, and not the 0.3 to 0.7 V of the design. At ss_cold the output tails run out of headroom at the top of the swing, and at ff_hot the output transconductor's replica sinks at the bottom. At tt the servo's own distortion sets THD, -69.8 dBc at 200 mVpp and -58.5 dBc at 400 mVpp. The headroom and counter rows are measured at 200 mVpp (0.4 to 0.6 V). Over 0.3 to 0.7 V, the model composes the DC transfers of the input and output stages, and their largest deviation from a straight line is 0.94 mV at ff_hot (0.23% of the range). That figure is static and leaves out the servo and every dynamic term.
 
 ## Limits of use
 
 - The input noise rises below the band, to about 38 nV/rtHz at 10 kHz and 140 to 200 nV/rtHz at 1 kHz, so the lower band edge carries the most noise.
-- CMRR falls 20 dB a decade above 100 kHz, to 65.8 dB at 1 MHz at the worst corner without mismatch. Under mismatch, CMRR was measured at 100 kHz only.
+- CMRR falls 20 dB a decade above 100 kHz, to 77.8 dB at 1 MHz at the worst corner without mismatch. Over 300 mismatch samples a corner, with the larger electrode on either input, the worst is 72.7 dB at 100 kHz (ss_cold) and 67.6 dB at 1 MHz (ff_cold), 2.6 dB above the project's 65 dB there (design notes).
 - The output offset from vref reaches 3.63 mV in 300 mismatch samples at tt, with an rms of 1.25 mV. The servo OTA's own offset sets it, through the match of its input pair, tails, fold sinks and output sources. The stage that samples out must tolerate an offset of that order.
-- The high-pass corner moves from 1.0 to 1.5 kHz over the corners, which sets the 50 Hz rejection at 24 to 30 dB.
+- The high-pass corner moves from 0.8 to 1.3 kHz over the corners with a 200 mVpp output present, which sets the 50 Hz rejection at 24 to 30 dB.
 - Only the input core, which holds R1 and R2, is drawn. The other blocks are simulated from their schematics, so their parasitics are estimates.
 
 ## Area
 
-The input core is drawn, and its layout measures 282.3 x 395.1 um (0.112 mm²). The other cells are still schematics, so their area is estimated in doc/area.md (`make area`) from the sum of their device areas, with a layout factor of 2 on MOS and resistor area and 1.2 on MIM area. scripts/area.py at dd96608 gives the same table.
+The input core is drawn, and its layout measures 305.4 x 400.0 um (0.122 mm²), R2 included. The other cells are still schematics, so their area is estimated in doc/area.md (`make area`, at 8d5fbed) from the sum of their device areas, with a layout factor of 2 on MOS and resistor area and 1.2 on MIM area.
 
 | cell | area (um²) | netlist |
 |---|---|---|
-| input_core | 111532 | extracted (layout bounding box) |
+| input_core | 122150 | extracted (layout bounding box) |
+| servo | 27944 | schematic estimate |
 | comp_a | 19440 | schematic estimate |
-| servo | 19913 | schematic estimate |
-| gm_out | 18040 | schematic estimate |
+| gm_out | 17106 | schematic estimate |
 | amp_b | 4301 | schematic estimate |
 | bias | 1097 | schematic estimate |
-| total | 174323 (0.174 mm²) | |
+| total | 192038 (0.192 mm²) | |
 
-Note that the drawn core is 8.3 times its own device area, because it has a guard ring around every device, dummies and common-centroid arrays. The factor of 2 is therefore likely low for the other cells once they are drawn in the same way. With the core's own ratio on their MOS and resistor area, the total would be 0.265 mm².
+Note that the drawn core is 8.8 times its own device area, because it has a guard ring around every device, dummies and common-centroid arrays. The factor of 2 is therefore likely low for the other cells once they are drawn in the same way. With the core's own ratio on their MOS and resistor area, the total would be 0.314 mm², above the 0.25 mm² aim.
 
 ## Plots
 
 ![Gain and phase against frequency, model and transistors](model_gain.png)
 
-Gain and phase from 1 Hz to 100 MHz at the five corners, the model as lines and the transistors as dots, drawn by model/records.py from make model-records at 9d25156 (extracted core). Above about 2 MHz the model leaves out the input capacitance and the poles past the fitted range of its loops.
+Gain and phase from 1 Hz to 100 MHz at the five corners, the model as lines and the transistors as dots, drawn by model/records.py from make model-records at 8d5fbed (extracted core). Above about 2 MHz the model leaves out the input capacitance and the poles past the fitted range of its loops.
 
 ![Differential gain against frequency at the five corners](gain.png)
 
-Gain at the five corners, drawn by scripts/plot_gain.py from the ac bench of the CI run of e6422c0 (extracted core).
+Gain at the five corners, drawn by scripts/plot_gain.py from the ac bench of the CI run of 7c46983 (extracted core).
 
 ![CMRR against frequency at the five corners](cmrr.png)
 
-CMRR, drawn by scripts/plot_curves.py from make curves at 273e9da (extracted core).
+CMRR, drawn by scripts/plot_curves.py from make curves at 8d5fbed (extracted core).
 
 ![Input-referred PSRR against frequency at the five corners](psrr.png)
 
-Input-referred PSRR, drawn by scripts/plot_curves.py from make curves at 273e9da (extracted core).
+Input-referred PSRR, drawn by scripts/plot_curves.py from make curves at 8d5fbed (extracted core).
 
 ![Input-referred noise density at the five corners](noise.png)
 
-Input-referred noise density, drawn by scripts/plot_curves.py from make curves at 273e9da (extracted core).
+Input-referred noise density, drawn by scripts/plot_curves.py from make curves at 8d5fbed (extracted core).
 
 ![Output spectrum with the counter running](long_spectrum.png)
 
