@@ -23,7 +23,27 @@ Xen srcn inn electrode scale={1.1-0.1*larger_on_inp}
 Xdut inp inn vref ibias out vdda vssa tiara_bioz
 Xload out vssa load
 
-.tran 1u 6m 0 5u uic
-.meas tran settle_s when par('abs(v(out)-v(vref))')=0.01 cross=last
-.meas tran settle_ms param='settle_s*1e3'
+.control
+save v(out) v(vref)
+tran 1u 6m 0 5u uic
+let distance = abs(v(out) - v(vref))
+
+* take the first point after the last one outside 10 mV
+let outside = distance gt 0.01
+let last_outside = vecmax(outside * time)
+let after = time gt last_outside
+let settle_ms = 0
+if last_outside > 0
+  let settle_ms = 1e3 * vecmin(time + 1 - after)
+end
+
+* A run that ends outside the band reads its length plus 10 ms, so that it fails
+* wherever its last crossing fell.
+let final = length(distance) - 1
+let final_mv = 1e3 * distance[final]
+if distance[final] > 0.01
+  let settle_ms = 1e3 * time[final] + 10
+end
+print settle_ms final_mv
+.endc
 .end
