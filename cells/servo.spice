@@ -96,22 +96,22 @@ XCf1 f1 vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XCf2 f2 vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * output sources
-XMp1_1 p1_1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 17 nA, eight 2/16 units in series
-XMp1_2 p1_2 pbias p1_1 vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMp1_3 p1_3 pbias p1_2 vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMp1_4 p1_4 pbias p1_3 vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMp1_5 p1_5 pbias p1_4 vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMp1_6 p1_6 pbias p1_5 vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMp1_7 p1_7 pbias p1_6 vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMp1_8 vintn pbias p1_7 vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMp2_1 p2_1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMp2_2 p2_2 pbias p2_1 vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMp2_3 p2_3 pbias p2_2 vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMp2_4 p2_4 pbias p2_3 vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMp2_5 p2_5 pbias p2_4 vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMp2_6 p2_6 pbias p2_5 vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMp2_7 p2_7 pbias p2_6 vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMp2_8 vintp pbias p2_7 vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp1_1 p1_1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 27 nA, eight 4/16 units in series like the tails
+XMp1_2 p1_2 pbias p1_1 vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp1_3 p1_3 pbias p1_2 vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp1_4 p1_4 pbias p1_3 vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp1_5 p1_5 pbias p1_4 vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp1_6 p1_6 pbias p1_5 vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp1_7 p1_7 pbias p1_6 vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp1_8 vintn pbias p1_7 vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp2_1 p2_1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp2_2 p2_2 pbias p2_1 vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp2_3 p2_3 pbias p2_2 vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp2_4 p2_4 pbias p2_3 vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp2_5 p2_5 pbias p2_4 vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp2_6 p2_6 pbias p2_5 vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp2_7 p2_7 pbias p2_6 vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp2_8 vintp pbias p2_7 vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * common-mode feedback
 * Both pairs compare an integrator node with vfix, and their currents toward vintp and
@@ -124,8 +124,12 @@ XRq1 qs1 q1 vss sky130_fd_pr__res_high_po_0p35 l=300 $ 300 kOhm halves the pairs
 XRq2 qs2 q1 vss sky130_fd_pr__res_high_po_0p35 l=300
 XRq3 qs3 q2 vss sky130_fd_pr__res_high_po_0p35 l=300
 XRq4 qs4 q2 vss sky130_fd_pr__res_high_po_0p35 l=300
-XMqt1 q1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.25 uA
-XMqt2 q2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMqt1 q1 qbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.3 uA
+XMqt2 q2 qbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* Take the pairs' tails from pbias, so that they track the sinks they balance. From nbias
+* the integrator sat 34 mV below vfix at ss 0 C and on it at ff 70 C.
+XMqb qbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=7.9 l=16 ad=2.291 as=2.291 pd=16.38 ps=16.38 $ width trimmed for vintp at vfix
+XMqbd qbias qbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMqd cmp cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMqm nsink cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMnr1 nsink nsink nr_1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two sink units at six times a sink's current, fast against the sinks' gate load
@@ -154,13 +158,22 @@ XMs1 e1 vintp cs1 vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=16 ad=61.62 as=61.6
 XMs2 e2 vintn cs2 vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=16 ad=61.62 as=61.62 pd=429.9 ps=429.9
 XRs1 cs1 ctail vss sky130_fd_pr__res_high_po_1p41 l=3.9 $ 1 kOhm, the most the 0.58 V drain level leaves room for at 135 uA
 XRs2 cs2 ctail vss sky130_fd_pr__res_high_po_1p41 l=3.9
-* Keep one shared tail, so its noise reaches e1 and e2 in common mode.
-XMst ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=8 ad=20.88 as=20.88 pd=146.6 ps=146.6 $ 160 uA copy
+* Keep one shared tail, so its noise reaches e1 and e2 in common mode. It runs at a quarter
+* of nbias's current density from a bias of its own, so it saturates at 60 to 75 mV.
+XMst ctail ntail vss vss sky130_fd_pr__nfet_01v8 w=512 l=1 nf=32 ad=75.4 as=75.4 pd=547.4 ps=547.4 $ 160 uA
+
+* tail bias
+XMcb1 cbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA
+XMcb2 cbias cbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMcb3 ntail cbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMstd ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 1/32 of Mst
 
 * fixed gate, the common-mode level of the integrator
-XMr1 vfix pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=16 nf=10 ad=6.38 as=6.38 pd=47.19 ps=47.19 $ ten units, 2.5 uA
+XMr1 vfix cbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 uA, 1/64 of the tail
 XMr2 vfix vfix vfs vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 1/32 of Ms2 at 1/32 of its 80 uA
-XRr vfs vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ pair sources low enough for the drains at ff 70 C with high resistors, high enough for the tail at ss 0 C with low ones
+* Mr1 copies the tail's own reference, so ctail sits a resistor drop above ground, 0.11 to
+* 0.15 V over the corners and crossings. From pbias it spread 0.07 to 0.22 V.
+XRr vfs vss vss sky130_fd_pr__res_high_po_0p35 l=70 $ tail above 0.1 V at ss 0 C with low resistors, drains clear at ff 70 C with high ones
 
 * wire estimates
 Cw_pbias pbias vss 20f
@@ -203,5 +216,8 @@ Cw_cs2 cs2 vss 20f
 Cw_ctail ctail vss 30f
 Cw_vfix vfix vss 30f
 Cw_vfs vfs vss 5f
+Cw_qbias qbias vss 5f
+Cw_cbias cbias vss 10f
+Cw_ntail ntail vss 20f
 
 .ends servo
