@@ -160,7 +160,7 @@ XRs1 cs1 ctail vss sky130_fd_pr__res_high_po_1p41 l=3.9 $ 1 kOhm, the most the 0
 XRs2 cs2 ctail vss sky130_fd_pr__res_high_po_1p41 l=3.9
 * Keep one shared tail, so its noise reaches e1 and e2 in common mode. It runs at a quarter
 * of nbias's current density from a bias of its own, so it saturates at 60 to 75 mV.
-XMst ctail ntail vss vss sky130_fd_pr__nfet_01v8 w=512 l=1 nf=32 ad=75.4 as=75.4 pd=547.4 ps=547.4 $ 160 uA
+XMst ctail ntail vss vss sky130_fd_pr__nfet_01v8 w=512 l=1 nf=32 ad=75.4 as=75.4 pd=547.4 ps=547.4 $ 140 to 153 uA at 0.1 V, 32 times Mstd
 
 * tail bias
 XMcb1 cbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA

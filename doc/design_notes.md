@@ -448,6 +448,46 @@ The model's servo parameters are now taken across the integrator. The OTA's Gm i
 
 Attempt 3 was not made, since attempt 2 meets the 5 mV of the stretch row with every other row held. Attempt 2 is the design. A range change from gain 20 to 80 would now move the output by at most about 3 x 3.6 mV for a moment.
 
+## Start-up bench that could not fail
+
+The startup bench took the last crossing of the 10 mV band around vref and never looked at where the output ended. On a copy of the cells of e5c8a55 with the correction pair's tail Mst switched off (its gate on vss), the bench at ff_hot with +10 mV of electrode offset printed settle_ms = 0.0122, which passes, although the output ended about 199 mV from vref at 6 ms. Without electrode offset the output sits at vref even with a dead servo, so the plain start-up row can't show that the servo started at all.
+
+The bench now judges as the overload bench does. It takes the first point after the last one outside the band, and a run that ends outside the band reads its own length plus 10 ms (16 ms), with the final distance printed as final_mv. The same copy, run again with the new bench (`signoff sim signoff/tiara_bioz.toml startup --corner ff_hot,tt,ss_cold`), fails startup_electrode_offset at all three corners and both signs with 16 ms, the output ending 195 to 199 mV from vref, while the plain startup row still passes at 0.013 to 0.017 ms. On the design the bench reads 0.0145 ms and 0.572 to 0.576 ms at tt, as before.
+
+## Correction pair's tail and the integrator's common mode
+
+The correction pair's tail Mst (128/1 um, a 16 times copy of nbias) was in triode at ss 0 C, with 75 mV across it against a saturation voltage of 98 mV, and carried 134 uA instead of 160 uA. The same operating point (a scratch deck of the whole amplifier at the ac bench's bias, cells of e5c8a55) showed three causes. The tail node ctail sat only the drop across Rr above ground, less the drop across Rs, and that drop moved with the current from pbias, which comes through a 0.8 um wide copy and read 1.81 uA at ss_cold and 2.72 uA at ff_hot instead of 2.5 uA. The common-mode loop held the integrator 34 mV below vfix at ss_cold and on vfix at ff_hot, because its pairs' tails came from nbias while the fold sinks that they balance carry pbias's currents. Mst itself ran at nbias's current density, so it needed about 0.1 V. Over the corners and crossings ctail spread from 0.066 V (ss 0 C, low resistors) to 0.221 V (ff 70 C, high resistors), and the high end took the room that the pair's drains on e1 need.
+
+The fix has four parts.
+
+| part | before | after |
+|---|---|---|
+| tail | 128/1 um from nbias, 98 mV of saturation voltage at ss 0 C | 512/1 um at a quarter of nbias's density, from a local 5 uA reference and a 16/1 um diode, 60 to 74 mV of saturation voltage |
+| replica current of vfix | 2.5 uA from pbias (1.8 to 2.7 uA) | 2.5 uA from the tail's own reference |
+| Rr | 100 um | 70 um, for ctail near 0.13 V at tt |
+| common-mode pairs' tails | from nbias | from pbias through a 7.9/16 um source and a diode, so that they track the sinks; the width puts vintp on vfix at tt |
+| output sources Mp | eight 2/16 um units, 17 nA | eight 4/16 um units, 27 nA, as the tails |
+
+The output sources were raised because the same runs showed the OTA clipping. With the integrator's common mode free, the fold sinks carry the tail's current plus the output source's, so the input pair can steer only the output source's 14 to 17 nA before a fold cascode turns off. At 400 mVpp on out the pair's signal current reached that at ss_cold, where the servo_ota bench, once its held integrator sat where the whole amplifier puts it, read 0.003 of the small-signal Gm_i at ±200 mV. With the sources equal to the tails the pair can steer its whole tail. The offset share of the sources and sinks grows with their current, but over 300 samples at tt the offset reads 3.06 mV at worst, against 3.63 mV before (`signoff sim signoff/tiara_bioz.toml offset --corner tt --samples 300`, sigma 0.77 mV).
+
+The operating point after the fix, from the same scratch deck with ±10 mV of electrode offset, the heavier side of the pair in the last column:
+
+| corner | ctail (V) | Mst Vds / saturation (mV) | Mst (uA) | integrator common mode less vfix (mV) | e1 (V) | least Ms Vds with ±10 mV (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.126 | 123 / 65 | 147 | -1.7 | 0.524 | 0.269 |
+| ss_cold | 0.133 | 130 / 60 | 143 | +3.8 | 0.560 | 0.291 |
+| ss_hot | 0.133 | 130 / 74 | 147 | +0.3 | 0.503 | 0.229 |
+| ff_cold | 0.119 | 116 / 60 | 147 | -3.0 | 0.532 | 0.297 |
+| ff_hot | 0.121 | 118 / 74 | 151 | -3.2 | 0.474 | 0.234 |
+| sf 0 C, 1.7 V | 0.120 | 117 / 60 | 144 | -4.6 | 0.516 | 0.271 |
+| fs 70 C, 1.7 V | 0.134 | 131 / 74 | 147 | +4.6 | 0.515 | 0.251 |
+| ff 70 C, high resistors | 0.149 | 146 / 74 | 153 | -10.7 | 0.473 | 0.178 |
+| ss 0 C, low resistors | 0.107 | 104 / 60 | 140 | +5.8 | 0.561 | 0.342 |
+
+Mst now has at least 44 mV above its saturation voltage everywhere, and the heavier Ms keeps at least 0.178 V at ff 70 C with high resistors, where it had 0.101 V before. The servo_ota bench at the five corners (`signoff sim signoff/tiara_bioz.toml servo_ota --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`) reaches ±110 uA of steering at 0.21 to 0.27 V between the integrator nodes, with 330 to 425 uS of Gm_s there, 432 to 562 uS at balance as before, 0.87 to 0.93 of Gm_i at ±200 mV on out, and 59.2 to 68.0 dB of OTA gain, down from about 70 dB because the wider sources have less output resistance. At fs 70 C and sf 0 C, both at 1.7 V, it reaches ±110 uA at 0.252 and 0.234 V (`signoff sim build/crossings/crossings.toml servo_ota --corner sf_cold,fs_hot`, configuration from `scripts/crossings.py --config-only`). The servo draws 15 uA instead of 3.7 uA, and the supply current at tt reads 1.040 mA.
+
+On the output stage of e5c8a55, the rows that the servo bears on held at the five corners (`signoff sim signoff/tiara_bioz.toml ac stab_servo startup idd carrier offset noise` and `overload --samples 0`). The gain at 100 kHz read 19.92 to 20.03 V/V, 19.83 to 20.16 V/V over 30 samples a corner, line rejection at least 25.4 dB with electrode offset, the servo's phase margin 89.6 deg, start-up 0.017 ms and 0.67 ms with electrode offset, overload recovery 0.74 ms, and noise 17.9 nV/rtHz. The THD at 400 mVpp improved by 1 to 5 dB everywhere but ss_cold (-63.6 dBc at tt, -44.0 dBc at ss_cold, -52.6 dBc at ff_hot, `signoff sim signoff/tiara_bioz.toml thd --at swing_mvpp=200,400 --samples 0`).
+
 ## Output range at 400 mVpp
 
 The datasheet stated a linear output of 0.3 to 0.7 V, but only 200 mVpp was measured. At a5b1ec1 the thd bench at 400 mVpp read -44.6 dBc at ss_cold and -65.3 dBc at tt (`signoff sim signoff/tiara_bioz.toml thd --corner ss_cold --samples 0 --at swing_mvpp=400`). Scratch copies of the deck that this run wrote, with the model sections of the other corners swapped in and the inner nets saved, reproduced both figures and read -52.4 dBc at ff_hot, -64.6 dBc at ss_hot and -64.8 dBc at ff_cold. The range is limited at both ends, at different corners.
