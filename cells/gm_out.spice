@@ -11,10 +11,10 @@ XMo2 x4 vref s4 s4 sky130_fd_pr__pfet_01v8 w=8000 l=0.16 nf=160 ad=1167.3 as=116
 * bootstrapped drain cascodes
 XMc3 e1 g3 x3 x3 sky130_fd_pr__pfet_01v8 w=6400 l=0.15 nf=128 ad=935.2 as=935.2 pd=6487 ps=6487 $ well on its own source, low Vsg leaves room above e1 at the trough
 XMc4 e2 g4 x4 x4 sky130_fd_pr__pfet_01v8 w=6400 l=0.15 nf=128 ad=935.2 as=935.2 pd=6487 ps=6487
-XMr3 g3 g3 s3 s3 sky130_fd_pr__pfet_01v8 w=44 l=0.15 nf=4 ad=7.975 as=7.975 pd=56.45 ps=56.45 $ 0.12 to 0.15 V across Mo, balances the THD at ss 70 C against ff 0 C
+XMr3 g3 g3 s3 s3 sky130_fd_pr__pfet_01v8 w=44 l=0.15 nf=4 ad=7.975 as=7.975 pd=56.45 ps=56.45 $ 0.12 to 0.16 V across Mo, and its width balances THD at ss 70 C against ff 0 C
 XMr4 g4 g4 s4 s4 sky130_fd_pr__pfet_01v8 w=44 l=0.15 nf=4 ad=7.975 as=7.975 pd=56.45 ps=56.45
 XMk3 g3 vk vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=20 ad=60.9 as=60.9 pd=426.1 ps=426.1 $ weak inversion, so it stays saturated with g3 near 0.2 V
-XMj3 g3 e1 jt jt sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87 $ L = 1 halves its gm, which trims the gain up by 0.25% at every corner
+XMj3 g3 e1 jt jt sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87 $ L = 1 weakens the pair, which raises the gain by about 0.25% at every corner
 XMk4 g4 vk vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=20 ad=60.9 as=60.9 pd=426.1 ps=426.1
 XMj4 g4 e2 jt jt sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
 XMjt jt pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA

@@ -482,6 +482,50 @@ The wider output pair raises the gain at the fast corners by about 0.65% (ff_col
 
 The merged design has the output stage of a5b1ec1, the redrawn core and the fully differential servo. Its range is in doc/output_range.md (`make output-range` at 633c122). THD reaches -60 dBc at 226 mVpp and -40 dBc at 464 mVpp at ss_cold, the worst corner, so the output is linear to -60 dBc from 0.39 to 0.61 V. At 400 mVpp THD reads -58.5 (tt), -44.9 (ss_cold), -58.2 (ss_hot), -59.2 (ff_cold) and -51.7 dBc (ff_hot), and thd_400mvpp stays in signoff/pending with -44.9 dBc as its figure.
 
+### Attempt 3 (bb6797b)
+
+Attempt 2's cell, put on the merged design in scratch copies of the thd and ac decks that signoff wrote at e5c8a55, read -64.2 (tt), -60.5 (ss_cold), -61.6 (ss_hot), -59.0 (ff_cold) and -58.6 dBc (ff_hot) at 400 mVpp, and a gain of 19.94 to 20.18 V/V at 100 kHz. The same decks with the servo's integrator nodes held by 1 mF read -64.1, -56.7, -72.5, -56.4 and -56.4 dBc. So the servo adds a second harmonic of about -60 dBc of its own (-59.7 dBc at tt and ss_hot, -60.7 dBc at ff_cold), at 0 to 45 degrees, while the output stage's second harmonic lies near 180 degrees and partly cancels it. At ss_hot the output stage is nearly clean, and the servo's term alone sets THD there.
+
+The gain at the fast corners follows the output stage's source-following term. In the ac deck at 100 kHz, out swings 1.0105 times s3 - s4 at ss_cold and 1.0337 times at ff_cold with the cell of e5c8a55, and 1.0137 and 1.0430 times with attempt 2. The cascode's source x3 follows s3 only 0.82 to 0.85 times at ff, because of Mc's DIBL at L = 0.15 um, so Mo's source-drain voltage moves with the signal, and Mo's gds/gm turns that into a change of its Vsg. Attempt 2's replica at L = 0.15 um also left Mo 0.11 V at ff 0 C, where the old 48/0.22 um replica left it 0.20 V, and Mo's gds/gm is highest there.
+
+Fix. Mo became 8000/0.16 um. At L = 0.16 um its Vsg moves 0.32 V between ss 0 C and ff 70 C, where L = 0.15 um moves 0.34 V. It reads 0.695 V at ss_cold and 0.376 V at ff_hot, against 0.707 and 0.367 V with attempt 2, and the longer channel cuts the source-following term more at ff than at ss. On attempt 2's cell alone, this change moved the gain by -0.21 V/V at ff_cold and -0.05 V/V at ss_cold. Mj3/Mj4 at L = 1 um raise the gain by about 0.05 V/V at every corner, which recentres it. Mc3/Mc4 became 6400/0.15 um, for a lower Vsg and more room at the trough. The replica width sets how much second harmonic the output stage gives, and so trades ss_hot against ff_cold. At 36, 40, 44 and 48 um the two corners read -60.0 and -62.4, -60.4 and -61.7, -60.7 and -61.2, and -61.2 and -60.0 dBc, and 44 um was kept (scratch decks as above). Mc at L = 0.155 or 0.16 um with Mo at 4800/0.15 um also centred the gain, but left ss_hot or ff_hot at -59.4 to -59.7 dBc. The diode loads are unchanged, so e1 stays within 1 mV of its level at e5c8a55: 0.523 (tt), 0.562 (ss_cold), 0.502 (ss_hot), 0.531 (ff_cold) and 0.472 V (ff_hot), from the operating point of the ac deck.
+
+| corner | THD at 200 mVpp (dBc) | THD at 400 mVpp (dBc) | 400 mVpp, integrator held (dBc) | gain at 100 kHz (V/V) | 300 samples (V/V) |
+|---|---|---|---|---|---|
+| tt | -70.1 | -63.0 | -66.8 | 20.038 | |
+| ss_cold | -68.1 | -64.3 | -58.9 | 19.946 | 19.690 to 20.112 |
+| ss_hot | -68.5 | -60.7 | -75.3 | 19.978 | |
+| ff_cold | -65.7 | -61.2 | -58.7 | 20.010 | 19.802 to 20.222 |
+| ff_hot | -68.0 | -61.8 | -59.2 | 20.023 | 19.848 to 20.213 |
+
+The figures come from these runs on the cells of bb6797b, and the column with the integrator held from a scratch copy of the thd deck:
+
+- `signoff sim signoff/tiara_bioz.toml thd --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --at swing_mvpp=200,400 -j 3`
+- `signoff sim signoff/tiara_bioz.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3`
+- `signoff sim signoff/tiara_bioz.toml ac --corner CORNER --samples 300 -j 3` at ss_cold, ff_cold and ff_hot
+
+The lowest of the 300 samples at ss_cold is sample 193, as at 633c122. The other rows held at the five corners with `signoff sim signoff/tiara_bioz.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3` for the ac, cmrr, psrr, noise, stab_a, stab_b, stab_servo, headroom and gain_spread benches, idd at tt, and cmrr and ac with `--samples 30`.
+
+| row | worst figure | corner |
+|---|---|---|
+| gain_100k_mismatch, 30 samples | 19.86 to 20.167 V/V | tt, sample 29 |
+| gain_electrode_offset | 19.931 V/V | ss_cold |
+| bandwidth | 4.72 MHz | ss_cold |
+| line_rejection, with electrode offset | 25.80 and 25.47 dB | ss_hot |
+| cmrr_100k, cmrr_1m | 103.6 and 77.7 dB | ff_hot, ss_hot |
+| cmrr_100k_mismatch, cmrr_1m_mismatch, 30 samples | 76.2 and 68.0 dB | ss_cold, ff_cold |
+| psrr_10k, psrr_1m | 91.9 and 63.4 dB | ss_hot, ss_cold |
+| noise_100k | 17.76 nV/rtHz | ss_hot |
+| loop_a_phase_margin | 53.2 deg | ss_cold |
+| loop_b_phase_margin | 54.3 deg | ff_hot |
+| servo_phase_margin | 89.5 deg | ff_hot |
+| headroom, least of the six rows | 150.6 mV, input tail cascodes | ss_cold |
+| output_cascode_headroom, output_tail_cascode_headroom | 179.1 and 190.0 mV | ff_hot, ss_cold |
+| gain_operating_point | 0.29% | ff_hot |
+| supply_current | 1.029 mA | tt |
+
+Loop B's phase margin at ff_hot fell from 71.2 deg (stab_b at e5c8a55) to 54.3 deg, most likely through the wider pair's capacitance on s3, s4, x3 and x4, which was not traced further. The margin at ss_hot is 0.7 dB and rests on the cancellation above, so a change to the servo's OTA or its correction pair moves THD at 400 mVpp, and thd_400mvpp must be run again with the rebuilt servo.
+
 ## THD cost of the fully differential servo
 
 The servo's path still reaches 100 kHz (it lifts the gain there by about 0.75%, and the gain rows are centred with that lift), so the OTA's own distortion at the output's swing reaches the output. The fully differential OTA runs 27 nA a side through 9.6 MOhm, and its signal current is a third of its tail at 100 mV on out. Its transconductance at 200 mV on out is 0.87 to 0.92 of its small-signal value, where the OTA of a5b1ec1 kept 0.96. At tt, THD at 100 kHz reads -69.8 dBc at 200 mVpp and -58.5 dBc at 400 mVpp with this servo, and -76.8 and -65.3 dBc on a copy of 633c122 with the servo of a5b1ec1 put back (`signoff sim signoff/tiara_bioz.toml thd --corner tt --at swing_mvpp=200,400` on both). At ss_cold the tails' headroom still dominates (-62.5 dBc at 200 mVpp against -63.5 dBc before), so the stretch row thd_100k holds with 2.5 dB to spare.
