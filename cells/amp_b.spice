@@ -22,7 +22,7 @@ XMl out pl vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=24 ad=36.25 as=36.25 pd=
 
 * compensate
 XRz d1 rz vss sky130_fd_pr__res_high_po_5p73 l=32.6 $ 2 kOhm, about 4/gm of XMo, puts the zero in the left half plane
-XCc out rz sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF puts the crossover at 3.4 to 4.4 MHz, below the poles that the 8800 um output pair brings
+XCc out rz sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF puts the crossover at 2.6 to 4.4 MHz, below the poles that the 8800 um output pair brings
 
 * wire estimates
 Cw_pt pt vss 20f

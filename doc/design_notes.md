@@ -564,11 +564,42 @@ The lowest of the 300 samples at ss_cold is sample 193, as at 633c122. The other
 | gain_operating_point | 0.29% | ff_hot |
 | supply_current | 1.029 mA | tt |
 
-Loop B's phase margin at ff_hot fell from 71.2 deg (stab_b at e5c8a55) to 54.3 deg, most likely through the wider pair's capacitance on s3, s4, x3 and x4, which was not traced further. The margin at ss_hot is 0.7 dB and rests on the cancellation above, so a change to the servo's OTA or its correction pair moves THD at 400 mVpp, and thd_400mvpp must be run again with the rebuilt servo.
+Loop B's phase margin at ff_hot fell from 71.2 deg (stab_b at e5c8a55) to 54.3 deg, most likely through the wider pair's capacitance on s3, s4, x3 and x4. The margin at ss_hot was 0.7 dB and rested on the cancellation above, so the cell was tuned again on the rebuilt servo below.
+
+### Attempt 3 on the rebuilt servo (14fba1a)
+
+The rebuilt servo (see "Correction pair's tail and the integrator's common mode") no longer clips its fold cascodes, so its own second harmonic fell from about -60 dBc to -86.5 dBc at tt. The output stage's second harmonic then stands alone. With bb6797b's cell and the rebuilt servo, THD at 400 mVpp read -70.6 (tt), -59.9 (ss_cold), -67.6 (ss_hot), -61.8 (ff_cold) and -62.2 dBc (ff_hot), with H2 at -64.9 dBc at ss_cold where it had been -83.2 dBc on the old servo. The replica width and Mo's width were swept again at the four outer corners (`signoff sim signoff/tiara_bioz.toml thd --at swing_mvpp=400 --samples 0` on cell variants, cells of 7ba89d0 otherwise).
+
+| Mo (um) | Mr (um) | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 8000 | 30 | -60.6 | | -66.6 | -62.5 |
+| 8000 | 36 | -60.3 | -66.3 | -64.6 | |
+| 8000 | 52 | -59.5 | -69.0 | -59.2 | |
+| 8800 | 33 | -61.8 | -65.4 | -65.3 | -61.6 |
+| 9600 | 30 | -63.0 | | -66.1 | -59.9 |
+| 9600 | 36 | -62.8 | | -63.9 | -60.7 |
+
+A wider Mo lowers its Vsg at ss 0 C, which gives the tails room at the top, and costs room above e1 at the trough at ff 70 C. Mo at 8800/0.16 um with 33 um replicas balances the two ends, and was kept.
+
+The wider pair cost loop B's margin. At ff_hot the crossover rose from 5.70 to 6.26 MHz and the phase there fell from -108.0 to -125.7 deg (stab_b, cells of e5c8a55 and of ff6a053). Narrowing Mc to 3200 um won back only 4.5 deg and lost 8 to 16 dB of THD at ff. Amplifier B's Miller capacitor went from 34 x 34 to 40 x 40 um (2.4 to 3.3 pF) instead. The crossover is now 2.6 to 4.4 MHz, the margin at least 67.1 deg (ff_hot), and the bandwidth at least 3.09 MHz (ss_cold), against the specification's 1.5 MHz. The gain at 100 kHz moved by less than 0.01 V/V. Note that a gain of 80 divides loop B's gain by four, so its bandwidth there starts from this lower crossover.
+
+The figures of the kept design (14fba1a) come from `signoff sim signoff/tiara_bioz.toml thd --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --at swing_mvpp=200,400`, from `signoff sim signoff/tiara_bioz.toml ac cmrr psrr noise idd stab_a stab_b stab_servo startup offset headroom gain_spread carrier overload --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` with each row's own samples (30 a corner, so overload_recovery_mismatch ran at all five corners here), and from `signoff sim signoff/tiara_bioz.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 300 --at larger_on_inp=0`.
+
+| corner | THD at 200 mVpp (dBc) | THD at 400 mVpp (dBc) | gain at 100 kHz (V/V) | 300 samples (V/V) | bandwidth (MHz) | loop B margin (deg) |
+|---|---|---|---|---|---|---|
+| tt | -79.8 | -70.0 | 20.005 | 19.780 to 20.168 | 4.32 | 77.8 |
+| ss_cold | -78.9 | -61.8 | 19.920 | 19.666 to 20.092 | 3.09 | 82.8 |
+| ss_hot | -74.1 | -65.5 | 19.947 | 19.730 to 20.096 | 3.28 | 81.3 |
+| ff_cold | -75.4 | -65.2 | 19.973 | 19.764 to 20.184 | 5.70 | 71.9 |
+| ff_hot | -74.4 | -61.5 | 19.990 | 19.812 to 20.180 | 5.29 | 67.1 |
+
+thd_400mvpp is therefore met at every corner, with 1.5 dB to spare at ff_hot. The gain's 1500 samples lie within 19.666 to 20.184 V/V. The lowest is ss_cold sample 193 again, and it is the only one below the 19.7 V/V design aim. Every other row held, and the worst figures were gain_100k_mismatch 19.827 to 20.133 V/V, cmrr_100k_mismatch 76.2 dB (ss_cold), cmrr_1m_mismatch 68.0 dB (ff_cold), psrr 91.2 and 64.1 dB, noise 17.8 nV/rtHz, loop A 53.2 deg, servo 89.6 deg, startup_electrode_offset 0.67 ms, output_offset 3.12 mV over 30 samples a corner, overload recovery 0.77 ms over 30 samples a corner, line rejection 25.3 dB with electrode offset and 23.8 dB with a carrier, the least headroom 150.5 mV, and 1.040 mA at tt.
 
 ## THD cost of the fully differential servo
 
 The servo's path still reaches 100 kHz (it lifts the gain there by about 0.75%, and the gain rows are centred with that lift), so the OTA's own distortion at the output's swing reaches the output. The fully differential OTA runs 27 nA a side through 9.6 MOhm, and its signal current is a third of its tail at 100 mV on out. Its transconductance at 200 mV on out is 0.87 to 0.92 of its small-signal value, where the OTA of a5b1ec1 kept 0.96. At tt, THD at 100 kHz reads -69.8 dBc at 200 mVpp and -58.5 dBc at 400 mVpp with this servo, and -76.8 and -65.3 dBc on a copy of 633c122 with the servo of a5b1ec1 put back (`signoff sim signoff/tiara_bioz.toml thd --corner tt --at swing_mvpp=200,400` on both). At ss_cold the tails' headroom still dominates (-62.5 dBc at 200 mVpp against -63.5 dBc before), so the stretch row thd_100k holds with 2.5 dB to spare.
 
 The servo was kept, because it meets the offset's stretch limit (3.63 mV worst of 300 samples at tt, against 19.30 mV) and the gain range change moves the output by a multiple of that offset. The distortion and the offset trade against each other through the product of the OTA's tail current and its degeneration, since the offset that the tails, sinks and sources give is their relative current mismatch times that product, and the linearity at a given swing rises with it. Either the OTA's devices get more area for the same product, or the servo's path at 100 kHz gets smaller, which moves the gain at 100 kHz by up to 0.75% and asks for the gain to be centred again.
+
+Most of that cost turned out to be clipping rather than the OTA's curvature. The fold sinks carry the tail's current plus the output source's, so the input pair could steer only the output sources' 17 nA before a fold cascode turned off, and at 400 mVpp its signal current reached that. With the output sources raised to the tails' 27 nA (see "Correction pair's tail and the integrator's common mode"), THD at tt reads -73.9 dBc at 200 mVpp and -63.6 dBc at 400 mVpp on the old output stage, and -79.8 and -70.0 dBc on the output stage of attempt 3, while the offset's worst of 300 samples fell to 3.06 mV.
 
