@@ -8,9 +8,9 @@ The configuration is written to build/crossings/crossings.toml and is not part o
 
 | item | value |
 |---|---|
-| cells | commit e22210e |
-| command | `signoff sim build/crossings/crossings.toml ac cmrr psrr noise idd stab_a stab_b stab_servo startup offset headroom gain_spread carrier overload loop_b servo_ota -j 3 --out build/crossings/run` |
-| exit status of signoff sim | 1, a row missed or a run failed |
+| cells | commit edb9a69 |
+| command | `signoff sim build/crossings/crossings.toml ac cmrr psrr noise idd stab_a stab_b stab_servo startup offset headroom gain_spread carrier overload loop_b servo_ota -j 4 --out build/crossings/run` |
+| exit status of signoff sim | 0, every row met |
 
 ## Corners
 
@@ -29,44 +29,51 @@ The table is signoff's own (spec/table.md of the run). The drawn input_core is s
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential gain at 100 kHz, through the electrodes into 2 pF | at least 19.6, at most 20.4 | 19.851 | V/V | ff_hot_rc_high | 19.851 | 20.129 | met on the schematic |
-| differential gain at 100 kHz, worst of 30 mismatch samples | at least 19.6, at most 20.4 | 20.2 | V/V | fs_hot sample 4 | 19.884 | 20.2 | met on the schematic |
-| upper -3 dB frequency, relative to the gain at 100 kHz | at least 1.5 | 3.8611 | MHz | ff_hot_rc_high | 3.8611 | 9.8275 | met on the schematic |
-| gain at 10 kHz over gain at 50 Hz | at least 20 | 26.32 | dB | ff_hot_rc_high | 26.32 | 29.373 | met on the schematic |
-| common-mode rejection at 100 kHz with electrodes 10% apart | at least 65 | 86.371 | dB | ss_hot_rc_low | 86.371 | 89.98 | met on the schematic |
-| common-mode rejection at 100 kHz, worst of 30 mismatch samples | at least 65 | 78.523 | dB | sf_cold sample 7 | 78.523 | 90.72 | met on the schematic |
-| input-referred rejection of the supply at 10 kHz | at least 60 | 86.54 | dB | sf_cold | 86.54 | 97.24 | met on the schematic |
-| input-referred rejection of the supply at 1 MHz | at least 35 | 66.258 | dB | sf_cold | 66.258 | 67.477 | met on the schematic |
-| input-referred noise density at 100 kHz from .noise, amplifier alone | at most 25 | 17.482 | nV/rtHz | fs_hot | 15.633 | 17.482 | met on the schematic |
-| settled supply current of the amplifier, from a transient; printed only, bound at typical | no limit | 0.98398 | mA | sf_cold | 0.98398 | 1.0338 | measured on the schematic (stretch) |
-| phase margin of the input loop through amplifier A | at least 45 | 56.955 | deg | sf_cold | 56.955 | 61.126 | met on the schematic |
-| phase margin of the output loop through amplifier B | at least 45 | 76.866 | deg | sf_cold | 76.866 | 77.488 | met on the schematic |
-| phase margin of the Gm-C servo loop | at least 45 | 89.244 | deg | fs_hot | 89.244 | 89.33 | met on the schematic |
-| time from the start of a supply ramp from zero until the output stays within 10 mV of the reference | at most 5 | 0.26775 | ms | fs_hot | 0.25322 | 0.26775 | met on the schematic |
-| magnitude of the settled output offset from the reference, one run without mismatch | at most 5 | 0.054339 | mV | sf_cold | 0.0058633 | 0.054339 | met on the schematic (stretch) |
-| least source-drain voltage of the input drain cascodes over a 200 mVpp output period, common mode at its trough | at least 100 | 171.96 | mV | fs_hot | 171.96 | 532.61 | met on the schematic |
-| least source-drain voltage of the output drain cascodes over a 200 mVpp output period, common mode at its trough | at least 100 | 165.41 | mV | fs_hot | 165.41 | 527.82 | met on the schematic |
-| differential gain at 100 kHz with 10 mV of DC offset between the electrodes, either sign | at least 19.6, at most 20.4 | 19.846 | V/V | ff_cold_rc_high electrode_offset=0.01 | 19.846 | 20.113 | met on the schematic |
-| gain at 10 kHz over gain at 50 Hz with 10 mV of DC offset between the electrodes, either sign | at least 20 | 23.047 | dB | ss_cold_rc_low electrode_offset=-0.01 | 23.047 | 29.384 | met on the schematic |
-| start-up from a supply ramp with 10 mV of DC offset between the electrodes, either sign | at most 5 | 0.45726 | ms | fs_hot electrode_offset=0.01 | 0.32831 | 0.45726 | met on the schematic |
-| 50 Hz rejection from the high-pass corner measured in a transient with a 200 mVpp, 100 kHz output present | at least 20 | 25.919 | dB | ff_hot_rc_high | 25.919 | 28.739 | met on the schematic |
-| spread of the gain at 100 kHz over the input common-mode ends (0.45 and 0.55 V) and 10 mV of electrode offset of either sign, relative to the nominal gain | at most 0.5 | 0.28476 | % | sf_cold | 0.2041 | 0.28476 | met on the schematic |
-| time until the output stays within 10 mV of its own level before the overload, from the release of a 300 us, 200 mV differential overload of either sign (overload 1, 2), or from the first edge of a 300 us, 0.3 V common-mode step (overload 3) | at most 2 | 0.74148 | ms | fs_hot overload=2 | 0 | 0.74148 | met on the schematic |
-| overload recovery as in overload_recovery, one run without mismatch | at most 2 | 0.74148 | ms | fs_hot overload=2 | 0 | 0.74148 | met on the schematic |
-| loop_b bench, dc_gain_db, printed only | no limit | 77.577 |  | sf_cold | 76.65 | 77.577 | measured on the schematic (stretch) |
-| loop_b bench, pm_deg, printed only | no limit | 78.459 |  | sf_cold | 73.941 | 78.459 | measured on the schematic (stretch) |
-| loop_b bench, thd_pct, printed only | no limit | 0.062566 |  | sf_cold | 0.062566 | 0.071868 | measured on the schematic (stretch) |
-| servo_ota bench, ota_gain_min_db, printed only | no limit |  |  |  |  |  | not measured (stretch) |
-| servo_ota bench, gm_i_us, printed only | no limit |  |  |  |  |  | not measured (stretch) |
-| servo_ota bench, gm_s_us, printed only | no limit |  |  |  |  |  | not measured (stretch) |
-| servo_ota bench, fhp_khz, printed only | no limit |  |  |  |  |  | not measured (stretch) |
+| differential gain at 100 kHz, through the electrodes into 2 pF | at least 19.6, at most 20.4 | 19.796 | V/V | ff_cold_rc_high | 19.796 | 20.118 | met on the schematic |
+| differential gain at 100 kHz, worst of 30 mismatch samples | at least 19.6, at most 20.4 | 20.14 | V/V | fs_hot sample 29 | 19.864 | 20.14 | met on the schematic |
+| upper -3 dB frequency, relative to the gain at 100 kHz | at least 1.5 | 2.9289 | MHz | ff_cold_rc_high | 2.9289 | 8.8968 | met on the schematic |
+| gain at 10 kHz over gain at 50 Hz | at least 20 | 25.894 | dB | ff_hot_rc_high | 25.894 | 29.704 | met on the schematic |
+| common-mode rejection at 100 kHz with electrodes 10% apart | at least 65 | 100.84 | dB | ff_hot_rc_high | 100.84 | 108.99 | met on the schematic |
+| common-mode rejection at 100 kHz, worst of 30 mismatch samples | at least 65 | 78.98 | dB | sf_cold sample 1 | 78.98 | 115.78 | met on the schematic |
+| input-referred rejection of the supply at 10 kHz | at least 60 | 90.989 | dB | fs_hot | 90.989 | 94.734 | met on the schematic |
+| input-referred rejection of the supply at 1 MHz | at least 35 | 69.04 | dB | fs_hot | 69.04 | 69.753 | met on the schematic |
+| input-referred noise density at 100 kHz from .noise, amplifier alone | at most 25 | 17.432 | nV/rtHz | fs_hot | 15.963 | 17.432 | met on the schematic |
+| settled supply current of the amplifier, from a transient; printed only, bound at typical | no limit | 0.99017 | mA | sf_cold | 0.99017 | 1.0466 | measured on the schematic (stretch) |
+| phase margin of the input loop through amplifier A | at least 45 | 57.531 | deg | sf_cold | 57.531 | 61.493 | met on the schematic |
+| phase margin of the output loop through amplifier B | at least 45 | 75.824 | deg | fs_hot | 75.824 | 76.74 | met on the schematic |
+| phase margin of the Gm-C servo loop | at least 45 | 89.609 | deg | fs_hot | 89.609 | 89.687 | met on the schematic |
+| time from the start of a supply ramp from zero until the output stays within 10 mV of the reference | at most 5 | 0.016673 | ms | sf_cold | 0.014299 | 0.016673 | met on the schematic |
+| magnitude of the settled output offset from the reference, one run without mismatch | at most 5 | 0.0002648 | mV | sf_cold | 6.654e-05 | 0.0002648 | met on the schematic (stretch) |
+| least source-drain voltage of the input drain cascodes over a 200 mVpp output period, common mode at either end of the line pickup | at least 100 | 170.67 | mV | fs_hot common_mode=0.45 | 170.67 | 621.82 | met on the schematic |
+| least source-drain voltage of the output drain cascodes over a 200 mVpp output period, common mode at either end of the line pickup | at least 100 | 102.59 | mV | fs_hot common_mode=0.55 | 102.59 | 472.2 | met on the schematic |
+| least source-drain voltage of the input tails Mt1 and Mt2 over a 200 mVpp output period, common mode at either end | at least 100 | 206.55 | mV | sf_cold common_mode=0.55 | 206.55 | 248.65 | met on the schematic |
+| least source-drain voltage of the input tail cascodes over a 200 mVpp output period, common mode at either end | at least 100 | 131.14 | mV | sf_cold common_mode=0.55 | 131.14 | 534.83 | met on the schematic |
+| least source-drain voltage of the output tails Mt3 and Mt4 over a 200 mVpp output period, common mode at either end | at least 100 | 207.96 | mV | sf_cold common_mode=0.55 | 207.96 | 248.2 | met on the schematic |
+| least source-drain voltage of the output tail cascodes over a 200 mVpp output period, common mode at either end | at least 100 | 173.93 | mV | sf_cold common_mode=0.55 | 173.93 | 489.46 | met on the schematic |
+| common-mode rejection at 1 MHz, the top of the band, with the larger electrode on either input | at least 65 | 75.728 | dB | ff_hot_rc_high larger_on_inp=0 | 75.728 | 93.41 | met on the schematic |
+| common-mode rejection at 1 MHz, worst of 30 mismatch samples, with the larger electrode on either input | at least 65 | 70.03 | dB | fs_hot larger_on_inp=0 sample 1 | 70.03 | 97.468 | met on the schematic |
+| common-mode rejection at 100 kHz with the larger electrode on inp (the specification's row has it on inn) | at least 65 | 110.82 | dB | ff_cold_rc_high larger_on_inp=1 | 110.82 | 115.92 | met on the schematic |
+| common-mode rejection at 100 kHz, worst of 30 mismatch samples, with the larger electrode on inp | at least 65 | 79.109 | dB | sf_cold larger_on_inp=1 sample 1 | 79.109 | 111.26 | met on the schematic |
+| differential gain at 100 kHz with the larger electrode on inp (the specification's row has it on inn) | at least 19.6, at most 20.4 | 19.796 | V/V | ff_cold_rc_high larger_on_inp=1 | 19.796 | 20.118 | met on the schematic |
+| differential gain at 100 kHz, worst of 30 mismatch samples, with the larger electrode on inp | at least 19.6, at most 20.4 | 20.14 | V/V | fs_hot larger_on_inp=1 sample 29 | 19.864 | 20.14 | met on the schematic |
+| differential gain at 100 kHz with 10 mV of DC offset between the electrodes, either sign, and the larger electrode on either input | at least 19.6, at most 20.4 | 19.781 | V/V | ff_cold_rc_high electrode_offset=-0.01 larger_on_inp=0 | 19.781 | 20.102 | met on the schematic |
+| gain at 10 kHz over gain at 50 Hz with 10 mV of DC offset between the electrodes, either sign | at least 20 | 25.612 | dB | ff_hot_rc_high electrode_offset=-0.01 | 25.612 | 28.881 | met on the schematic |
+| start-up from a supply ramp with 10 mV of DC offset between the electrodes, either sign | at most 5 | 0.55842 | ms | fs_hot electrode_offset=-0.01 | 0.50611 | 0.55842 | met on the schematic |
+| 50 Hz rejection from the high-pass corner measured in a transient with a 200 mVpp, 100 kHz output present | at least 20 | 24.675 | dB | ff_hot_rc_high | 24.675 | 27.102 | met on the schematic |
+| spread of the gain at 100 kHz over the input common-mode ends (0.45 and 0.55 V) and 10 mV of electrode offset of either sign, relative to the nominal gain, with the larger electrode on either input | at most 0.5 | 0.20872 | % | fs_hot larger_on_inp=0 | 0.11522 | 0.20872 | met on the schematic |
+| time until the output stays within 10 mV of its own level before the overload, from the release of a 300 us, 200 mV differential overload of either sign (overload 1, 2), or from the first edge of a 300 us, 0.3 V common-mode step (overload 3) | at most 2 | 0.66504 | ms | fs_hot overload=2 | 0 | 0.66504 | met on the schematic |
+| overload recovery as in overload_recovery, one run without mismatch | at most 2 | 0.66504 | ms | fs_hot overload=2 | 0 | 0.66504 | met on the schematic |
+| loop_b bench, dc_gain_db, printed only | no limit | 77.575 |  | sf_cold | 76.65 | 77.575 | measured on the schematic (stretch) |
+| loop_b bench, pm_deg, printed only | no limit | 76.429 |  | sf_cold | 71.59 | 76.429 | measured on the schematic (stretch) |
+| loop_b bench, thd_pct, printed only | no limit | 0.056691 |  | sf_cold | 0.056166 | 0.056691 | measured on the schematic (stretch) |
+| servo_ota bench, ota_gain_min_db, printed only | no limit | 62.486 |  | sf_cold | 62.486 | 64.723 | measured on the schematic (stretch) |
+| servo_ota bench, gm_i_us, printed only | no limit | 0.083237 |  | sf_cold | 0.076699 | 0.083237 | measured on the schematic (stretch) |
+| servo_ota bench, gm_s_us, printed only | no limit | 503.74 |  | sf_cold | 468.9 | 503.74 | measured on the schematic (stretch) |
+| servo_ota bench, fhp_khz, printed only | no limit | 1.1519 |  | sf_cold | 0.98769 | 1.1519 | measured on the schematic (stretch) |
 
 ## Misses and failed runs
 
-- `row servo_ota_ota_gain_min_db, not measured: 1 of 2 runs gave no value: at fs_hot, ngspice: Error: meas failed due to missing token in; see build/crossings/run/spec/servo_ota/fs_hot/run.log`
-- `row servo_ota_gm_i_us, not measured: 1 of 2 runs gave no value: at fs_hot, ngspice: Error: meas failed due to missing token in; see build/crossings/run/spec/servo_ota/fs_hot/run.log`
-- `row servo_ota_gm_s_us, not measured: 1 of 2 runs gave no value: at fs_hot, ngspice: Error: meas failed due to missing token in; see build/crossings/run/spec/servo_ota/fs_hot/run.log`
-- `row servo_ota_fhp_khz, not measured: 1 of 2 runs gave no value: at fs_hot, ngspice: Error: meas failed due to missing token in; see build/crossings/run/spec/servo_ota/fs_hot/run.log`
+None.
 
 ## Not run
 
