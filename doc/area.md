@@ -13,13 +13,13 @@ The factors are an estimate, not a drawn result, so the total will move once the
 |---|---|---|---|---|---|
 | bias | 3 | 8 | 0 | 900 | 1097 |
 | comp_a | 18 | 0 | 0 | 16200 | 19440 |
-| gm_out | 17 | 8553 | 0 | 0 | 17106 |
-| amp_b | 13 | 1270 | 187 | 1156 | 4301 |
-| servo | 125 | 3994 | 3826 | 10254 | 27944 |
+| gm_out | 17 | 12348 | 0 | 0 | 24696 |
+| amp_b | 13 | 1270 | 187 | 1600 | 4834 |
+| servo | 131 | 4412 | 3815 | 10254 | 28760 |
 | input_core (layout) | | | | | 122150 |
-| total | | | | | 192038 (0.192 mm²) |
+| total | | | | | 200976 (0.201 mm²) |
 
 Note that the devices of the input core sum to 13851 um² by the same rule, and its layout is 8.8 times that.
 The core has a guard ring around every device, dummies and common-centroid arrays, so a factor of 2 is likely
 low for cells drawn in the same way. With the core's own ratio on the MOS and resistor area of the other
-cells, the total would be 313674 um² (0.314 mm²).
+cells, the total would be 351267 um² (0.351 mm²).

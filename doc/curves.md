@@ -5,9 +5,9 @@ and its run time. You can run the sweeps again and rewrite it with `make curves`
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| cmrr_sweep | 8d5fbed, 15 s | 8d5fbed, 16 s | 8d5fbed, 15 s | 8d5fbed, 16 s | 8d5fbed, 15 s |
-| psrr_sweep | 8d5fbed, 14 s | 8d5fbed, 17 s | 8d5fbed, 14 s | 8d5fbed, 16 s | 8d5fbed, 16 s |
-| noise_sweep | 8d5fbed, 14 s | 8d5fbed, 16 s | 8d5fbed, 14 s | 8d5fbed, 16 s | 8d5fbed, 16 s |
+| cmrr_sweep | f18f4f1, 31 s | f18f4f1, 38 s | f18f4f1, 33 s | f18f4f1-dirty, 35 s | f18f4f1-dirty, 35 s |
+| psrr_sweep | f18f4f1-dirty, 31 s | f18f4f1-dirty, 29 s | f18f4f1-dirty, 28 s | f18f4f1-dirty, 29 s | f18f4f1-dirty, 30 s |
+| noise_sweep | f18f4f1-dirty, 41 s | f18f4f1-dirty, 37 s | f18f4f1-dirty, 36 s | f18f4f1, 41 s | f18f4f1, 42 s |
 
 Each run is one ngspice sweep from 10 Hz to 100 MHz of a deck in benches/curves/ at one corner, without
 mismatch, with input_core from its extracted layout and bias, comp_a, gm_out, amp_b, servo as schematics. The
@@ -20,11 +20,11 @@ differential gain over the gain from the supply. Both are in dB.
 
 | corner | CMRR 10 kHz | CMRR 100 kHz | CMRR 1 MHz | PSRR 10 kHz | PSRR 1 MHz |
 |---|---|---|---|---|---|
-| tt | 125.4 | 105.6 | 81.8 | 92.0 | 69.4 |
-| ss_cold | 125.5 | 105.5 | 80.1 | 89.8 | 62.5 |
-| ss_hot | 124.7 | 104.7 | 77.8 | 91.7 | 63.1 |
-| ff_cold | 124.2 | 104.6 | 83.5 | 92.3 | 79.2 |
-| ff_hot | 123.3 | 103.6 | 81.4 | 92.1 | 74.4 |
+| tt | 125.4 | 105.6 | 81.7 | 91.2 | 71.5 |
+| ss_cold | 125.5 | 105.5 | 80.0 | 93.1 | 64.1 |
+| ss_hot | 124.7 | 104.7 | 77.7 | 91.2 | 64.2 |
+| ff_cold | 124.2 | 104.6 | 83.5 | 91.3 | 83.6 |
+| ff_hot | 123.3 | 103.6 | 81.3 | 91.6 | 77.2 |
 
 ## Input noise
 
@@ -33,8 +33,8 @@ from 10 kHz to 1 MHz, in uVrms.
 
 | corner | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 10 kHz to 1 MHz |
 |---|---|---|---|---|---|
-| tt | 108.6 | 36.8 | 16.8 | 12.3 | 14.03 |
-| ss_cold | 112.2 | 40.1 | 17.6 | 12.1 | 14.31 |
-| ss_hot | 107.8 | 37.9 | 17.8 | 14.0 | 15.27 |
-| ff_cold | 110.6 | 35.7 | 16.0 | 11.4 | 13.25 |
-| ff_hot | 113.1 | 36.0 | 17.2 | 13.7 | 14.90 |
+| tt | 111.7 | 37.3 | 16.9 | 12.4 | 14.13 |
+| ss_cold | 109.4 | 38.2 | 16.9 | 11.9 | 13.84 |
+| ss_hot | 109.4 | 38.0 | 17.8 | 14.0 | 15.28 |
+| ff_cold | 114.1 | 36.2 | 16.2 | 11.5 | 13.34 |
+| ff_hot | 116.3 | 36.4 | 17.3 | 13.7 | 14.98 |
