@@ -66,7 +66,9 @@ def test_garbled_cell_stops_the_run(tmp_path, capsys):
     for path in (ROOT / "cells").glob("*.spice"):
         (cells / path.name).write_text(path.read_text())
     servo = cells / "servo.spice"
-    servo.write_text(servo.read_text().replace("w=40 l=16 nf=10", "w=40 l=1 6 nf=10"))
+    text = servo.read_text()
+    assert "w=512 l=1 nf=32" in text
+    servo.write_text(text.replace("w=512 l=1 nf=32", "w=512 l=1 6 nf=32"))
 
     assert area.main(["--cells", str(cells), "--core-size", "282.3x395.1", "--out", str(tmp_path / "area.md")]) == 1
     message = capsys.readouterr().err
