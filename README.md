@@ -30,75 +30,75 @@ The input core (Mi1/Mi2 with their cascodes and replicas, the NMOS mirror, R1 an
 | inp, inn | input | electrodes, common mode 0.5 V |
 | vref | input | 0.5 V output reference |
 | ibias | input | 10 uA bias current, sunk by the amplifier |
-| out | output | single-ended output about 0.5 V, THD at most -60 dBc from 0.39 to 0.61 V (datasheet), 2 pF load |
+| out | output | single-ended output about 0.5 V, THD at most -60 dBc from 0.29 to 0.71 V (datasheet), 2 pF load |
 | vdd, vss | supply | 1.7 V to 1.9 V |
 
 ## Results
 
-The figures below come from the CI run of commit 7c46983 (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/input_core.toml and signoff/tiara_bioz.toml, 2026-12-23). signoff/input_core.toml ended in SIGNOFF PASS. signoff/tiara_bioz.toml ended in SIGNOFF OPEN, because the project's own row thd_400mvpp is missed and listed in signoff/pending, and every other row passed. Every bench simulates the input core from its extracted layout, with the parallel fingers of each device merged, and the other blocks from their schematics with estimated wire loads. signoff labels such a mixed run "schematic" in its own tables, and this page calls it "extracted core". Each figure is the worst over the five corners (tt; ss at 1.7 V, 0 C and 70 C; ff at 1.9 V, 0 C and 70 C), and over 30 fixed-seed mismatch samples at each corner where the row says so. Figures tagged model come from the Python model, fitted at each corner to block simulations of the same netlists.
+The figures below come from the CI run of commit 7055b10 (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/input_core.toml and signoff/tiara_bioz.toml, 2026-12-24). Both configurations ended in SIGNOFF PASS, with all 46 spec items of tiara_bioz met, the project's own row thd_400mvpp among them. Every bench simulates the input core from its extracted layout, with the parallel fingers of each device merged, and the other blocks from their schematics with estimated wire loads. signoff labels such a mixed run "schematic" in its own tables, and this page calls it "extracted core". Each figure is the worst over the five corners (tt; ss at 1.7 V, 0 C and 70 C; ff at 1.9 V, 0 C and 70 C), and over 30 fixed-seed mismatch samples at each corner where the row says so. Figures tagged model come from the Python model, fitted at each corner to block simulations of the same netlists.
 
 | row | limit | result | where | netlist | status |
 |---|---|---|---|---|---|
-| gain at 100 kHz | 19.6 to 20.4 V/V | 19.94 to 20.05 V/V | all corners | extracted core | met |
-| gain at 100 kHz, mismatch | 19.6 to 20.4 V/V | 19.85 to 20.18 V/V | ff_hot sample 1 highest | extracted core | met |
-| upper -3 dB bandwidth | at least 1.5 MHz | 4.00 MHz | ss_cold | extracted core | met |
-| gain at 10 kHz over gain at 50 Hz | at least 20 dB | 25.9 dB | ss_hot | extracted core | met |
+| gain at 100 kHz | 19.6 to 20.4 V/V | 19.92 to 20.01 V/V | all corners | extracted core | met |
+| gain at 100 kHz, mismatch | 19.6 to 20.4 V/V | 19.83 to 20.13 V/V | ss_cold sample 10 lowest | extracted core | met |
+| upper -3 dB bandwidth | at least 1.5 MHz | 3.09 MHz | ss_cold | extracted core | met |
+| gain at 10 kHz over gain at 50 Hz | at least 20 dB | 25.7 dB | ss_hot | extracted core | met |
 | CMRR at 100 kHz | at least 65 dB | 103.6 dB | ff_hot | extracted core | met |
 | CMRR at 100 kHz, mismatch | at least 65 dB | 76.2 dB | ss_cold sample 23 | extracted core | met |
-| PSRR at 10 kHz, input-referred | at least 60 dB | 89.8 dB | ss_cold | extracted core | met |
-| PSRR at 1 MHz, input-referred | at least 35 dB | 62.5 dB | ss_cold | extracted core | met |
+| PSRR at 10 kHz, input-referred | at least 60 dB | 91.2 dB | ss_hot | extracted core | met |
+| PSRR at 1 MHz, input-referred | at least 35 dB | 64.1 dB | ss_cold | extracted core | met |
 | input noise at 100 kHz | at most 25 nV/rtHz | 17.8 nV/rtHz | ss_hot | extracted core | met |
-| supply current | at most 1.2 mA | 1.029 mA | tt | extracted core | met |
+| supply current | at most 1.2 mA | 1.040 mA | tt | extracted core | met |
 | loop A phase margin | at least 45 deg | 53.2 deg | ss_cold | extracted core | met |
-| loop B phase margin | at least 45 deg | 71.2 deg | ff_hot | extracted core | met |
-| servo phase margin | at least 45 deg | 89.5 deg | ff_hot | extracted core | met |
+| loop B phase margin | at least 45 deg | 67.1 deg | ff_hot | extracted core | met |
+| servo phase margin | at least 45 deg | 89.6 deg | ff_hot | extracted core | met |
 | start-up, supply ramp to within 10 mV | at most 5 ms | 0.017 ms | ss_cold | extracted core | met |
-| whole circuit with the counter, tt | 19.6 to 20.4 V/V | 20.03 to 20.04 V/V | both 50 Hz peaks | extracted core | met |
-| whole circuit with the counter | 19.6 to 20.4 V/V | 19.93 to 20.07 V/V | ss_cold lowest | extracted core | met |
-| model against the transistors, gain at 100 kHz | at most 0.2 dB | 0.0014 to 0.0041 dB | ff_cold largest | model | met |
+| whole circuit with the counter, tt | 19.6 to 20.4 V/V | 20.006 to 20.012 V/V | both 50 Hz peaks | extracted core | met |
+| whole circuit with the counter | 19.6 to 20.4 V/V | 19.92 to 20.01 V/V | ss_cold lowest | extracted core | met |
+| model against the transistors, gain at 100 kHz | at most 0.2 dB | 0.0031 to 0.0085 dB | ss_cold largest | model | met |
 | counter bench, mismatches | 0 | 0 | | RTL | met |
 | counter reset test, unknown outputs | 0 | 0 | | RTL | met |
 | counter setup slack, slow and fast corners, 5% derate | at least 0 ns | 78.18 and 79.41 ns | | routed counter | met |
 | counter hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.933 and 0.273 ns | | routed counter | met |
 | counter routing DRC and antenna violations | 0 | 0 | | routed counter | met |
-| THD at 100 kHz, 200 mVpp (stretch) | at most -60 dBc | -62.5 dBc | ss_cold | extracted core | met |
-| output offset, mismatch at tt (stretch) | at most 5 mV | 2.85 mV | sample 3 | extracted core | met |
+| THD at 100 kHz, 200 mVpp (stretch) | at most -60 dBc | -74.1 dBc | ss_hot | extracted core | met |
+| output offset, mismatch at tt (stretch) | at most 5 mV | 3.06 mV | sample 3 | extracted core | met |
 
 The project's own rows, in the same run:
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| least source-drain voltage of the input and output drain cascodes over a 200 mVpp period, common mode at 0.45 and 0.55 V | at least 100 mV | 182 mV and 180 mV | ff_hot | met |
-| the same for the input tails and their cascodes | at least 100 mV | 210 mV and 151 mV | ss_cold, 0.55 V | met |
-| the same for the output tails and their cascodes | at least 100 mV | 206 mV and 116 mV | ss_cold, 0.55 V | met |
-| THD at 100 kHz, 400 mVpp | at most -60 dBc | -44.9 dBc | ss_cold | not met, in signoff/pending |
-| CMRR at 1 MHz, larger electrode on either input | at least 65 dB | 77.8 dB | ss_hot | met |
+| least source-drain voltage of the input and output drain cascodes over a 200 mVpp period, common mode at 0.45 and 0.55 V | at least 100 mV | 182 mV and 157 mV | ff_hot | met |
+| the same for the input tails and their cascodes | at least 100 mV | 210 mV and 150 mV | ss_cold, 0.55 V | met |
+| the same for the output tails and their cascodes | at least 100 mV | 211 mV and 197 mV | ss_cold, 0.55 V | met |
+| THD at 100 kHz, 400 mVpp | at most -60 dBc | -61.5 dBc | ff_hot | met |
+| CMRR at 1 MHz, larger electrode on either input | at least 65 dB | 77.7 dB | ss_hot | met |
 | the same, mismatch | at least 65 dB | 68.0 dB | ff_cold sample 1 | met |
 | CMRR at 100 kHz with the larger electrode on inp, nominal and mismatch | at least 65 dB | 107.2 dB and 76.2 dB | ff_cold, ss_cold sample 23 | met |
-| gain at 100 kHz with the larger electrode on inp, nominal and mismatch | 19.6 to 20.4 V/V | 19.94 to 20.05 and 19.85 to 20.18 V/V | ss_cold lowest, ff_hot highest | met |
-| gain with 10 mV of electrode offset of either sign, either electrode order | 19.6 to 20.4 V/V | 19.91 to 20.04 V/V | ss_cold lowest | met |
-| line rejection with that offset | at least 20 dB | 25.5 dB | ss_hot | met |
-| start-up with that offset | at most 5 ms | 0.73 ms | ss_cold | met |
-| line rejection from the high-pass time constant with a 200 mVpp, 100 kHz output | at least 20 dB | 23.8 dB | ss_cold | met |
+| gain at 100 kHz with the larger electrode on inp, nominal and mismatch | 19.6 to 20.4 V/V | 19.92 to 20.01 and 19.83 to 20.13 V/V | ss_cold lowest | met |
+| gain with 10 mV of electrode offset of either sign, either electrode order | 19.6 to 20.4 V/V | 19.90 to 20.00 V/V | ss_cold lowest | met |
+| line rejection with that offset | at least 20 dB | 25.3 dB | ss_hot | met |
+| start-up with that offset | at most 5 ms | 0.67 ms | ss_cold | met |
+| line rejection from the high-pass time constant with a 200 mVpp, 100 kHz output | at least 20 dB | 23.8 dB | ss_hot | met |
 | spread of the gain over the input common-mode ends (0.45, 0.55 V) and ±10 mV of electrode offset, either electrode order | at most 0.5% | 0.29% | ff_hot | met |
-| phase of the output against the source at 100 kHz, main bench | at most 10 deg | 2.1 deg | ss_hot | met |
-| recovery after a 200 mV, 300 us overload of either sign or a 0.3 V common-mode step | at most 2 ms | 0.65 ms | ss_hot, +200 mV | met |
-| the same, 30 mismatch samples at ff_hot | at most 2 ms | 0.54 ms | sample 19 | met |
-| the model's gain at 10 kHz, the lower edge of the band | 19.6 to 20.4 V/V | 19.77 to 19.89 V/V (model) | ff_cold lowest | met |
+| phase of the output against the source at 100 kHz, main bench | at most 10 deg | 2.6 deg | ss_hot | met |
+| recovery after a 200 mV, 300 us overload of either sign or a 0.3 V common-mode step | at most 2 ms | 0.75 ms | ss_hot, -200 mV | met |
+| the same, 30 mismatch samples at ff_hot | at most 2 ms | 0.61 ms | sample 11 | met |
+| the model's gain at 10 kHz, the lower edge of the band | 19.6 to 20.4 V/V | 19.73 to 19.87 V/V (model) | ff_cold lowest | met |
 
 The rows that pick a worst over the electrodes run with the larger electrode on either input: CMRR at 100 kHz and 1 MHz, nominal and mismatch, and the gain rows of the ac and gain_spread benches. The main bench's rows run with the larger electrode on inn only, because each main run takes minutes and the order leaves the ac bench's gain unchanged to five digits (20.032 V/V at tt with either order).
 
-The three planted faults of this configuration were caught: R2 built from four units in the core's schematic and drawing (gain_100k read 15.86 to 15.93 V/V), the integrator capacitor cut to a tenth (the model's gain at 10 kHz read 12.36 to 16.10 V/V), and the counter's reset slip (2569 unknown bits). signoff/input_core.toml passed whole in the same run (DRC, LVS, extraction, loop A's phase margin on the core, and the layout fault caught).
+The three planted faults of this configuration were caught: R2 built from four units in the core's schematic and drawing (gain_100k read 15.84 to 15.91 V/V), the integrator capacitor cut to a tenth (the model's gain at 10 kHz read 12.44 to 16.18 V/V), and the counter's reset slip (2569 unknown bits). signoff/input_core.toml passed whole in the same run (DRC, LVS, extraction, loop A's phase margin on the core, and the layout fault caught).
 
-The main bench prints the largest counter line that a least-squares fit finds at the output, 0.0118% of the fundamental (ss_cold), against a design aim of 0.1%. Its one-period window also takes in the servo's settling from the start of the run, so that figure is an upper bound. The long spectrum resolves the lines themselves.
+The main bench prints the largest counter line that a least-squares fit finds at the output, 0.0083% of the fundamental (tt), against a design aim of 0.1%. Its one-period window also takes in the servo's settling from the start of the run, so that figure is an upper bound. The long spectrum resolves the lines themselves.
 
-Margins are judged on 300 samples a corner, not on the 30 of CI. On the redrawn core the worst CMRR of 3000 samples (both electrode orders) is 72.7 dB at 100 kHz (ss_cold) and 67.6 dB at 1 MHz (ff_cold), and the gain lies within 19.68 to 20.25 V/V over 1500 samples (doc/design_notes.md). Everything that is open stands in signoff/pending, and the runs at the crossing corners are in doc/crossings.md.
+Margins are judged on 300 samples a corner, not on the 30 of CI. On the redrawn core the worst CMRR of 3000 samples (both electrode orders) is 72.7 dB at 100 kHz (ss_cold) and 67.6 dB at 1 MHz (ff_cold), and the gain lies within 19.666 to 20.184 V/V over 1500 samples at 14fba1a (doc/design_notes.md). The CMRR runs were made on the cells of 633c122, before the servo and the output stage were rebuilt, and were not repeated, since the 30-sample CMRR figures of CI did not move. Everything that is open stands in signoff/pending, and the runs at the crossing corners are in doc/crossings.md.
 
 ## Frequency response
 
 ![Differential gain against frequency at the five corners](doc/gain.png)
 
-The curves are the ac bench at each corner in the CI run of commit 7c46983, with the extracted core, drawn by scripts/plot_gain.py (`python3 scripts/plot_gain.py --runs DIR`, or `make plots` on the last sign-off in build/). The high-pass corner sits near 1.0 kHz at tt, 0.8 kHz at ss and 1.3 kHz at ff (carrier bench, with a 200 mVpp output present), and the upper -3 dB point between 4.0 and 6.8 MHz.
+The curves are the ac bench at each corner in the CI run of commit 7055b10, with the extracted core, drawn by scripts/plot_gain.py (`python3 scripts/plot_gain.py --runs DIR`, or `make plots` on the last sign-off in build/). The high-pass corner sits near 1.0 kHz at tt, 0.8 kHz at ss and 1.25 to 1.3 kHz at ff (carrier bench, with a 200 mVpp output present), and the upper -3 dB point between 3.1 and 5.7 MHz.
 
 ## Long spectrum
 
@@ -174,7 +174,7 @@ R2 lies in the input core, so the input stage's deck drives s3 and s4 together t
 
 ![Gain and phase against frequency, model and transistors](doc/model_gain.png)
 
-The plot is from `make model-records` at 8d5fbed, with the model as lines and the whole amplifier's ac deck as dots, at the five corners (extracted core). Above about 2 MHz the model leaves out the input capacitance and the poles past the fitted range of its loops.
+The plot is from `make model-records` at f18f4f1, with the model as lines and the whole amplifier's ac deck as dots, at the five corners (extracted core). Above about 2 MHz the model leaves out the input capacitance and the poles past the fitted range of its loops. Since the output pair was widened to 8800 um, the fit of loop B (three poles and a zero) misses the transistors by 10 to 17% up to 1 MHz, and the model's upper -3 dB corner reads 11 to 14 MHz against the transistors' 3.1 to 5.7 MHz. No row judges that corner, and the gain at 100 kHz agrees within 0.009 dB.
 
 ## Counter
 
@@ -214,7 +214,7 @@ The records that are too long for CI have make targets of their own, and their r
 
 ## Run times
 
-In the CI run of commit 7c46983 on the 8-core machine, with nothing else running, `bash .ci/run` took 10.6 minutes of wall time, against the 30-minute aim. Its spec check of tiara_bioz took 7.5 minutes and the three faults 28 s. Each 45 us run of the main bench took 3.2 to 4.1 minutes, with ten of them sharing the machine, and the bench allows 30 minutes. The benches simulate the extracted core with its parallel fingers merged, 40 transistors where Magic extracts 488 fingers. Before the merge, each main run took 8.2 to 10.1 minutes and CI 22.6 to 24.8 minutes (CI runs of e6422c0 and bb5e08e), and before the transient benches moved to ngspice's KLU solver CI took 33.1 minutes (CI run of 99a8575). A machine with two cores takes about four times as long.
+In the CI run of commit 7055b10 on the 8-core machine, with nothing else running, `bash .ci/run` took 35.7 minutes of wall time, over the 30-minute aim, and the miss stands in signoff/pending as ci_time. Its spec check of tiara_bioz took 28.5 minutes and the three faults 71 s. Each 45 us run of the main bench took 11.9 to 14.5 minutes, with ten of them sharing the machine, and the bench allows 30 minutes. The main bench's time did not come from the changed cells. On the same machine on the same day, the main bench at tt on the cells of e5c8a55 (`signoff sim signoff/tiara_bioz.toml main --corner tt`, four runs sharing the machine) took 12.2 minutes a run, where the CI run of 7c46983 recorded 3.2 to 4.1 minutes. The cause was not found. The benches simulate the extracted core with its parallel fingers merged, 40 transistors where Magic extracts 488 fingers. Before the merge, CI took 22.6 to 24.8 minutes (CI runs of e6422c0 and bb5e08e), and before the transient benches moved to ngspice's KLU solver 33.1 minutes (CI run of 99a8575). A machine with two cores takes about four times as long.
 
 On the same machine `make layout` takes 4 s, `make merged` about 20 s, `make wiring` 15 s, `make antenna` about 80 s, `signoff extract signoff/input_core.toml input_core` 14 to 20 s, and the whole `signoff run signoff/input_core.toml` about a minute.
 

@@ -39,7 +39,7 @@ Amplifier A steers the tails until the input pair carries equal currents, which 
 | input common mode, including 50 mV peak of 50 Hz pickup | 0.45 | 0.5 | 0.55 | V |
 | DC offset between the electrodes | -10 | | 10 | mV |
 | load at out | | 2 | | pF |
-| output, THD at most -60 dBc at 100 kHz | 0.39 | 0.5 | 0.61 | V |
+| output, THD at most -60 dBc at 100 kHz | 0.29 | 0.5 | 0.71 | V |
 
 The testbenches model each electrode as 1 kOhm in series with 51 kOhm parallel 47 nF, with the second electrode exactly 10% higher in impedance. The supply reaches the amplifier and a 10 MHz sky130_fd_sc_hd counter through a shared resistive grid. You must provide vref and ibias yourself, because the amplifier contains no reference.
 
@@ -49,110 +49,112 @@ The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.7 V, 0 and 70 C, pas
 
 Every figure comes from the whole amplifier with the input core simulated from its extracted layout and the other blocks from their schematics with estimated wire loads. The table tags these "extracted core". signoff prints "schematic" for such runs in its own output, because not every block is extracted. The run column names where each figure was made:
 
-- CI run of 7c46983: the project's `bash .ci/run`, whose figures are in the README.
-- make corner-figures at 8d5fbed: doc/corner_figures.md, nominal runs at the five corners.
-- make curves at 8d5fbed: doc/curves.md, sweeps from 10 Hz to 100 MHz at the five corners.
-- make model-records at 8d5fbed: doc/model.md, the model fitted to block simulations at the five corners.
-- make output-range at 633c122: doc/output_range.md, THD of the thd bench from 200 to 800 mVpp at the five corners.
+- CI run of 7055b10: the project's `bash .ci/run`, whose figures are in the README.
+- make corner-figures at f18f4f1: doc/corner_figures.md, nominal runs at the five corners.
+- make curves at f18f4f1: doc/curves.md, sweeps from 10 Hz to 100 MHz at the five corners.
+- make model-records at f18f4f1: doc/model.md, the model fitted to block simulations at the five corners.
+- make output-range at 14fba1a: doc/output_range.md, THD of the thd bench from 200 to 800 mVpp at the five corners.
+
+The circuits of 14fba1a and f18f4f1 are the same, since the commits between them change only a comment in amp_b and documents.
 
 | parameter | conditions | min | typ | max | unit | limit | netlist | run |
 |---|---|---|---|---|---|---|---|---|
-| gain | 100 kHz | 19.94 | 20.03 | 20.05 | V/V | 19.6 to 20.4 | extracted core | make corner-figures at 8d5fbed |
-| gain, mismatch run | 100 kHz, either electrode order | 19.85 | | 20.18 | V/V | 19.6 to 20.4 | extracted core | CI run of 7c46983 |
-| gain | 10 kHz | 19.78 | 19.88 | 19.88 | V/V | | extracted core | make corner-figures at 8d5fbed |
-| gain | 100 kHz, ±10 mV electrode offset | 19.91 | 20.02, 20.02 | 20.04 | V/V | 19.6 to 20.4 | extracted core | make corner-figures at 8d5fbed |
-| gain spread | common mode 0.45 and 0.55 V, ±10 mV electrode offset, either electrode order | | | 0.29 | % | at most 0.5 | extracted core | CI run of 7c46983 |
-| gain with the counter running | 100 kHz transient, both 50 Hz peaks | 19.93 | 20.03 | 20.07 | V/V | 19.6 to 20.4 | extracted core | CI run of 7c46983 |
-| upper -3 dB bandwidth | relative to the gain at 100 kHz | 4.00 | 6.06 | 6.83 | MHz | at least 1.5 | extracted core | make corner-figures at 8d5fbed |
-| 50 Hz rejection | gain at 10 kHz over gain at 50 Hz | 25.9 | 28.0 | 30.1 | dB | at least 20 | extracted core | make corner-figures at 8d5fbed |
-| 50 Hz rejection | ±10 mV electrode offset | 25.5 | 27.5, 27.5 | 29.5 | dB | at least 20 | extracted core | make corner-figures at 8d5fbed |
-| 50 Hz rejection | from the high-pass time constant, 200 mVpp output at 100 kHz | 23.8 | 26.1 | | dB | at least 20 | extracted core | CI run of 7c46983 |
-| high-pass corner | carrier bench, 200 mVpp output at 100 kHz | 0.77 | 1.01 | 1.30 | kHz | | extracted core | CI run of 7c46983 |
-| gain, model | 10 kHz | 19.77 | 19.88 | 19.89 | V/V | 19.6 to 20.4 | model | make model-records at 8d5fbed |
-| high-pass corner, model | Gm_s·Gm_i·(R2/2 + 1/gm_Mo)/(2πC) | 0.98 | 1.26 | 1.62 | kHz | | model | make model-records at 8d5fbed |
-| model against transistors | magnitude of the gain difference at 100 kHz | 0.0014 | 0.0028 | 0.0041 | dB | at most 0.2 | model | make model-records at 8d5fbed |
-| CMRR | 10 kHz | 123.3 | 125.4 | 125.5 | dB | | extracted core | make curves at 8d5fbed |
-| CMRR | 100 kHz | 103.6 | 105.6 | 105.6 | dB | at least 65 | extracted core | make corner-figures at 8d5fbed |
-| CMRR, mismatch run | 100 kHz, either electrode order | 76.2 | | | dB | at least 65 | extracted core | CI run of 7c46983 |
-| CMRR | 1 MHz | 77.8 | 81.8 | 83.5 | dB | at least 65 (project's own) | extracted core | make curves at 8d5fbed |
-| CMRR, mismatch run | 1 MHz, either electrode order | 68.0 | | | dB | at least 65 (project's own) | extracted core | CI run of 7c46983 |
-| PSRR, input-referred | 10 kHz | 89.8 | 92.0 | 92.3 | dB | at least 60 | extracted core | make corner-figures at 8d5fbed |
-| PSRR, input-referred | 1 MHz | 62.5 | 69.4 | 79.2 | dB | at least 35 | extracted core | make corner-figures at 8d5fbed |
-| input noise density | 1 kHz | 107.8 | 108.6 | 113.1 | nV/rtHz | | extracted core | make curves at 8d5fbed |
-| input noise density | 10 kHz | 35.7 | 36.8 | 40.1 | nV/rtHz | | extracted core | make curves at 8d5fbed |
-| input noise density | 100 kHz | 16.0 | 16.8 | 17.8 | nV/rtHz | at most 25 | extracted core | make corner-figures at 8d5fbed |
-| input noise density | 1 MHz | 11.4 | 12.3 | 14.0 | nV/rtHz | | extracted core | make curves at 8d5fbed |
-| input noise, integrated | 10 kHz to 1 MHz | 13.25 | 14.03 | 15.27 | uVrms | | extracted core | make curves at 8d5fbed |
-| supply current | settled, from a transient | 0.994 | 1.029 | 1.063 | mA | at most 1.2 at tt | extracted core | make corner-figures at 8d5fbed |
-| loop A phase margin | | 53.2 | 58.4 | 66.1 | deg | at least 45 | extracted core | make corner-figures at 8d5fbed |
-| loop B phase margin | | 71.2 | 78.9 | 84.2 | deg | at least 45 | extracted core | make corner-figures at 8d5fbed |
-| servo phase margin | | 89.5 | 89.6 | 89.6 | deg | at least 45 | extracted core | make corner-figures at 8d5fbed |
-| start-up | supply ramp from zero until out stays within 10 mV of vref | 0.013 | 0.014 | 0.017 | ms | at most 5 | extracted core | make corner-figures at 8d5fbed |
-| start-up | ±10 mV electrode offset | 0.45 | 0.58, 0.57 | 0.73 | ms | at most 5 | extracted core | make corner-figures at 8d5fbed |
-| THD | 100 kHz, 200 mVpp output | | -69.8 | -62.5 | dBc | at most -60 (stretch) | extracted core | CI run of 7c46983, typical from make output-range at 633c122 |
-| output offset from vref | no mismatch | 0.00002 | 0.00005 | 0.00008 | mV | | extracted core | make corner-figures at 8d5fbed |
-| output offset from vref, mismatch run | tt only, 300 samples (first 30: 3.31 mV) | | 1.02 mean, 0.73 standard deviation | 3.63 | mV | at most 5 (stretch) | extracted core | `signoff sim signoff/tiara_bioz.toml offset --corner tt --samples 300` at 3a5a6c0 |
-| output offset from vref, mismatch run | tt only, 30 samples | | | 2.85 | mV | at most 5 (stretch) | extracted core | CI run of 7c46983 |
-| overload recovery | 200 mV differential of either sign or 0.3 V common-mode step, 300 us | | | 0.65 | ms | at most 2 | extracted core | CI run of 7c46983 |
-| overload recovery, mismatch run | ff_hot only | | | 0.54 | ms | at most 2 | extracted core | CI run of 7c46983 |
-| output range | THD at most -60 dBc at 100 kHz, about vref | 0.39 | | 0.61 | V | | extracted core | make output-range at 633c122 |
-| output swing at -60 dBc THD | 100 kHz, worst corner ss_cold | 226 | 369 | | mVpp | | extracted core | make output-range at 633c122 |
-| output swing at -40 dBc THD | 100 kHz, worst corner ss_cold | 464 | | | mVpp | | extracted core | make output-range at 633c122 |
-| THD | 100 kHz, 400 mVpp output | | -58.5 | -44.9 | dBc | at most -60 (project's own), not met | extracted core | make output-range at 633c122 |
-| static nonlinearity, model | 0.3 to 0.7 V out, largest deviation from a straight line | 0.06 | 0.16 | 0.94 | mV | | model | make model-records at 8d5fbed |
-| drain cascode headroom | 200 mVpp output, common mode at 0.45 and 0.55 V | 180 | | | mV | at least 100 | extracted core | CI run of 7c46983 |
-| tail and tail cascode headroom | 200 mVpp output, common mode at 0.45 and 0.55 V | 116 | | | mV | at least 100 | extracted core | CI run of 7c46983 |
-| counter line at the output | largest line by a least-squares fit over one counter period, an upper bound | | | 0.0118 | % | at most 0.1 | extracted core | CI run of 7c46983 |
+| gain | 100 kHz | 19.920 | 20.005 | 20.005 | V/V | 19.6 to 20.4 | extracted core | make corner-figures at f18f4f1 |
+| gain, mismatch run | 100 kHz, either electrode order | 19.83 |  | 20.13 | V/V | 19.6 to 20.4 | extracted core | CI run of 7055b10 |
+| gain | 10 kHz | 19.728 | 19.858 | 19.861 | V/V |  | extracted core | make corner-figures at f18f4f1 |
+| gain | 100 kHz, ±10 mV electrode offset | 19.903 | 19.993, 20.000 | 20.000 | V/V | 19.6 to 20.4 | extracted core | make corner-figures at f18f4f1 |
+| gain spread | common mode 0.45 and 0.55 V, ±10 mV electrode offset, either electrode order |  |  | 0.29 | % | at most 0.5 | extracted core | CI run of 7055b10 |
+| gain with the counter running | 100 kHz transient, both 50 Hz peaks | 19.92 | 20.01 | 20.01 | V/V | 19.6 to 20.4 | extracted core | CI run of 7055b10 |
+| upper -3 dB bandwidth | relative to the gain at 100 kHz | 3.09 | 4.32 | 5.70 | MHz | at least 1.5 | extracted core | make corner-figures at f18f4f1 |
+| 50 Hz rejection | gain at 10 kHz over gain at 50 Hz | 25.7 | 27.9 | 30.0 | dB | at least 20 | extracted core | make corner-figures at f18f4f1 |
+| 50 Hz rejection | ±10 mV electrode offset | 25.3 | 27.4, 27.4 | 29.4 | dB | at least 20 | extracted core | make corner-figures at f18f4f1 |
+| 50 Hz rejection | from the high-pass time constant, 200 mVpp output at 100 kHz | 23.8 | 26.1 |  | dB | at least 20 | extracted core | CI run of 7055b10 |
+| high-pass corner | carrier bench, 200 mVpp output at 100 kHz | 0.78 | 1.01 | 1.30 | kHz |  | extracted core | CI run of 7055b10 |
+| gain, model | 10 kHz | 19.73 | 19.87 | 19.87 | V/V | 19.6 to 20.4 | model | make model-records at f18f4f1 |
+| high-pass corner, model | Gm_s·Gm_i·(R2/2 + 1/gm_Mo)/(2πC) | 0.96 | 1.24 | 1.60 | kHz |  | model | make model-records at f18f4f1 |
+| model against transistors | magnitude of the gain difference at 100 kHz | 0.0031 | 0.0053 | 0.0085 | dB | at most 0.2 | model | make model-records at f18f4f1 |
+| CMRR | 10 kHz | 123.3 | 125.4 | 125.5 | dB |  | extracted core | make curves at f18f4f1 |
+| CMRR | 100 kHz | 103.6 | 105.6 | 105.6 | dB | at least 65 | extracted core | make corner-figures at f18f4f1 |
+| CMRR, mismatch run | 100 kHz, either electrode order | 76.2 |  |  | dB | at least 65 | extracted core | CI run of 7055b10 |
+| CMRR | 1 MHz | 77.7 | 81.7 | 83.5 | dB | at least 65 (project's own) | extracted core | make curves at f18f4f1 |
+| CMRR, mismatch run | 1 MHz, either electrode order | 68.0 |  |  | dB | at least 65 (project's own) | extracted core | CI run of 7055b10 |
+| PSRR, input-referred | 10 kHz | 91.2 | 91.2 | 93.1 | dB | at least 60 | extracted core | make corner-figures at f18f4f1 |
+| PSRR, input-referred | 1 MHz | 64.1 | 71.5 | 83.6 | dB | at least 35 | extracted core | make corner-figures at f18f4f1 |
+| input noise density | 1 kHz | 109.4 | 111.7 | 116.3 | nV/rtHz |  | extracted core | make curves at f18f4f1 |
+| input noise density | 10 kHz | 36.2 | 37.3 | 38.2 | nV/rtHz |  | extracted core | make curves at f18f4f1 |
+| input noise density | 100 kHz | 16.2 | 16.9 | 17.8 | nV/rtHz | at most 25 | extracted core | make corner-figures at f18f4f1 |
+| input noise density | 1 MHz | 11.5 | 12.4 | 14.0 | nV/rtHz |  | extracted core | make curves at f18f4f1 |
+| input noise, integrated | 10 kHz to 1 MHz | 13.34 | 14.13 | 15.28 | uVrms |  | extracted core | make curves at f18f4f1 |
+| supply current | settled, from a transient | 1.002 | 1.040 | 1.074 | mA | at most 1.2 at tt | extracted core | make corner-figures at f18f4f1 |
+| loop A phase margin |  | 53.2 | 58.4 | 66.1 | deg | at least 45 | extracted core | make corner-figures at f18f4f1 |
+| loop B phase margin |  | 67.1 | 77.8 | 82.8 | deg | at least 45 | extracted core | make corner-figures at f18f4f1 |
+| servo phase margin |  | 89.6 | 89.7 | 89.7 | deg | at least 45 | extracted core | make corner-figures at f18f4f1 |
+| start-up | supply ramp from zero until out stays within 10 mV of vref | 0.013 | 0.015 | 0.017 | ms | at most 5 | extracted core | make corner-figures at f18f4f1 |
+| start-up | ±10 mV electrode offset | 0.42 | 0.54, 0.53 | 0.67 | ms | at most 5 | extracted core | make corner-figures at f18f4f1 |
+| THD | 100 kHz, 200 mVpp output |  | -79.8 | -74.1 | dBc | at most -60 (stretch) | extracted core | CI run of 7055b10, typical from make output-range at 14fba1a |
+| output offset from vref | no mismatch | 0.00007 | 0.00014 | 0.00017 | mV |  | extracted core | make corner-figures at f18f4f1 |
+| output offset from vref, mismatch run | tt only, 300 samples (first 30: 3.06 mV) | | 1.11 mean, 0.77 standard deviation | 3.06 | mV | at most 5 (stretch) | extracted core | `signoff sim signoff/tiara_bioz.toml offset --corner tt --samples 300` at 7055b10 |
+| output offset from vref, mismatch run | tt only, 30 samples |  |  | 3.06 | mV | at most 5 (stretch) | extracted core | CI run of 7055b10 |
+| overload recovery | 200 mV differential of either sign or 0.3 V common-mode step, 300 us |  |  | 0.75 | ms | at most 2 | extracted core | CI run of 7055b10 |
+| overload recovery, mismatch run | ff_hot only |  |  | 0.61 | ms | at most 2 | extracted core | CI run of 7055b10 |
+| output range | THD at most -60 dBc at 100 kHz, about vref | 0.29 |  | 0.71 | V |  | extracted core | make output-range at 14fba1a |
+| output swing at -60 dBc THD | 100 kHz, worst corner ss_cold | 417 | 654 |  | mVpp |  | extracted core | make output-range at 14fba1a |
+| output swing at -40 dBc THD | 100 kHz, worst corner ss_cold | 644 |  |  | mVpp |  | extracted core | make output-range at 14fba1a |
+| THD | 100 kHz, 400 mVpp output |  | -70.0 | -61.5 | dBc | at most -60 (project's own) | extracted core | make output-range at 14fba1a |
+| static nonlinearity, model | 0.3 to 0.7 V out, largest deviation from a straight line | 0.03 | 0.04 | 0.39 | mV |  | model | make model-records at f18f4f1 |
+| drain cascode headroom | 200 mVpp output, common mode at 0.45 and 0.55 V | 157 |  |  | mV | at least 100 | extracted core | CI run of 7055b10 |
+| tail and tail cascode headroom | 200 mVpp output, common mode at 0.45 and 0.55 V | 150 |  |  | mV | at least 100 | extracted core | CI run of 7055b10 |
+| counter line at the output | largest line by a least-squares fit over one counter period, an upper bound |  |  | 0.0083 | % | at most 0.1 | extracted core | CI run of 7055b10 |
 | counter line at the output | largest line in a 640 us Hann-windowed spectrum at tt | | 5.2e-5 | | % | at most 0.1 | extracted core | make long-spectrum at b7d3fff |
 | harmonics at the output | 100 kHz, 200 mVpp, 640 us spectrum at tt | | -77.3, -87.3 | | dBc | | extracted core | make long-spectrum at b7d3fff |
 
-Where a typical entry holds two figures, they are for -10 mV and +10 mV of electrode offset. The carrier bench's high-pass corner, measured with a 200 mVpp output present, is 0.77 and 0.78 kHz at the ss corners, 1.01 kHz at tt and 1.30 and 1.27 kHz at the ff corners. The model's small-signal corner is about a quarter higher, because the servo OTA's transconductance falls with the swing on out. Overload recovery is counted from the release of a differential overload and from the first edge of the common-mode step, until the output stays within 10 mV of its own level before the overload. The output range is measured with the thd bench from 200 to 800 mVpp at the five corners (doc/output_range.md). THD reaches -60 dBc at 226 mVpp at ss_cold, 308 mVpp at ff_hot and 353 mVpp at ss_hot, so the linear range is 0.39 to 0.61 V at every corner, and not the 0.3 to 0.7 V of the design. At ss_cold the output tails run out of headroom at the top of the swing, and at ff_hot the output transconductor's replica sinks at the bottom. At tt the servo's own distortion sets THD, -69.8 dBc at 200 mVpp and -58.5 dBc at 400 mVpp. The headroom and counter rows are measured at 200 mVpp (0.4 to 0.6 V). Over 0.3 to 0.7 V, the model composes the DC transfers of the input and output stages, and their largest deviation from a straight line is 0.94 mV at ff_hot (0.23% of the range). That figure is static and leaves out the servo and every dynamic term.
+Where a typical entry holds two figures, they are for -10 mV and +10 mV of electrode offset. The model's small-signal corner is about a quarter higher, because the servo OTA's transconductance falls with the swing on out. Overload recovery is counted from the release of a differential overload and from the first edge of the common-mode step, until the output stays within 10 mV of its own level before the overload. The output range is measured with the thd bench from 200 to 800 mVpp at the five corners (doc/output_range.md). THD reaches -60 dBc at 417 mVpp at ss_cold and 418 mVpp at ff_hot, and later at the other corners, so the linear range is 0.29 to 0.71 V at every corner. At ss_cold the output tails run out of headroom at the top of the swing, and at ff_hot the output pair and its cascodes at the bottom. The headroom and counter rows are measured at 200 mVpp (0.4 to 0.6 V). Over 0.3 to 0.7 V, the model composes the DC transfers of the input and output stages, and their largest deviation from a straight line is 0.39 mV at ff_hot (0.10% of the range). That figure is static and leaves out the servo and every dynamic term.
 
 ## Limits of use
 
-- The input noise rises below the band, to about 38 nV/rtHz at 10 kHz and 140 to 200 nV/rtHz at 1 kHz, so the lower band edge carries the most noise.
-- CMRR falls 20 dB a decade above 100 kHz, to 77.8 dB at 1 MHz at the worst corner without mismatch. Over 300 mismatch samples a corner, with the larger electrode on either input, the worst is 72.7 dB at 100 kHz (ss_cold) and 67.6 dB at 1 MHz (ff_cold), 2.6 dB above the project's 65 dB there (design notes).
-- The output offset from vref reaches 3.63 mV in 300 mismatch samples at tt, with an rms of 1.25 mV. The servo OTA's own offset sets it, through the match of its input pair, tails, fold sinks and output sources. The stage that samples out must tolerate an offset of that order.
-- The high-pass corner moves from 0.8 to 1.3 kHz over the corners with a 200 mVpp output present, which sets the 50 Hz rejection at 24 to 30 dB.
+- The input noise rises below the band, to 36 to 38 nV/rtHz at 10 kHz and 109 to 116 nV/rtHz at 1 kHz (make curves at f18f4f1), so the lower band edge carries the most noise.
+- CMRR falls 20 dB a decade above 100 kHz, to 77.7 dB at 1 MHz at the worst corner without mismatch. Over 300 mismatch samples a corner, with the larger electrode on either input, the worst is 72.7 dB at 100 kHz (ss_cold) and 67.6 dB at 1 MHz (ff_cold), 2.6 dB above the project's 65 dB there (design notes, runs on the redrawn core at 633c122). The servo and the output stage have changed since, and their 30-sample CMRR figures in CI are the same to 0.01 dB, but the 300-sample runs were not repeated.
+- The output offset from vref reaches 3.06 mV in 300 mismatch samples at tt, with an rms of 1.35 mV (7055b10). The servo OTA's own offset sets it, through the match of its input pair, tails, fold sinks and output sources. The stage that samples out must tolerate an offset of that order.
+- The high-pass corner moves from 0.78 to 1.30 kHz over the corners with a 200 mVpp output present, which sets the 50 Hz rejection at 24 to 28 dB (CI run of 7055b10).
 - Only the input core, which holds R1 and R2, is drawn. The other blocks are simulated from their schematics, so their parasitics are estimates.
 
 ## Area
 
-The input core is drawn, and its layout measures 305.4 x 400.0 um (0.122 mm²), R2 included. The other cells are still schematics, so their area is estimated in doc/area.md (`make area`, at 8d5fbed) from the sum of their device areas, with a layout factor of 2 on MOS and resistor area and 1.2 on MIM area.
+The input core is drawn, and its layout measures 305.4 x 400.0 um (0.122 mm²), R2 included. The other cells are still schematics, so their area is estimated in doc/area.md (`make area`, at f18f4f1) from the sum of their device areas, with a layout factor of 2 on MOS and resistor area and 1.2 on MIM area.
 
 | cell | area (um²) | netlist |
 |---|---|---|
 | input_core | 122150 | extracted (layout bounding box) |
-| servo | 27944 | schematic estimate |
+| servo | 28760 | schematic estimate |
+| gm_out | 24696 | schematic estimate |
 | comp_a | 19440 | schematic estimate |
-| gm_out | 17106 | schematic estimate |
-| amp_b | 4301 | schematic estimate |
+| amp_b | 4834 | schematic estimate |
 | bias | 1097 | schematic estimate |
-| total | 192038 (0.192 mm²) | |
+| total | 200976 (0.201 mm²) | |
 
-Note that the drawn core is 8.8 times its own device area, because it has a guard ring around every device, dummies and common-centroid arrays. The factor of 2 is therefore likely low for the other cells once they are drawn in the same way. With the core's own ratio on their MOS and resistor area, the total would be 0.314 mm², above the 0.25 mm² aim.
+Note that the drawn core is 8.8 times its own device area, because it has a guard ring around every device, dummies and common-centroid arrays. The factor of 2 is therefore likely low for the other cells once they are drawn in the same way. With the core's own ratio on their MOS and resistor area, the total would be 0.351 mm², above the 0.25 mm² aim. The output pair of 8800 um and its 6400 um cascodes account for most of the rise from 0.314 mm².
 
 ## Plots
 
 ![Gain and phase against frequency, model and transistors](model_gain.png)
 
-Gain and phase from 1 Hz to 100 MHz at the five corners, the model as lines and the transistors as dots, drawn by model/records.py from make model-records at 8d5fbed (extracted core). Above about 2 MHz the model leaves out the input capacitance and the poles past the fitted range of its loops.
+Gain and phase from 1 Hz to 100 MHz at the five corners, the model as lines and the transistors as dots, drawn by model/records.py from make model-records at f18f4f1 (extracted core). Above about 2 MHz the model leaves out the input capacitance and the poles past the fitted range of its loops. Its fit of loop B misses the transistors by 10 to 17% up to 1 MHz since the output pair was widened, and its upper -3 dB corner reads 11 to 14 MHz against the transistors' 3.1 to 5.7 MHz (doc/model.md). The gain at 100 kHz still agrees within 0.009 dB.
 
 ![Differential gain against frequency at the five corners](gain.png)
 
-Gain at the five corners, drawn by scripts/plot_gain.py from the ac bench of the CI run of 7c46983 (extracted core).
+Gain at the five corners, drawn by scripts/plot_gain.py from the ac bench of the CI run of 7055b10 (extracted core).
 
 ![CMRR against frequency at the five corners](cmrr.png)
 
-CMRR, drawn by scripts/plot_curves.py from make curves at 8d5fbed (extracted core).
+CMRR, drawn by scripts/plot_curves.py from make curves at f18f4f1 (extracted core).
 
 ![Input-referred PSRR against frequency at the five corners](psrr.png)
 
-Input-referred PSRR, drawn by scripts/plot_curves.py from make curves at 8d5fbed (extracted core).
+Input-referred PSRR, drawn by scripts/plot_curves.py from make curves at f18f4f1 (extracted core).
 
 ![Input-referred noise density at the five corners](noise.png)
 
-Input-referred noise density, drawn by scripts/plot_curves.py from make curves at 8d5fbed (extracted core).
+Input-referred noise density, drawn by scripts/plot_curves.py from make curves at f18f4f1 (extracted core).
 
 ![Output spectrum with the counter running](long_spectrum.png)
 

@@ -263,6 +263,10 @@ The first cut took the midband gain as R2/R1 times the closed-loop shares of loo
 
 With these, the model is within 0.0003 to 0.0015 dB of the transistors at 100 kHz at the five corners, and within 0.09% at 10 kHz (doc/model.md, `make model-records`). The agreement is set by the fits. The loop fits miss by up to 1.1% (loop A) and 2.6% (loop B, ss_hot) below 1 MHz, which moves the gain at 100 kHz by under 0.05%. The servo path's fit misses by up to 3.8% below 200 kHz, on a term worth about 1% of the gain at 100 kHz. The composition of blocks costs nothing measurable, because the ideal tails of the output stage take the tails' conductance from the input stage's run. Above 1 MHz the model is only a guide. It leaves out the input capacitance and the poles beyond the fitted range of the loops, so its upper -3 dB corner is 5 to 30% off the transistors' and is not quoted.
 
+## Model's loop B after the wider output pair
+
+With the 8800 um output pair and the 3.3 pF Miller capacitor, the model's fit of loop B (three real poles and one zero) misses the simulated loop gain by 10.3 to 17.4% up to 1 MHz, where it missed by 0.1 to 2.5% before, and the model's upper -3 dB corner reads 11.3 to 14.2 MHz against the transistors' 3.1 to 5.7 MHz (`make model-records` at f18f4f1, doc/model.md). At e5c8a55 the two read 6.12 and 6.05 MHz at tt (`signoff sim signoff/tiara_bioz.toml model --corner tt`). The gain at 100 kHz still agrees within 0.0085 dB, and gain_10k_model reads 19.73 to 19.87 V/V, so both rows hold. A fit with four poles and two zeros, tried once on a scratch copy of model/bench.py at tt, read 8.8% and 8.7 MHz, so the shape is not only the fit's order. The cause was not traced further, and the fit was left as it was. No row judges the model's bandwidth.
+
 ## Planted faults of the model and the counter
 
 A tenth of the integrator capacitor (tests/faults/integrator_cap_slip.patch, each 29 x 29 um unit drawn 2.9 um long) raises the high-pass corner from 1.25 kHz to 9.7 kHz at tt and 12.3 kHz at ff_hot. The model's gain at 10 kHz then reads 15.05 V/V at tt, 13.13 V/V at ff_hot and 16.76 V/V at ss_cold, against 19.6 V/V, and the transistors agree within 0.04 V/V (`signoff sim signoff/tiara_bioz.toml model` at those corners on a patched copy of 48e10c7). The plan expected no locked row to see this slip. With a tenth of the capacitor, though, the servo path's pole and zero near 100 kHz lift the gain at 100 kHz to 21.07 V/V at tt and 21.33 V/V at ff_hot, so gain_100k would catch it as well. The fault is aimed at the model's row, which signoff reruns alone.
@@ -487,6 +491,10 @@ The operating point after the fix, from the same scratch deck with ±10 mV of el
 Mst now has at least 44 mV above its saturation voltage everywhere, and the heavier Ms keeps at least 0.178 V at ff 70 C with high resistors, where it had 0.101 V before. The servo_ota bench at the five corners (`signoff sim signoff/tiara_bioz.toml servo_ota --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`) reaches ±110 uA of steering at 0.21 to 0.27 V between the integrator nodes, with 330 to 425 uS of Gm_s there, 432 to 562 uS at balance as before, 0.87 to 0.93 of Gm_i at ±200 mV on out, and 59.2 to 68.0 dB of OTA gain, down from about 70 dB because the wider sources have less output resistance. At fs 70 C and sf 0 C, both at 1.7 V, it reaches ±110 uA at 0.252 and 0.234 V (`signoff sim build/crossings/crossings.toml servo_ota --corner sf_cold,fs_hot`, configuration from `scripts/crossings.py --config-only`). The servo draws 15 uA instead of 3.7 uA, and the supply current at tt reads 1.040 mA.
 
 On the output stage of e5c8a55, the rows that the servo bears on held at the five corners (`signoff sim signoff/tiara_bioz.toml ac stab_servo startup idd carrier offset noise` and `overload --samples 0`). The gain at 100 kHz read 19.92 to 20.03 V/V, 19.83 to 20.16 V/V over 30 samples a corner, line rejection at least 25.4 dB with electrode offset, the servo's phase margin 89.6 deg, start-up 0.017 ms and 0.67 ms with electrode offset, overload recovery 0.74 ms, and noise 17.9 nV/rtHz. The THD at 400 mVpp improved by 1 to 5 dB everywhere but ss_cold (-63.6 dBc at tt, -44.0 dBc at ss_cold, -52.6 dBc at ff_hot, `signoff sim signoff/tiara_bioz.toml thd --at swing_mvpp=200,400 --samples 0`).
+
+## Main bench time on the rebuilt design
+
+`bash .ci/run` on a clean clone of 7055b10 took 35.7 minutes, over the 30-minute aim, where the CI run of 7c46983 took 10.6 minutes. Its spec check took 28.5 minutes, and each of the ten main runs 11.9 to 14.5 minutes (file times of the run folders), against 3.2 to 4.1 minutes before. The thd runs, which simulate the same amplifier without the counter at the same step, took 21 to 44 s each, so the wider output pair and the rebuilt servo do not slow the amplifier's transient. To separate the cells from the machine, the main bench at tt was run on the cells of e5c8a55 in a second worktree, on the same machine soon after (`signoff sim signoff/tiara_bioz.toml main --corner tt`, four main runs sharing the machine). One run took 12.2 minutes, so the old cells are as slow here today. A 4 us slice of the tt main deck, with the cells of 7055b10 and with those of e5c8a55 side by side, took 66 and 80 s. The cause of the slower main runs was not found, and ci_time stands in signoff/pending.
 
 ## Output range at 400 mVpp
 
