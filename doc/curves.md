@@ -5,9 +5,9 @@ and its run time. You can run the sweeps again and rewrite it with `make curves`
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| cmrr_sweep | f18f4f1, 31 s | f18f4f1, 38 s | f18f4f1, 33 s | f18f4f1-dirty, 35 s | f18f4f1-dirty, 35 s |
-| psrr_sweep | f18f4f1-dirty, 31 s | f18f4f1-dirty, 29 s | f18f4f1-dirty, 28 s | f18f4f1-dirty, 29 s | f18f4f1-dirty, 30 s |
-| noise_sweep | f18f4f1-dirty, 41 s | f18f4f1-dirty, 37 s | f18f4f1-dirty, 36 s | f18f4f1, 41 s | f18f4f1, 42 s |
+| cmrr_sweep | fceab90, 37 s | fceab90, 45 s | fceab90, 41 s | fceab90, 37 s | fceab90, 43 s |
+| psrr_sweep | fceab90, 41 s | fceab90, 48 s | fceab90, 40 s | fceab90, 42 s | fceab90, 50 s |
+| noise_sweep | fceab90, 43 s | fceab90, 44 s | fceab90, 39 s | fceab90, 36 s | fceab90, 47 s |
 
 Each run is one ngspice sweep from 10 Hz to 100 MHz of a deck in benches/curves/ at one corner, without
 mismatch, with input_core from its extracted layout and bias, comp_a, gm_out, amp_b, servo as schematics. The

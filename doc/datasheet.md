@@ -51,11 +51,11 @@ Every figure comes from the whole amplifier with the input core simulated from i
 
 - CI run of 7055b10: the project's `bash .ci/run`, whose figures are in the README.
 - make corner-figures at f18f4f1: doc/corner_figures.md, nominal runs at the five corners.
-- make curves at f18f4f1: doc/curves.md, sweeps from 10 Hz to 100 MHz at the five corners.
+- make curves at fceab90: doc/curves.md, sweeps from 10 Hz to 100 MHz at the five corners.
 - make model-records at f18f4f1: doc/model.md, the model fitted to block simulations at the five corners.
 - make output-range at 14fba1a: doc/output_range.md, THD of the thd bench from 200 to 800 mVpp at the five corners.
 
-The circuits of 14fba1a and f18f4f1 are the same, since the commits between them change only a comment in amp_b and documents.
+The circuits of 14fba1a, f18f4f1, 7055b10 and fceab90 are the same, since the commits between them change only a comment in amp_b, a test and documents.
 
 | parameter | conditions | min | typ | max | unit | limit | netlist | run |
 |---|---|---|---|---|---|---|---|---|
@@ -73,18 +73,18 @@ The circuits of 14fba1a and f18f4f1 are the same, since the commits between them
 | gain, model | 10 kHz | 19.73 | 19.87 | 19.87 | V/V | 19.6 to 20.4 | model | make model-records at f18f4f1 |
 | high-pass corner, model | Gm_s·Gm_i·(R2/2 + 1/gm_Mo)/(2πC) | 0.96 | 1.24 | 1.60 | kHz |  | model | make model-records at f18f4f1 |
 | model against transistors | magnitude of the gain difference at 100 kHz | 0.0031 | 0.0053 | 0.0085 | dB | at most 0.2 | model | make model-records at f18f4f1 |
-| CMRR | 10 kHz | 123.3 | 125.4 | 125.5 | dB |  | extracted core | make curves at f18f4f1 |
+| CMRR | 10 kHz | 123.3 | 125.4 | 125.5 | dB |  | extracted core | make curves at fceab90 |
 | CMRR | 100 kHz | 103.6 | 105.6 | 105.6 | dB | at least 65 | extracted core | make corner-figures at f18f4f1 |
 | CMRR, mismatch run | 100 kHz, either electrode order | 76.2 |  |  | dB | at least 65 | extracted core | CI run of 7055b10 |
-| CMRR | 1 MHz | 77.7 | 81.7 | 83.5 | dB | at least 65 (project's own) | extracted core | make curves at f18f4f1 |
+| CMRR | 1 MHz | 77.7 | 81.7 | 83.5 | dB | at least 65 (project's own) | extracted core | make curves at fceab90 |
 | CMRR, mismatch run | 1 MHz, either electrode order | 68.0 |  |  | dB | at least 65 (project's own) | extracted core | CI run of 7055b10 |
 | PSRR, input-referred | 10 kHz | 91.2 | 91.2 | 93.1 | dB | at least 60 | extracted core | make corner-figures at f18f4f1 |
 | PSRR, input-referred | 1 MHz | 64.1 | 71.5 | 83.6 | dB | at least 35 | extracted core | make corner-figures at f18f4f1 |
-| input noise density | 1 kHz | 109.4 | 111.7 | 116.3 | nV/rtHz |  | extracted core | make curves at f18f4f1 |
-| input noise density | 10 kHz | 36.2 | 37.3 | 38.2 | nV/rtHz |  | extracted core | make curves at f18f4f1 |
+| input noise density | 1 kHz | 109.4 | 111.7 | 116.3 | nV/rtHz |  | extracted core | make curves at fceab90 |
+| input noise density | 10 kHz | 36.2 | 37.3 | 38.2 | nV/rtHz |  | extracted core | make curves at fceab90 |
 | input noise density | 100 kHz | 16.2 | 16.9 | 17.8 | nV/rtHz | at most 25 | extracted core | make corner-figures at f18f4f1 |
-| input noise density | 1 MHz | 11.5 | 12.4 | 14.0 | nV/rtHz |  | extracted core | make curves at f18f4f1 |
-| input noise, integrated | 10 kHz to 1 MHz | 13.34 | 14.13 | 15.28 | uVrms |  | extracted core | make curves at f18f4f1 |
+| input noise density | 1 MHz | 11.5 | 12.4 | 14.0 | nV/rtHz |  | extracted core | make curves at fceab90 |
+| input noise, integrated | 10 kHz to 1 MHz | 13.34 | 14.13 | 15.28 | uVrms |  | extracted core | make curves at fceab90 |
 | supply current | settled, from a transient | 1.002 | 1.040 | 1.074 | mA | at most 1.2 at tt | extracted core | make corner-figures at f18f4f1 |
 | loop A phase margin |  | 53.2 | 58.4 | 66.1 | deg | at least 45 | extracted core | make corner-figures at f18f4f1 |
 | loop B phase margin |  | 67.1 | 77.8 | 82.8 | deg | at least 45 | extracted core | make corner-figures at f18f4f1 |
@@ -112,7 +112,7 @@ Where a typical entry holds two figures, they are for -10 mV and +10 mV of elect
 
 ## Limits of use
 
-- The input noise rises below the band, to 36 to 38 nV/rtHz at 10 kHz and 109 to 116 nV/rtHz at 1 kHz (make curves at f18f4f1), so the lower band edge carries the most noise.
+- The input noise rises below the band, to 36 to 38 nV/rtHz at 10 kHz and 109 to 116 nV/rtHz at 1 kHz (make curves at fceab90), so the lower band edge carries the most noise.
 - CMRR falls 20 dB a decade above 100 kHz, to 77.7 dB at 1 MHz at the worst corner without mismatch. Over 300 mismatch samples a corner, with the larger electrode on either input, the worst is 72.7 dB at 100 kHz (ss_cold) and 67.6 dB at 1 MHz (ff_cold), 2.6 dB above the project's 65 dB there (design notes, runs on the redrawn core at 633c122). The servo and the output stage have changed since, and their 30-sample CMRR figures in CI are the same to 0.01 dB, but the 300-sample runs were not repeated.
 - The output offset from vref reaches 3.06 mV in 300 mismatch samples at tt, with an rms of 1.35 mV (7055b10). The servo OTA's own offset sets it, through the match of its input pair, tails, fold sinks and output sources. The stage that samples out must tolerate an offset of that order.
 - The high-pass corner moves from 0.78 to 1.30 kHz over the corners with a 200 mVpp output present, which sets the 50 Hz rejection at 24 to 28 dB (CI run of 7055b10).
@@ -146,15 +146,15 @@ Gain at the five corners, drawn by scripts/plot_gain.py from the ac bench of the
 
 ![CMRR against frequency at the five corners](cmrr.png)
 
-CMRR, drawn by scripts/plot_curves.py from make curves at f18f4f1 (extracted core).
+CMRR, drawn by scripts/plot_curves.py from make curves at fceab90 (extracted core).
 
 ![Input-referred PSRR against frequency at the five corners](psrr.png)
 
-Input-referred PSRR, drawn by scripts/plot_curves.py from make curves at f18f4f1 (extracted core).
+Input-referred PSRR, drawn by scripts/plot_curves.py from make curves at fceab90 (extracted core).
 
 ![Input-referred noise density at the five corners](noise.png)
 
-Input-referred noise density, drawn by scripts/plot_curves.py from make curves at f18f4f1 (extracted core).
+Input-referred noise density, drawn by scripts/plot_curves.py from make curves at fceab90 (extracted core).
 
 ![Output spectrum with the counter running](long_spectrum.png)
 
