@@ -90,7 +90,7 @@ The rows that pick a worst over the electrodes run with the larger electrode on 
 
 The three planted faults of this configuration were caught: R2 built from four units in the core's schematic and drawing (gain_100k read 15.84 to 15.91 V/V), the integrator capacitor cut to a tenth (the model's gain at 10 kHz read 12.44 to 16.18 V/V), and the counter's reset slip (2569 unknown bits). signoff/input_core.toml passed whole in the same run (DRC, LVS, extraction, loop A's phase margin on the core, and the layout fault caught).
 
-The main bench prints the largest counter line that a least-squares fit finds at the output, 0.0083% of the fundamental (tt), against a design aim of 0.1%. Its one-period window also takes in the servo's settling from the start of the run, so that figure is an upper bound. The long spectrum resolves the lines themselves.
+The main bench prints the largest counter line that a least-squares fit finds at the output, 0.0083% of the fundamental (ff_cold), against a design aim of 0.1%. Its one-period window also takes in the servo's settling from the start of the run, so that figure is an upper bound. The long spectrum resolves the lines themselves.
 
 Margins are judged on 300 samples a corner, not on the 30 of CI. On the redrawn core the worst CMRR of 3000 samples (both electrode orders) is 72.7 dB at 100 kHz (ss_cold) and 67.6 dB at 1 MHz (ff_cold), and the gain lies within 19.666 to 20.184 V/V over 1500 samples at 14fba1a (doc/design_notes.md). The CMRR runs were made on the cells of 633c122, before the servo and the output stage were rebuilt, and were not repeated, since the 30-sample CMRR figures of CI did not move. Everything that is open stands in signoff/pending, and the runs at the crossing corners are in doc/crossings.md.
 

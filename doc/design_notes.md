@@ -496,6 +496,10 @@ On the output stage of e5c8a55, the rows that the servo bears on held at the fiv
 
 `bash .ci/run` on a clean clone of 7055b10 took 35.7 minutes, over the 30-minute aim, where the CI run of 7c46983 took 10.6 minutes. Its spec check took 28.5 minutes, and each of the ten main runs 11.9 to 14.5 minutes (file times of the run folders), against 3.2 to 4.1 minutes before. The thd runs, which simulate the same amplifier without the counter at the same step, took 21 to 44 s each, so the wider output pair and the rebuilt servo do not slow the amplifier's transient. To separate the cells from the machine, the main bench at tt was run on the cells of e5c8a55 in a second worktree, on the same machine soon after (`signoff sim signoff/tiara_bioz.toml main --corner tt`, four main runs sharing the machine). One run took 12.2 minutes, so the old cells are as slow here today. A 4 us slice of the tt main deck, with the cells of 7055b10 and with those of e5c8a55 side by side, took 66 and 80 s. The cause of the slower main runs was not found, and ci_time stands in signoff/pending.
 
+## Area test after the servo change
+
+The first CI run of the rebuilt design (a clean clone of 1b38027) failed in `make test`. tests/test_area.py garbles one servo line on a copy and expects the area script to stop, but the line it replaced (Mr1, "w=40 l=16 nf=10") no longer exists, so the copy was not garbled and the script passed. The test now garbles Mst's line and first asserts that the line is there, so a later change to the servo fails the test loudly instead of leaving it without a garbled line.
+
 ## Output range at 400 mVpp
 
 The datasheet stated a linear output of 0.3 to 0.7 V, but only 200 mVpp was measured. At a5b1ec1 the thd bench at 400 mVpp read -44.6 dBc at ss_cold and -65.3 dBc at tt (`signoff sim signoff/tiara_bioz.toml thd --corner ss_cold --samples 0 --at swing_mvpp=400`). Scratch copies of the deck that this run wrote, with the model sections of the other corners swapped in and the inner nets saved, reproduced both figures and read -52.4 dBc at ff_hot, -64.6 dBc at ss_hot and -64.8 dBc at ff_cold. The range is limited at both ends, at different corners.
