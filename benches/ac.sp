@@ -4,6 +4,7 @@
 
 .param vdd=1.8
 .param larger_on_inp=0
+.param gain_hi=0
 .param electrode_offset=0
 
 * supply and bias
@@ -12,6 +13,7 @@ Xgrid supply vdda vssa vddl vssl grid
 Ibias vdda ibias 10u
 Vref vref_src vssa 0.5
 Rref vref_src vref 1k
+Xrange gsel vssa range_select level={gain_hi}
 
 * electrodes, their DC offset, and the input drive
 Vcm cm vssa dc 0.5
@@ -20,7 +22,7 @@ Vdn srcn cm dc {-electrode_offset/2} ac 0.5 180
 Xep srcp inp electrode scale={1+0.1*larger_on_inp}
 Xen srcn inn electrode scale={1.1-0.1*larger_on_inp}
 
-Xdut inp inn vref ibias out vdda vssa tiara_bioz
+Xdut inp inn vref ibias gsel out vdda vssa tiara_bioz
 Xload out vssa load
 
 .control

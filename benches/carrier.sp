@@ -4,6 +4,9 @@
 
 .param vdd=1.8
 .param larger_on_inp=0
+.param gain_hi=0
+* the input level that gives the same output swing at either gain
+.param gain_nom={gain_hi > 0.5 ? 80 : 20}
 
 * supply and bias
 Vsup supply 0 dc {vdd}
@@ -11,16 +14,17 @@ Xgrid supply vdda vssa vddl vssl grid
 Ibias vdda ibias 10u
 Vref vref_src vssa 0.5
 Rref vref_src vref 1k
+Xrange gsel vssa range_select level={gain_hi}
 
 * 200 mVpp carrier at 100 kHz, and a 2 mV differential step at 20 us
 Vcm cm vssa dc 0.5
-Vdp srcp cm dc 0 sin(0 2.5m 100k)
-Vdn srcn cm dc 0 sin(0 2.5m 100k 0 0 180)
-Vstep step srcp pwl(0 0 20u 0 20.1u 2m)
+Vdp srcp cm dc 0 sin(0 {2.5e-3*20/gain_nom} 100k)
+Vdn srcn cm dc 0 sin(0 {2.5e-3*20/gain_nom} 100k 0 0 180)
+Vstep step srcp pwl(0 0 20u 0 20.1u {2e-3*20/gain_nom})
 Xep step inp electrode scale={1+0.1*larger_on_inp}
 Xen srcn inn electrode scale={1.1-0.1*larger_on_inp}
 
-Xdut inp inn vref ibias out vdda vssa tiara_bioz
+Xdut inp inn vref ibias gsel out vdda vssa tiara_bioz
 Xload out vssa load
 
 * The servo pulls the 40 mV output step back with the high-pass time constant.

@@ -23,3 +23,9 @@ Rsl vss_grid vss_logic 2
 .subckt load out vss
 Cs out vss 2p
 .ends load
+
+* range select from the chip's logic: a 1.8 V CMOS level through 1 kOhm, high for gain 80
+.subckt range_select gsel vss level=0
+Vg src vss dc {1.8*level}
+Rg src gsel 1k
+.ends range_select

@@ -4,6 +4,7 @@
 
 .param vdd=1.8
 .param larger_on_inp=0
+.param gain_hi=0
 
 * overload 1 is +200 mV differential, 2 is -200 mV and 3 a 0.3 V common-mode step
 .param overload=1
@@ -18,6 +19,7 @@ Xgrid supply vdda vssa vddl vssl grid
 Ibias vdda ibias 10u
 Vref vref_src vssa 0.5
 Rref vref_src vref 1k
+Xrange gsel vssa range_select level={gain_hi}
 
 * line pickup, then a 300 us overload with 1 us edges
 Vcm cm vssa dc 0.5 sin(0.5 0.05 50)
@@ -27,7 +29,7 @@ Vdn srcn cms pwl(0 0 {t_on} 0 {t_on+1u} {-diff_step/2} {t_off} {-diff_step/2} {t
 Xep srcp inp electrode scale={1+0.1*larger_on_inp}
 Xen srcn inn electrode scale={1.1-0.1*larger_on_inp}
 
-Xdut inp inn vref ibias out vdda vssa tiara_bioz
+Xdut inp inn vref ibias gsel out vdda vssa tiara_bioz
 Xload out vssa load
 
 .csparam t_on={t_on}

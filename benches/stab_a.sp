@@ -4,6 +4,7 @@
 
 .param vdd=1.8
 .param larger_on_inp=0
+.param gain_hi=0
 
 * supply and bias
 Vsup supply 0 dc {vdd}
@@ -11,6 +12,7 @@ Xgrid supply vdda vssa vddl vssl grid
 Ibias vdda ibias 10u
 Vref vref_src vssa 0.5
 Rref vref_src vref 1k
+Xrange gsel vssa range_select level={gain_hi}
 
 * quiet inputs
 Vcm cm vssa dc 0.5
@@ -21,9 +23,10 @@ Xen cm inn electrode scale={1.1-0.1*larger_on_inp}
 Xbias ibias nbias vdda vssa bias
 Xcore inp inn s3 s4 d2 d2s nbias vdda vssa input_core
 Xcomp d2 vssa comp_a
-Xout out vref s3 s4 e1 e2 nbias vdda vssa gm_out
-Xb e1 e2 out nbias vdda vssa amp_b
-Xservo out vref e1 e2 nbias vdda vssa servo
+Xout fb vref s3 s4 e1 e2 nbias vdda vssa gm_out
+Xb e1 e2 out gsel nbias vdda vssa amp_b
+Xservo fb vref e1 e2 nbias vdda vssa servo
+Xdiv out vref fb gsel nbias vdda vssa fb_div
 Xload out vssa load
 
 * Middlebrook probe, voltage and current injection

@@ -4,6 +4,7 @@
 
 .param vdd=1.8
 .param larger_on_inp=0
+.param gain_hi=0
 
 * supply and bias
 Vsup supply 0 dc {vdd}
@@ -11,30 +12,32 @@ Xgrid supply vdda vssa vddl vssl grid
 Ibias vdda ibias 10u
 Vref vref_src vssa 0.5
 Rref vref_src vref 1k
+Xrange gsel vssa range_select level={gain_hi}
 
 * quiet inputs
 Vcm cm vssa dc 0.5
 Xep cm inp electrode scale={1+0.1*larger_on_inp}
 Xen cm inn electrode scale={1.1-0.1*larger_on_inp}
 
-* amplifier as in tiara_bioz, with loop B broken between out and fb
+* amplifier as in tiara_bioz, with loop B broken between fb and Mo1's gate fbg
 Xbias ibias nbias vdda vssa bias
 Xcore inp inn s3 s4 d2 d2 nbias vdda vssa input_core
 Xcomp d2 vssa comp_a
-Xout fb vref s3 s4 e1 e2 nbias vdda vssa gm_out
-Xb e1 e2 out nbias vdda vssa amp_b
-Xservo out vref e1 e2 nbias vdda vssa servo
+Xout fbg vref s3 s4 e1 e2 nbias vdda vssa gm_out
+Xb e1 e2 out gsel nbias vdda vssa amp_b
+Xservo fb vref e1 e2 nbias vdda vssa servo
+Xdiv out vref fb gsel nbias vdda vssa fb_div
 Xload out vssa load
 
 * Middlebrook probe, voltage and current injection
-Vprobe fb out dc 0 ac 1
-Iprobe vssa fb dc 0 ac 0
+Vprobe fbg fb dc 0 ac 1
+Iprobe vssa fbg dc 0 ac 0
 
-* The servo stays closed around out, so the loop gain falls again below its corner.
+* The servo stays closed around fb, so the loop gain falls again below its corner.
 * The plateau above that corner stands in for the DC loop gain.
 .control
 ac dec 20 10 1g
-let tv = -v(out)/v(fb)
+let tv = -v(fb)/v(fbg)
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 20 10 1g

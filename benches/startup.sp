@@ -4,6 +4,7 @@
 
 .param vdd=1.8
 .param larger_on_inp=0
+.param gain_hi=0
 .param electrode_offset=0
 
 * supply and bias ramp from zero
@@ -12,6 +13,9 @@ Xgrid supply vdda vssa vddl vssl grid
 Ibias vdda ibias pwl(0 0 20u 10u)
 Vref vref_src vssa pwl(0 0 20u 0.5)
 Rref vref_src vref 1k
+* the range select comes up with the supply
+Vgain gsel_src vssa pwl(0 0 20u {1.8*gain_hi})
+Rgain gsel_src gsel 1k
 
 * line pickup and electrode offset on the inputs
 Vcm cm vssa dc 0 sin(0.5 0.05 50)
@@ -20,7 +24,7 @@ Von srcn cm dc {-electrode_offset/2}
 Xep srcp inp electrode scale={1+0.1*larger_on_inp}
 Xen srcn inn electrode scale={1.1-0.1*larger_on_inp}
 
-Xdut inp inn vref ibias out vdda vssa tiara_bioz
+Xdut inp inn vref ibias gsel out vdda vssa tiara_bioz
 Xload out vssa load
 
 .control

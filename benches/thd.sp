@@ -4,6 +4,9 @@
 
 .param vdd=1.8
 .param larger_on_inp=0
+.param gain_hi=0
+* the input level that gives the same output swing at either gain
+.param gain_nom={gain_hi > 0.5 ? 80 : 20}
 .param swing_mvpp=200
 
 * supply and bias
@@ -12,15 +15,16 @@ Xgrid supply vdda vssa vddl vssl grid
 Ibias vdda ibias 10u
 Vref vref_src vssa 0.5
 Rref vref_src vref 1k
+Xrange gsel vssa range_select level={gain_hi}
 
 * swing_mvpp at the output, half of the input on each side
 Vcm cm vssa dc 0.5
-Vdp srcp cm dc 0 sin(0 {swing_mvpp*1e-3/80} 100k)
-Vdn srcn cm dc 0 sin(0 {swing_mvpp*1e-3/80} 100k 0 0 180)
+Vdp srcp cm dc 0 sin(0 {swing_mvpp*1e-3/(4*gain_nom)} 100k)
+Vdn srcn cm dc 0 sin(0 {swing_mvpp*1e-3/(4*gain_nom)} 100k 0 0 180)
 Xep srcp inp electrode scale={1+0.1*larger_on_inp}
 Xen srcn inn electrode scale={1.1-0.1*larger_on_inp}
 
-Xdut inp inn vref ibias out vdda vssa tiara_bioz
+Xdut inp inn vref ibias gsel out vdda vssa tiara_bioz
 Xload out vssa load
 
 * KLU gives the same waveform as the default solver, sooner

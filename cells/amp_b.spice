@@ -1,5 +1,5 @@
 * Amplifier B
-.subckt amp_b e1 e2 out nbias vdd vss
+.subckt amp_b e1 e2 out gain_hi nbias vdd vss
 
 * copy the bias line
 XMb1 pt nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA at 0.8 um per uA
@@ -22,7 +22,15 @@ XMl out pl vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=24 ad=36.25 as=36.25 pd=
 
 * compensate
 XRz d1 rz vss sky130_fd_pr__res_high_po_5p73 l=32.6 $ 2 kOhm, about 4/gm of XMo, puts the zero in the left half plane
-XCc out rz sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF puts the crossover at 2.6 to 4.4 MHz, below the poles that the 8800 um output pair brings
+* Three equal units in one array. At gain 80 loop B's gain falls by four, and gain_hi takes
+* two of them out, which holds the crossover near that of gain 20.
+XCc1 out rz sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.1 pF; 3.3 pF in all puts the crossover at 2.6 to 4.4 MHz, below the poles that the 8800 um output pair brings
+XCc2 out rc sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCc3 out rc sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XMsc rc gain_lo rz vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ joins the two units at gain 20, about 0.1 kOhm beside Rz's 2 kOhm
+XMso rc gain_hi out vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shorts them at gain 80, so they load neither node
+XMin gain_lo gain_hi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMip gain_lo gain_hi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates
 Cw_pt pt vss 20f
@@ -32,5 +40,7 @@ Cw_dm dm vss 20f
 Cw_d1 d1 vss 30f
 Cw_rz rz vss 10f
 Cw_out out vss 40f
+Cw_rc rc vss 10f
+Cw_gain_lo gain_lo vss 5f
 
 .ends amp_b

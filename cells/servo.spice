@@ -1,5 +1,8 @@
 * Servo integrator
-.subckt servo out vref e1 e2 nbias vdd vss
+* The servo senses fb, loop B's feedback node. At gain 20 fb is out; at gain 80 it is a
+* quarter of out's swing, so the servo's loop gain and corner stay those of gain 20, and the
+* output offset scales with the gain as an input-referred offset does.
+.subckt servo fb vref e1 e2 nbias vdd vss
 
 * bias
 XMb1 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 1 uA copy
@@ -30,12 +33,12 @@ XMt2_7 t2_7 pbias t2_6 vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8
 XMt2_8 src2 pbias t2_7 vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
-XMi1 f1 out src1 src1 sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=8 ad=58 as=58 pd=414.6 ps=414.6 $ 200 um2 for matching, drains at the fold nodes leave room down to 0.3 V on out
+XMi1 f1 fb src1 src1 sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=8 ad=58 as=58 pd=414.6 ps=414.6 $ 200 um2 for matching, drains at the fold nodes leave room down to 0.3 V on fb
 XMi2 f2 vref src2 src2 sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=8 ad=58 as=58 pd=414.6 ps=414.6
 
 * source degeneration, 9.6 MOhm
 * Gm_i is set by this string. At 27 nA a side the signal current stays within a third
-* of the tail for 100 mV on out.
+* of the tail for 100 mV on fb.
 XRg1 src1 r1 vss sky130_fd_pr__res_high_po_0p35 l=400 $ 400 kOhm unit
 XRg2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=400
 XRg3 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=400
@@ -152,8 +155,8 @@ XCi11 vintn vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCi12 vintn vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * correction pair
-* Ms1 sits on e1 because out above vref raises vintp, and the extra current taken from e1
-* pulls out back down through gm_out and amplifier B.
+* Ms1 sits on e1 because fb above vref raises vintp, and the extra current taken from e1
+* pulls fb back down through gm_out and amplifier B.
 XMs1 e1 vintp cs1 vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=16 ad=61.62 as=61.62 pd=429.9 ps=429.9 $ wide, 135 uA at low Vds when the sources rise
 XMs2 e2 vintn cs2 vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=16 ad=61.62 as=61.62 pd=429.9 ps=429.9
 XRs1 cs1 ctail vss sky130_fd_pr__res_high_po_1p41 l=3.9 $ 1 kOhm, the most the 0.58 V drain level leaves room for at 135 uA

@@ -4,6 +4,7 @@
 
 .param vdd=1.8
 .param larger_on_inp=0
+.param gain_hi=0
 
 * supply and bias
 Vsup supply 0 dc {vdd}
@@ -11,6 +12,7 @@ Xgrid supply vdda vssa vddl vssl grid
 Ibias vdda ibias 10u
 Vref vref_src vssa 0.5
 Rref vref_src vref 1k noisy=0
+Xrange gsel vssa range_select level={gain_hi}
 
 * noiseless electrodes, so the density is the amplifier's own
 Vcm cm vssa dc 0.5
@@ -18,7 +20,7 @@ Vdiff srcp cm dc 0 ac 1
 Xep srcp inp electrode scale={1+0.1*larger_on_inp} noisy=0
 Xen cm inn electrode scale={1.1-0.1*larger_on_inp} noisy=0
 
-Xdut inp inn vref ibias out vdda vssa tiara_bioz
+Xdut inp inn vref ibias gsel out vdda vssa tiara_bioz
 Xload out vssa load
 
 .control
