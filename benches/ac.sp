@@ -31,6 +31,15 @@ let gain = abs(v(out)-v(vssa))
 meas ac gain_100k find gain at=100k
 meas ac gain_10k find gain at=10k
 meas ac gain_50 find gain at=50
+meas ac gain_500k find gain at=500k
+meas ac gain_1m find gain at=1meg
+
+* phase of the output against the source, for the datasheet
+let phase = 180/pi*cph(v(out)-v(vssa))
+meas ac phase_10k_deg find phase at=10k
+meas ac phase_100k_deg find phase at=100k
+meas ac phase_500k_deg find phase at=500k
+meas ac phase_1m_deg find phase at=1meg
 let corner = gain_100k/sqrt(2)
 meas ac bw_hz when gain=corner fall=last
 let bw_mhz = bw_hz/1e6

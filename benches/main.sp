@@ -43,11 +43,14 @@ Cq5 q5 vssl 5f
 Cq6 q6 vssl 5f
 Cq7 q7 vssl 5f
 
-* KLU gives the same waveform as the default solver, sooner
-.options klu
+* KLU gives the same waveform as the default solver, sooner. Gear integration, since the
+* trapezoidal rule stopped at the first clock edge at tt with the line at its trough
+* (timestep too small), and Gear reads the same gain and phase to five digits at its peak.
+.options klu method=gear
 .control
 save v(out) v(vssa) v(srcp) v(srcn) v(q7)
-tran 5n 45u
+* 5 us to settle from the operating point, then one signal period for the fit
+tran 5n 15u
 let output = v(out)-v(vssa)
 let source = v(srcp)-v(srcn)
 wrdata main_wave.txt output source

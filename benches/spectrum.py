@@ -60,10 +60,26 @@ def tones(time, signal, frequencies, start, stop):
     return cosines - 1j * sines
 
 
-def main_figures(time, output, source, periods=4):
-    """Gain and phase at the signal frequency over the last periods, and the largest counter line.
+def main_figures(time, output, source, periods=1):
+    """Gain and phase at the signal frequency over the last periods of the run.
 
-    The phase is the magnitude of the output's angle against the source's, 0 to 180 degrees."""
+    The phase is the magnitude of the output's angle against the source's, 0 to 180 degrees.
+    The fit takes the signal's harmonics only, so a short run can be judged; the counter's
+    lines are read from the long run (long_figures)."""
+    stop = time[-1]
+    start = stop - periods / SIGNAL_HZ
+    harmonics = [SIGNAL_HZ * n for n in (1, 2, 3)]
+    output_tones = tones(time, output, harmonics, start, stop)
+    transfer = output_tones[0] / tones(time, source, harmonics, start, stop)[0]
+    return {
+        "gain": abs(transfer),
+        "phase_deg": abs(math.degrees(np.angle(transfer))),
+        "out_amplitude_mv": 1e3 * abs(output_tones[0]),
+    }
+
+
+def long_figures(time, output, source, periods=4):
+    """Gain and phase over the last periods, and the largest counter line over whole counter periods."""
     stop = time[-1]
     counter_periods = math.floor((stop - time[0]) * COUNTER_HZ)
     if counter_periods < 1:
@@ -99,16 +115,17 @@ def thd_figures(time, output, periods=4, harmonics=5):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=("main", "thd"))
+    parser.add_argument("kind", choices=("main", "long", "thd"))
     parser.add_argument("file", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
     arguments = parser.parse_args(argv)
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.file
     try:
         time, columns = read_wrdata(path)
-        if arguments.kind == "main":
+        if arguments.kind in ("main", "long"):
             if len(columns) != 2:
                 raise SpectrumError(f"{path}: the main bench writes out and the source, {len(columns)} columns found")
-            figures = main_figures(time, columns[0], columns[1])
+            measure = main_figures if arguments.kind == "main" else long_figures
+            figures = measure(time, columns[0], columns[1])
         else:
             figures = thd_figures(time, columns[0])
     except SpectrumError as error:
