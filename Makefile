@@ -133,6 +133,7 @@ crossings:
 # Run the short benches at the five corners, two at a time, and write doc/corner_figures.md
 corner-figures: setup all
 	$(PYTHON) scripts/corner_figures.py
+	$(PYTHON) scripts/corner_figures.py --at gain_hi=1 --folder build/corner_figures_gain80 --document doc/corner_figures_gain80.md
 
 clean:
 	rm -rf build

@@ -69,3 +69,23 @@ def test_missing_project_fails(tmp_path):
     assert result.returncode != 0
     assert "missing" in result.stderr
     assert not (tmp_path / "figures.md").exists()
+
+
+def test_fixed_condition_is_taken_out():
+    printed = ("ac tt gain_hi=1.0: gain_100k=80.124, bw_mhz=3.633\n"
+               "ac tt electrode_offset=0.01 gain_hi=1.0: gain_100k=80.09\n")
+    figures = corner_figures.parse_figures(printed, "ac", "tt", "gain_hi=1.0")
+    assert figures["gain_100k"] == 80.124
+    assert figures["gain_100k, electrode_offset=0.01"] == 80.09
+
+
+def test_run_without_the_fixed_condition_fails():
+    with pytest.raises(corner_figures.FigureError):
+        corner_figures.parse_figures("ac tt: gain_100k=20.005\n", "ac", "tt", "gain_hi=1.0")
+
+
+def test_printed_condition():
+    assert corner_figures.printed_condition("gain_hi=1") == "gain_hi=1.0"
+    assert corner_figures.printed_condition("") == ""
+    with pytest.raises(SystemExit):
+        corner_figures.printed_condition("gain_hi=0,1")
