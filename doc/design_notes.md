@@ -615,3 +615,35 @@ The servo was kept, because it meets the offset's stretch limit (3.63 mV worst o
 
 Most of that cost turned out to be clipping rather than the OTA's curvature. The fold sinks carry the tail's current plus the output source's, so the input pair could steer only the output sources' 17 nA before a fold cascode turned off, and at 400 mVpp its signal current reached that. With the output sources raised to the tails' 27 nA (see "Correction pair's tail and the integrator's common mode"), THD at tt reads -73.9 dBc at 200 mVpp and -63.6 dBc at 400 mVpp on the old output stage, and -79.8 and -70.0 dBc on the output stage of attempt 3, while the offset's worst of 300 samples fell to 3.06 mV.
 
+
+## Second gain range
+
+The gain of 80 is set in loop B's feedback, so the core and R2/R1 are untouched. fb_div holds a string of four equal units from out to a foot node and joins fb either to out (gain 20) or to the tap one unit above the foot (gain 80). At gain 20 the foot is open and the foot buffer is powered down, so the string only hangs on out. At gain 80 the buffer holds the foot at vref, and its feedback senses the foot after the foot switch, so neither the switch nor the buffer's output resistance sits in the ratio. Amplifier B's Miller capacitor is three equal 1.1 pF units, and gain_hi shorts two of them (both plates on out), which holds loop B's crossover near that of gain 20. The servo senses fb, so at gain 80 its loop gain and corner stay those of gain 20, and the output sits at vref + 4 Vos_s - 3 Vb.
+
+The first cut of fb_div failed in four ways, each found at tt or at the corners with the ac, stab_b and offset benches at gain_hi = 1 (`signoff sim signoff/tiara_bioz.toml BENCH --at gain_hi=1`), and each fixed before 7af98dc.
+
+| failure | cause | fix |
+|---|---|---|
+| loop B 49.9 deg at ff_hot | units of 17.6 kOhm (3 by 3 segments of 1.41 x 75 um) put 13 kOhm behind fb, which carries 1.05 pF of Mo1's gate at ff_hot (measured as the admittance into fbg in the stab_b deck), so fb's pole sat near 9 MHz | units of 10.0 kOhm (4 by 4 segments of 1.41 x 42 um, 948 um²), 7.5 kOhm at the tap, 61.5 deg at ff_hot |
+| the buffer's tail in triode | a 40/2 um PMOS pair needs 1.07 V of source-gate voltage at 5 uA (pfet_01v8's threshold rises with length), which left the 10 uA tail 0.22 V | the pair at L = 0.25 um, 0.59 V at tt |
+| 1.3 mV of buffer offset sigma, 20.9 mV at the output over 30 samples at tt | a 320/0.15 um pair has 48 um² a side, 0.85 mV of threshold sigma each in this kit (5.86 mV um over the root of the area) | 1760/0.25 um, 440 um² a side |
+| 2.3 mV of systematic buffer offset | the output device Mn at L = 0.5 um and the mirror at L = 3 um put b1 67 mV above bm | Mn's width set so that b1 sits within 6 mV of bm over the corners, -0.26 to +0.08 mV of offset |
+| foot buffer 51 deg, and a 7 to 9 MHz peak in the gain at gain 80 | 1 pF of Miller capacitance against the pair's 1 pF of drain on b1 | 1.9 pF and 3 kOhm, 66 to 75 deg alone over the corners (a scratch deck of fb_div with an ideal out and a probe in the buffer's sense line) |
+
+fb carries the servo's gate (0.11 to 0.16 pF from the stab_servo deck at tt), the switches and 60 fF of estimated wire, about 0.24 pF in all, and Mo1's gate, 1.05 pF at ff_hot. The 0.5 pF budget of fb is met by what the divider and the servo add, while Mo1's gate comes with the 8800 um output pair that sets the output range. Loop B's margin is measured with all of it.
+
+### Gain-80 budget
+
+The gain of 80 against four times the gain of 20, from the ac bench's deck at each corner with the nodes read at 100 kHz (cells of 7af98dc):
+
+| term | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| core, (s3 - s4) over the input, loop B's finite gain | -0.57% | -0.56% | -0.57% |
+| fb over (s3 - s4), Mo's transconductance and the servo | -0.11% | -0.09% | -0.15% |
+| the foot's movement, 0.136, 0.116 and 0.193% of out | -0.35% | -0.28% | -0.54% |
+| divider ratio with its heads and parasitics, without trim | +0.0% | +0.0% | +0.0% |
+| sum before the trim | -1.05% | -0.93% | -1.26% |
+| trim, 474 Ohm above the string | +1.19% | +1.19% | +1.19% |
+| gain at 100 kHz (V/V) | 80.12 | 79.87 | 79.89 |
+
+Loop B's term is larger than the 0.37 to 0.44% of the plan, because the gain-80 loop also lost the servo's share and the foot's movement is a term of its own. Every term is low, so the trim centres the systematic sum: the five corners read 79.875 to 80.124 V/V, centred on 80.0. The divider's own mismatch is 0.062% sigma (the kit's body and head mismatch of the 16 segments a unit), and the spread of gain 20 carries over in proportion.
