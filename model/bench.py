@@ -29,15 +29,16 @@ class BenchError(Exception):
 
 
 # deck fragments
-def preamble(title, vdd):
+def preamble(title, vdd, gain_hi):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     return (f"* {title}\n.include {header}\n.include {netlist}\n"
-            f".include {ROOT / 'benches' / 'fixture.spice'}\n.param vdd={vdd}\n")
+            f".include {ROOT / 'benches' / 'fixture.spice'}\n.param vdd={vdd}\n.param gain_hi={gain_hi}\n")
 
 
 def supply():
-    return "Vsup vdd 0 dc {vdd} ac 0\nIbias vdd ibias 10u\nXbias ibias nbias vdd 0 bias\n"
+    return ("Vsup vdd 0 dc {vdd} ac 0\nIbias vdd ibias 10u\nXbias ibias nbias vdd 0 bias\n"
+            "Xrange gsel 0 range_select level={gain_hi}\n")
 
 
 def reference(noisy=True):
@@ -60,9 +61,11 @@ Vs4 s4 0 dc {s4} ac 0 180
 """
 
 
-def output_stage(feedback="out", noisy=True, r2_noiseless=None):
-    """gm_out, amplifier B and the servo, with the integrator held so that the servo only loads e1 and e2.
+def output_stage(divided="fb", noisy=True, r2_noiseless=None):
+    """gm_out, amplifier B, the divider and the servo, with the integrator held so that the servo only loads e1 and e2.
 
+    Mo1 and the servo sense fb, and the divider drives the node divided, which is fb itself
+    unless a deck opens loop B there.
     R2 lies in the input core, so the output stage takes a copy of its five units between s3 and s4.
     The noise deck gives it as one noiseless resistor instead, because the input stage's noise
     deck holds s3 and s4 and so already carries R2's noise."""
@@ -71,9 +74,10 @@ def output_stage(feedback="out", noisy=True, r2_noiseless=None):
                      for index, (a, b) in enumerate(zip(R2_CHAIN, R2_CHAIN[1:])))
     else:
         r2 = f"R2 s3 s4 {r2_noiseless:.6g} noisy=0\n"
-    return reference(noisy) + r2 + f"""Xout {feedback} vref s3 s4 e1 e2 nbias vdd 0 gm_out
-Xb e1 e2 out nbias vdd 0 amp_b
-Xservo out vref e1 e2 nbias vdd 0 servo
+    return reference(noisy) + r2 + f"""Xout fb vref s3 s4 e1 e2 nbias vdd 0 gm_out
+Xb e1 e2 out gsel nbias vdd 0 amp_b
+Xservo fb vref e1 e2 nbias vdd 0 servo
+Xdiv out vref {divided} gsel nbias vdd 0 fb_div
 Xload out 0 load
 Ehold hold 0 xservo.vfix 0 1
 Vholdp hold xservo.vintp dc 0
@@ -83,6 +87,8 @@ Cw_s4 s4 0 100f
 Cw_e1 e1 0 60f
 Cw_e2 e2 0 60f
 Cw_out out 0 80f
+Cw_fb fb 0 40f
+Cw_gsel gsel 0 20f
 Cw_vref vref 0 80f
 Cw_nbias nbias 0 100f
 """
@@ -94,19 +100,20 @@ def top_level():
     return "\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n"
 
 
-def whole_deck(vdd):
-    return preamble("TIARA-BIOZ model comparison, whole amplifier", vdd) + top_level() + f"""
+def whole_deck(vdd, gain_hi):
+    return preamble("TIARA-BIOZ model comparison, whole amplifier", vdd, gain_hi) + top_level() + f"""
 Vsup supply 0 dc {{vdd}}
 Xgrid supply vdda vssa vddl vssl grid
 Ibias vdda ibias 10u
 Vref vref_src vssa 0.5
 Rref vref_src vref 1k
+Xrange gsel vssa range_select level={{gain_hi}}
 Vcm cm vssa dc 0.5
 Vdp srcp cm dc 0 ac 0.5
 Vdn srcn cm dc 0 ac 0.5 180
 Xep srcp inp electrode scale=1
 Xen srcn inn electrode scale=1.1
-Xdut inp inn vref ibias out vdda vssa tiara_bioz
+Xdut inp inn vref ibias gsel out vdda vssa tiara_bioz
 Xload out vssa load
 
 .control
@@ -116,7 +123,8 @@ let s4 = v(xdut.s4)-v(vssa)
 let e1 = v(xdut.e1)-v(vssa)
 let e2 = v(xdut.e2)-v(vssa)
 let vout = v(out)-v(vssa)
-print s3 s4 e1 e2 vout
+let vfb = v(xdut.fb)-v(vssa)
+print s3 s4 e1 e2 vout vfb
 {SWEEP}
 let h = (v(out)-v(vssa))/(v(srcp)-v(srcn))
 wrdata whole.txt h
@@ -125,8 +133,8 @@ wrdata whole.txt h
 """
 
 
-def input_deck(vdd, s3, s4):
-    return preamble("TIARA-BIOZ model, input stage", vdd) + supply() + input_stage(s3, s4, loop="d2s") + """
+def input_deck(vdd, gain_hi, s3, s4):
+    return preamble("TIARA-BIOZ model, input stage", vdd, gain_hi) + supply() + input_stage(s3, s4, loop="d2s") + """
 Vcm cm 0 dc 0.5 ac 0
 Vdp srcp cm dc 0 ac 0.5
 Vdn srcn cm dc 0 ac 0.5 180
@@ -180,14 +188,17 @@ wrdata input.txt ac1.gm ac3.loop ac4.gcm ac5.gsup ac6.gtail ac1.track
 """
 
 
-def output_deck(vdd, tail):
-    return preamble("TIARA-BIOZ model, output stage", vdd) + supply() + output_stage(feedback="fb") + f"""
+def output_deck(vdd, gain_hi, tail):
+    return preamble("TIARA-BIOZ model, output stage", vdd, gain_hi) + supply() + output_stage(divided="fbd") + f"""
 * output tails as ideal sources, their conductance comes from the input stage
 It3 vdd s3 dc {tail} ac 0.5
 It4 vdd s4 dc {tail} ac 0.5 180
 
-* loop B opened at fb
-Vinj fb out dc 0 ac 0
+* loop B opened at fb, after the divider
+* The tap's 7.5 kOhm is not small against fb's gates above a few MHz, so the loop gain is
+* taken from a voltage and a current injection together, as for loop A.
+Vinj fb fbd dc 0 ac 0
+Iinj 0 fb dc 0 ac 0
 
 * current steered from e1 to e2
 Ie1 e1 0 dc 0 ac 0
@@ -198,37 +209,45 @@ op
 let e1 = v(e1)
 let e2 = v(e2)
 let vout = v(out)
-print e1 e2 vout
+let vfb = v(fb)
+print e1 e2 vout vfb
 {SWEEP}
 let zs = v(out)
-let track = (v(s3)-v(s4))/(v(out)-v(vref))
+let zf = v(fb)
+let track = (v(s3)-v(s4))/(v(fb)-v(vref))
+let ratio = (v(fb)-v(vref))/(v(out)-v(vref))
 alter it3 acmag=0
 alter it4 acmag=0
 alter vinj acmag=1
 {SWEEP}
-let loop = -v(out)/v(fb)
+let tv = -v(fbd)/v(fb)
 alter vinj acmag=0
+alter iinj acmag=1
+{SWEEP}
+let ti = i(vinj)/(1-i(vinj))
+let loop = (ac2.tv*ti-1)/(ac2.tv+ti+2)
+alter iinj acmag=0
 alter ie1 acmag=0.5
 alter ie2 acmag=0.5
 {SWEEP}
-let ze = v(out)
+let ze = v(fb)
 alter ie1 acmag=0
 alter ie2 acmag=0
 alter vsup acmag=1
 {SWEEP}
 let psup = v(out)
-wrdata output.txt ac1.zs ac2.loop ac3.ze ac4.psup ac1.track
+wrdata output.txt ac1.zs ac3.loop ac4.ze ac5.psup ac1.track ac1.ratio ac1.zf
 .endc
 .end
 """
 
 
-def servo_deck(vdd, e1, e2, out):
-    return preamble("TIARA-BIOZ model, servo", vdd) + supply() + reference() + f"""
-Vout out 0 dc {out} ac 1
+def servo_deck(vdd, gain_hi, e1, e2, fb):
+    return preamble("TIARA-BIOZ model, servo", vdd, gain_hi) + supply() + reference() + f"""
+Vfb fb 0 dc {fb} ac 1
 Ve1 e1 0 dc {e1}
 Ve2 e2 0 dc {e2}
-Xservo out vref e1 e2 nbias vdd 0 servo
+Xservo fb vref e1 e2 nbias vdd 0 servo
 
 * integrator nodes held at the fixed gate, then driven apart about it
 Ehold hold 0 xservo.vfix 0 1
@@ -238,8 +257,8 @@ Vholdn hold xservo.vintn dc 0 ac 0 180
 .control
 op
 {SWEEP}
-let gms = -(i(vholdp)-i(vholdn))/2/v(out)
-alter vout acmag=0
+let gms = -(i(vholdp)-i(vholdn))/2/v(fb)
+alter vfb acmag=0
 alter vholdp acmag=0.5
 alter vholdn acmag=0.5
 {SWEEP}
@@ -252,9 +271,9 @@ wrdata servo.txt ac1.gms ac2.y ac2.gmi
 """
 
 
-def noise_decks(vdd, s3, s4, tail, r_unit):
+def noise_decks(vdd, gain_hi, s3, s4, tail, r_unit):
     """Input-referred noise of each stage; .noise keeps the default solver."""
-    first = preamble("TIARA-BIOZ model, input stage noise", vdd) + supply() + input_stage(s3, s4, negative="cm", noisy=False) + f"""
+    first = preamble("TIARA-BIOZ model, input stage noise", vdd, gain_hi) + supply() + input_stage(s3, s4, negative="cm", noisy=False) + f"""
 Vcm cm 0 dc 0.5
 Vdiff srcp cm dc 0 ac 1
 
@@ -269,7 +288,7 @@ wrdata noise_input.txt inoise_spectrum
 .endc
 .end
 """
-    second = preamble("TIARA-BIOZ model, output stage noise", vdd) + supply() + output_stage(noisy=False, r2_noiseless=tiara.R2_UNITS * r_unit) + f"""
+    second = preamble("TIARA-BIOZ model, output stage noise", vdd, gain_hi) + supply() + output_stage(noisy=False, r2_noiseless=tiara.R2_UNITS * r_unit) + f"""
 It3 vdd s3 dc {tail} ac 1
 It4 vdd s4 dc {tail}
 
@@ -283,26 +302,28 @@ wrdata noise_output.txt inoise_spectrum
     return first, second
 
 
-def linearity_decks(vdd, s3, s4, tail):
+def linearity_decks(vdd, gain_hi, s3, s4, tail):
     """DC transfer of each stage over the output range, for the records."""
-    first = preamble("TIARA-BIOZ model, input stage transfer", vdd) + supply() + input_stage(s3, s4, negative="cm") + """
+    # Narrow both sweeps by the divider at gain 80, where the same output needs a quarter of the input
+    share = 1 / tiara.DIVIDER_UNITS if gain_hi else 1
+    first = preamble("TIARA-BIOZ model, input stage transfer", vdd, gain_hi) + supply() + input_stage(s3, s4, negative="cm") + f"""
 Vcm cm 0 dc 0.5
 Vdiff srcp cm dc 0
 
 .control
-dc vdiff -15m 15m 0.25m
+dc vdiff {-15e-3 * share:.6g} {15e-3 * share:.6g} {0.25e-3 * share:.6g}
 let di = i(vs3)-i(vs4)
 wrdata transfer_input.txt di
 .endc
 .end
 """
-    second = preamble("TIARA-BIOZ model, output stage transfer", vdd) + supply() + output_stage() + f"""
+    second = preamble("TIARA-BIOZ model, output stage transfer", vdd, gain_hi) + supply() + output_stage() + f"""
 It3 vdd s3 dc {tail}
 It4 vdd s4 dc {tail}
 Idiff s4 s3 dc 0
 
 .control
-dc idiff -130u 130u 2u
+dc idiff {-130e-6 * share:.6g} {130e-6 * share:.6g} {2e-6 * share:.6g}
 let vout = v(out)
 wrdata transfer_output.txt vout
 .endc
@@ -380,31 +401,43 @@ def at(frequency, values, point):
 
 
 # the bench
-def characterise(folder, vdd, records=False):
+def range_setting(environment):
+    """gain_hi as signoff passes it, 0 (gain 20) when the run sets none, as in the decks."""
+    text = environment.get("SIGNOFF_GAIN_HI", "0").strip()
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"gain_hi must be 0 or 1, not {text!r}") from None
+    if value not in (0, 1):
+        raise BenchError(f"gain_hi must be 0 or 1, not {text!r}")
+    return int(value)
+
+
+def characterise(folder, vdd, gain_hi=0, records=False):
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     # whole amplifier, for its operating point and the comparison
-    log = run(folder, "whole", whole_deck(vdd))
-    point = printed(log, ["s3", "s4", "e1", "e2", "vout"], "whole")
+    log = run(folder, "whole", whole_deck(vdd, gain_hi))
+    point = printed(log, ["s3", "s4", "e1", "e2", "vout", "vfb"], "whole")
     frequency, (whole,) = read_complex(folder / "whole.txt", 1)
 
     # input stage
-    log = run(folder, "input", input_deck(vdd, point["s3"], point["s4"]))
+    log = run(folder, "input", input_deck(vdd, gain_hi, point["s3"], point["s4"]))
     bias = printed(log, ["i3", "i4", "r_unit"], "input")
     f_in, (gm, loop_a, g_cm, g_sup, g_tail, track_in) = read_complex(folder / "input.txt", 6)
 
     # output stage
     tail = (bias["i3"] + bias["i4"]) / 2
-    log = run(folder, "output", output_deck(vdd, tail))
-    level = printed(log, ["e1", "e2", "vout"], "output")
-    f_out, (z_s, loop_b, z_e, p_sup, track_out) = read_complex(folder / "output.txt", 5)
+    log = run(folder, "output", output_deck(vdd, gain_hi, tail))
+    level = printed(log, ["e1", "e2", "vout", "vfb"], "output")
+    f_out, (z_s, loop_b, z_e, p_sup, track_out, ratio, z_f) = read_complex(folder / "output.txt", 7)
 
     # servo
-    run(folder, "servo", servo_deck(vdd, level["e1"], level["e2"], level["vout"]))
+    run(folder, "servo", servo_deck(vdd, gain_hi, level["e1"], level["e2"], level["vfb"]))
     f_servo, (gm_s, y_int, gm_i) = read_complex(folder / "servo.txt", 3)
 
     # noise of each stage
-    first, second = noise_decks(vdd, point["s3"], point["s4"], tail, bias["r_unit"])
+    first, second = noise_decks(vdd, gain_hi, point["s3"], point["s4"], tail, bias["r_unit"])
     run(folder, "noise_input", first)
     run(folder, "noise_output", second)
     f_noise, noise_in = read_real(folder / "noise_input.txt")
@@ -414,7 +447,7 @@ def characterise(folder, vdd, records=False):
 
     transfer = {}
     if records:
-        first, second = linearity_decks(vdd, point["s3"], point["s4"], tail)
+        first, second = linearity_decks(vdd, gain_hi, point["s3"], point["s4"], tail)
         run(folder, "transfer_input", first)
         run(folder, "transfer_output", second)
         vin, di = read_real(folder / "transfer_input.txt")
@@ -429,11 +462,12 @@ def characterise(folder, vdd, records=False):
 
     # fit the loops, then the scalars that they leave
     fitted_a, error_a = tiara.fit_loop(frequency, loop_a, top=1e6)
-    fitted_b, error_b = tiara.fit_loop(frequency, loop_b, top=1e6)
+    fitted_b, error_b = tiara.fit_loop(frequency, loop_b, zeros=2, top=1e6)
     r_unit = bias["r_unit"]
     r1 = tiara.R1_UNITS * r_unit
+    divider_ratio = band(frequency, np.real(ratio), 1e3, 1e4)
     tracking_in = band(frequency, np.real(track_in), 1e3, 1e4)
-    output_ratio = band(frequency, np.abs(z_s) / (tiara.R2_UNITS * r_unit / 2) / np.abs(fitted_b.closed(frequency)), 1e3, 1e4)
+    output_ratio = band(frequency, np.abs(z_f) / (tiara.R2_UNITS * r_unit / 2) / np.abs(fitted_b.closed(frequency)), 1e3, 1e4)
     copy_ratio = band(frequency, np.abs(gm) * r1 / 2 / tracking_in / np.abs(fitted_a.closed(frequency)), 1e3, 1e4)
     r_inject = band(frequency, np.real(z_e / fitted_b.closed(frequency)), 1e3, 1e4)
     gm_servo = band(frequency, np.real(gm_s), 1, 100)
@@ -447,7 +481,8 @@ def characterise(folder, vdd, records=False):
     g_common = band(frequency, np.real(g_cm), 1e3, 1e4)
     c_common = band(frequency, np.imag(g_cm) / (2 * math.pi * frequency), 1e4, 1e6)
     parameters = tiara.Parameters(
-        r_unit=r_unit, tracking_in=tracking_in, output_ratio=output_ratio, copy_ratio=copy_ratio, g_tail=band(frequency, np.real(g_tail), 1e3, 1e5),
+        r_unit=r_unit, tracking_in=tracking_in, output_ratio=output_ratio, divider_ratio=divider_ratio,
+        copy_ratio=copy_ratio, g_tail=band(frequency, np.real(g_tail), 1e3, 1e5),
         loop_a=fitted_a, loop_b=fitted_b, r_inject=r_inject, gm_servo=gm_servo,
         g_integrator=g_integrator, c_integrator=c_integrator, gm_correction=gm_correction, servo_shape=servo_shape,
         g_common=g_common, c_common=c_common)
@@ -514,6 +549,8 @@ def figures(parameters, curves):
         "integrator_gain_db": 20 * math.log10(tiara.integrator_gain(p)),
         "loop_a_dc_gain": p.loop_a.dc_gain,
         "loop_b_dc_gain": p.loop_b.dc_gain,
+        "loop_b_crossover_mhz": p.loop_b.crossover_hz() / 1e6,
+        "divider_ratio": p.divider_ratio,
         "copy_ratio": p.copy_ratio,
         "tracking_in": p.tracking_in,
         "output_ratio": p.output_ratio,
@@ -536,12 +573,14 @@ def main():
         print(f"model: unknown arguments {sys.argv[1:]}; the only one is --records", file=sys.stderr)
         return 2
     try:
-        parameters, curves, checks = characterise(folder, float(os.environ["SIGNOFF_VDD"]), records)
+        gain_hi = range_setting(os.environ)
+        print(f"model: gain_hi = {gain_hi}, gain {80 if gain_hi else 20}", flush=True)
+        parameters, curves, checks = characterise(folder, float(os.environ["SIGNOFF_VDD"]), gain_hi, records)
         results = figures(parameters, curves)
     except (BenchError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": parameters.as_dict(),
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "gain_hi": gain_hi, "parameters": parameters.as_dict(),
               "checks": checks, "figures": results, "curves": curves}
     (folder / "model.json").write_text(json.dumps(record, indent=1))
     for name, value in {**results, **checks}.items():

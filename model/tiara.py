@@ -9,6 +9,9 @@ import numpy as np
 R1_UNITS = 2 / 8
 R2_UNITS = 5
 
+# fb takes the lowest of the divider's four units at gain 80
+DIVIDER_UNITS = 4
+
 
 @dataclass
 class Loop:
@@ -34,6 +37,18 @@ class Loop:
         loop = self(frequency)
         return loop / (1 + loop)
 
+    def crossover_hz(self, low=1.0, high=1e10):
+        """Where |T| falls through one, searched on a log axis between low and high Hz."""
+        if abs(self(low)) <= 1 or abs(self(high)) >= 1:
+            raise ValueError(f"the loop gain does not fall through one between {low:g} and {high:g} Hz")
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            if abs(self(middle)) > 1:
+                low = middle
+            else:
+                high = middle
+        return math.sqrt(low * high)
+
 
 LOOPS = ("loop_a", "loop_b", "servo_shape")
 
@@ -44,13 +59,14 @@ class Parameters:
 
     r_unit: float          # one res_high_po_5p73 unit, Ohm
     tracking_in: float     # voltage across R1 per volt of input, Mi1/Mi2 sources following their gates
-    output_ratio: float    # output per volt of (I3 - I4) R2/2: Mo1/Mo2 tracking and the replica currents on s3, s4
+    output_ratio: float    # fb per volt of (I3 - I4) R2/2: Mo1/Mo2 tracking and the replica currents on s3, s4
+    divider_ratio: float   # fb per volt of out about vref: 1 at gain 20, near 1/4 at gain 80
     copy_ratio: float      # (I3 - I4) / (I1 - I2), tails of the output over the input
     g_tail: float          # output conductance of one cascoded output tail, S
     loop_a: Loop
-    loop_b: Loop
-    r_inject: float        # output volts per amp steered between e1 and e2, R2/2 + 1/gm_Mo
-    gm_servo: float        # integrator OTA, amps into the capacitor per volt of out - vref
+    loop_b: Loop           # through the divider, so its gain falls with divider_ratio
+    r_inject: float        # fb volts per amp steered between e1 and e2, R2/2 + 1/gm_Mo
+    gm_servo: float        # integrator OTA, amps into the capacitor per volt of fb - vref
     g_integrator: float    # conductance across the integrator, sets the OTA's finite gain
     c_integrator: float    # capacitance across the integrator, F
     gm_correction: float   # correction pair, amps steered from e1 to e2 per volt across the integrator
@@ -94,13 +110,16 @@ def input_transconductance(p, frequency):
 
 
 def forward_transimpedance(p, frequency):
-    """Output per amp of I3 - I4, loop B closed, the output tails' conductance included."""
+    """Output per amp of I3 - I4, loop B closed, the output tails' conductance included.
+
+    Loop B holds fb, and the tails see fb's swing, so only the last step to out divides by the ratio."""
     delivered = p.loop_b.closed(frequency)
-    return p.r2 / 2 * p.output_ratio * delivered / (1 + p.g_tail * p.r2 / 2 * p.output_ratio * delivered)
+    feedback = p.r2 / 2 * p.output_ratio * delivered / (1 + p.g_tail * p.r2 / 2 * p.output_ratio * delivered)
+    return feedback / p.divider_ratio
 
 
 def servo_loop(p, frequency):
-    """Loop gain of the servo: out to the integrator, the correction pair, and back through loop B."""
+    """Loop gain of the servo: fb to the integrator, the correction pair, and back through loop B."""
     s = 2j * math.pi * np.asarray(frequency, dtype=float)
     integrator = p.gm_servo / (p.g_integrator + s * p.c_integrator)
     return -integrator * p.servo_shape(frequency) * p.gm_correction * p.r_inject * p.loop_b.closed(frequency)

@@ -18,7 +18,7 @@ import tiara  # noqa: E402
 def ideal(**changes):
     """An amplifier with stiff loops, 1 kOhm units and a 1 kHz servo corner."""
     values = dict(
-        r_unit=1000.0, tracking_in=1.0, output_ratio=1.0, copy_ratio=1.0, g_tail=0.0,
+        r_unit=1000.0, tracking_in=1.0, output_ratio=1.0, divider_ratio=1.0, copy_ratio=1.0, g_tail=0.0,
         loop_a=tiara.Loop(1e9, [1e12]), loop_b=tiara.Loop(1e9, [1e12]),
         r_inject=-2500.0, gm_servo=1e-7, g_integrator=1e-15, c_integrator=20e-12,
         gm_correction=2 * math.pi * 20e-12 * 1e3 / (1e-7 * 2500),
@@ -44,6 +44,26 @@ def test_finite_loop_gain():
     flat = tiara.Loop(100.0, [1e12])
     assert abs(abs(tiara.gain(ideal(loop_a=flat), 1e5)) - 20 * 100 / 101) < 0.01
     assert abs(abs(tiara.gain(ideal(loop_b=flat), 1e5)) - 20 * 100 / 101) < 0.01
+
+
+def test_gain_80_divides_fb_and_keeps_the_corner():
+    print("model: gain 80 through a quarter divider")
+    quarter = ideal(divider_ratio=0.25)
+    assert abs(abs(tiara.gain(quarter, 1e5)) - 80) < 0.04
+    assert abs(tiara.lower_corner_hz(quarter) / tiara.lower_corner_hz(ideal()) - 1) < 0.001
+    # the trimmed string reads 10.0 kOhm over 40.474 kOhm
+    trimmed = ideal(divider_ratio=10.0 / 40.474)
+    assert abs(abs(tiara.gain(trimmed, 1e5)) - 80.948) < 0.04
+    # the output tails see fb's swing, not out's
+    leaky = 1 / (1 + 1e-5 * 2500)
+    assert abs(abs(tiara.gain(ideal(g_tail=1e-5), 1e5)) - 20 * leaky) < 0.01
+    assert abs(abs(tiara.gain(ideal(g_tail=1e-5, divider_ratio=0.25), 1e5)) - 80 * leaky) < 0.04
+
+
+def test_crossover():
+    assert abs(tiara.Loop(100.0, [1e3]).crossover_hz() / (1e3 * math.sqrt(100 ** 2 - 1)) - 1) < 1e-6
+    with pytest.raises(ValueError):
+        tiara.Loop(0.5, [1e3]).crossover_hz()
 
 
 def test_highpass_corner():
@@ -133,3 +153,34 @@ def test_bench_outside_signoff_fails():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "signoff" in result.stderr
+
+
+def test_range_setting():
+    print("model: reading gain_hi")
+    assert bench.range_setting({}) == 0
+    assert bench.range_setting({"SIGNOFF_GAIN_HI": "0"}) == 0
+    assert bench.range_setting({"SIGNOFF_GAIN_HI": "1"}) == 1
+    assert bench.range_setting({"SIGNOFF_GAIN_HI": "1.0"}) == 1
+    for garbled in ("2", "0.5", "high", ""):
+        with pytest.raises(bench.BenchError):
+            bench.range_setting({"SIGNOFF_GAIN_HI": garbled})
+
+
+def test_decks_carry_the_range(monkeypatch):
+    print("model: decks at gain 80")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = bench.output_deck(1.8, 1, 150e-6)
+    assert ".param gain_hi=1\n" in deck
+    assert "Xrange gsel 0 range_select level={gain_hi}" in deck
+    assert "Xdiv out vref fbd gsel nbias vdd 0 fb_div" in deck
+    assert "Xb e1 e2 out gsel nbias vdd 0 amp_b" in deck
+    assert "Xservo fb vref e1 e2 nbias vdd 0 servo" in deck
+    assert "Xout fb vref s3 s4 e1 e2 nbias vdd 0 gm_out" in deck
+    assert ".param gain_hi=0\n" in bench.output_deck(1.8, 0, 150e-6)
+    whole = bench.whole_deck(1.8, 1)
+    assert "Xdut inp inn vref ibias gsel out vdda vssa tiara_bioz" in whole
+    assert "Xdiv out vref fb gain_hi nbias vdd vss fb_div" in whole
+    first, second = bench.linearity_decks(1.8, 1, 1.1, 1.1, 150e-6)
+    assert "dc vdiff -0.00375 0.00375 6.25e-05" in first
+    assert "dc idiff -3.25e-05 3.25e-05 5e-07" in second
