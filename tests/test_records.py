@@ -50,4 +50,9 @@ def test_missing_and_garbled_runs_fail(tmp_path):
     (tmp_path / "tt" / "model.json").write_text(json.dumps(record))
     with pytest.raises(records.RecordError):
         records.load(tmp_path, "tt")
+    # a run at gain 80 is refused, and so is one that names no range
+    for gain_hi in (1, None):
+        (tmp_path / "tt" / "model.json").write_text(json.dumps({**record, "corner": "tt", "gain_hi": gain_hi}))
+        with pytest.raises(records.RecordError, match="gain_hi"):
+            records.load(tmp_path, "tt")
     assert records.main([str(tmp_path), "--doc", str(tmp_path)]) == 1
