@@ -162,11 +162,34 @@ These figures come from `signoff run signoff/input_core.toml` (SIGNOFF PASS), `m
 
 model/tiara.py is a small-signal model of the whole amplifier, written as its equations. The gain is
 
-    G(s) = [2·k·t_in/R1 · T_A/(1 + T_A)] · [R2/2 · r_out · T_B/(1 + T_B) / (1 + g_t·R2/2 · r_out · T_B/(1 + T_B))] / (1 + T_S)
+    G(s) = [2·k·t_in/R1 · T_A/(1 + T_A)] · [R2/2 · r_out · T_B/(1 + T_B) / (1 + g_t·R2/2 · r_out · T_B/(1 + T_B))] / (β · (1 + T_S))
 
-where T_A and T_B are the loop gains of loops A and B (a DC gain with real poles and zeros), k the copy ratio of the tails, t_in the share of the input that appears across R1, r_out the output stage's ratio of output to (I3 − I4)·R2/2, and g_t the output conductance of one cascoded output tail. The servo closes T_S = −Gm_s·Gm_i·(R2/2 + 1/gm_Mo)·T_B/(1 + T_B)·H(s)/(G + sC), with the OTA's transconductance Gm_s, the integrator node's conductance G and capacitance C (the OTA's finite gain is Gm_s/G), the correction pair's Gm_i, and a fitted shape H(s) for the OTA's own poles and feedthrough. The high-pass corner is therefore Gm_s·Gm_i·(R2/2 + 1/gm_Mo)/(2πC). The model also gives CMRR from the input stage's common-mode conversion, input-referred PSRR from each stage's supply response, and the input noise density from each stage's own.
+where T_A and T_B are the loop gains of loops A and B (a DC gain with real poles and zeros), k the copy ratio of the tails, t_in the share of the input that appears across R1, r_out the output stage's ratio of fb to (I3 − I4)·R2/2, g_t the output conductance of one cascoded output tail, and β the divider's ratio of fb to out about vref (1 at gain 20, near 1/4 at gain 80). Loop B and the servo both hold fb, so T_B is taken through the divider and falls with β. The servo closes T_S = −Gm_s·Gm_i·(R2/2 + 1/gm_Mo)·T_B/(1 + T_B)·H(s)/(G + sC), with the OTA's transconductance Gm_s, the integrator node's conductance G and capacitance C (the OTA's finite gain is Gm_s/G), the correction pair's Gm_i, and a fitted shape H(s) for the OTA's own poles and feedthrough. The high-pass corner is therefore Gm_s·Gm_i·(R2/2 + 1/gm_Mo)/(2πC) in both ranges. The model also gives CMRR from the input stage's common-mode conversion, input-referred PSRR from each stage's supply response, and the input noise density from each stage's own.
 
-The model bench (model/bench.py, bench `model`) writes its own decks through signoff's header and netlist, simulates the input stage, the output stage, the servo and one resistor unit at the corner, fits every parameter, sweeps 1 Hz to 100 MHz, and compares the gain at 100 kHz with the whole amplifier's ac deck, which it also runs. It prints model.gain_diff_db (row model_agreement) and the model's own figures, among them model.gain_10k, which the project's row gain_10k_model holds within 19.6 to 20.4 V/V. The planted fault tests/faults/integrator_cap_slip.patch cuts the integrator capacitor to a tenth, and that row catches it.
+The model bench (model/bench.py, bench `model`) writes its own decks through signoff's header and netlist, simulates the input stage, the output stage with fb_div, the servo and one resistor unit at the corner, fits every parameter, sweeps 1 Hz to 100 MHz, and compares the gain at 100 kHz with the whole amplifier's ac deck, which it also runs. Like the decks, it takes gain_hi from signoff (`--at gain_hi=1`, or a row's `at`), reads 0 when a run sets none, and fails on any other value than 0 or 1. Every deck drives gain_hi through the fixture's range_select, so amplifier B's Miller capacitor and the divider are those of the range. β is read from the output stage's own deck between 1 and 10 kHz, so the trim above the string is in it. Loop B is opened at fb after the divider and read from a voltage and a current injection together, because the tap's 7.5 kOhm is not small against fb's gates above a few MHz.
+
+The bench prints model.gain_diff_db and the model's own figures, among them model.gain_10k, model.divider_ratio and model.loop_b_crossover_mhz. These rows hold them:
+
+| row | gain_hi | figure | limit |
+|---|---|---|---|
+| model_agreement (locked) | 0 | model.gain_diff_db | at most 0.2 dB |
+| model_agreement_gain80 | 1 | model.gain_diff_db | at most 0.2 dB |
+| gain_10k_model | 0 | model.gain_10k | 19.6 to 20.4 V/V |
+| gain_10k_model_gain80 | 1 | model.gain_10k | 78.4 to 81.6 V/V |
+
+The planted fault tests/faults/integrator_cap_slip.patch cuts the integrator capacitor to a tenth, and gain_10k_model catches it. On a patched copy at ss_hot the model's gain at 10 kHz read 16.18 V/V at gain 20 and 65.09 V/V at gain 80.
+
+`signoff sim signoff/tiara_bioz.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at gain_hi=0,1 -j 2` at e05002a gave these figures (extracted core, other blocks schematic):
+
+| corner | gain 20 at 100 kHz, model / transistors (V/V) | difference (dB) | gain 20 at 10 kHz, model (V/V) | gain 80 at 100 kHz, model / transistors (V/V) | difference (dB) | gain 80 at 10 kHz, model (V/V) | β |
+|---|---|---|---|---|---|---|---|
+| tt | 20.010 / 20.006 | 0.0017 | 19.87 | 80.167 / 80.124 | 0.0046 | 79.61 | 0.2479 |
+| ss_cold | 19.927 / 19.921 | 0.0026 | 19.84 | 79.927 / 79.875 | 0.0056 | 79.60 | 0.2477 |
+| ss_hot | 19.950 / 19.948 | 0.0011 | 19.87 | 79.981 / 79.938 | 0.0047 | 79.70 | 0.2478 |
+| ff_cold | 19.977 / 19.974 | 0.0012 | 19.73 | 79.915 / 79.883 | 0.0035 | 78.95 | 0.2483 |
+| ff_hot | 19.993 / 19.991 | 0.0009 | 19.77 | 79.922 / 79.889 | 0.0035 | 79.07 | 0.2484 |
+
+r_out is taken at fb and β apart from it, so a model that left the divider out reads 20 V/V at gain 80 and fails both rows of that range. A change inside a block that moves r_out, k or t_in is still absorbed by the fit, because they are solved from the block decks.
 
 R2 lies in the input core, so the input stage's deck drives s3 and s4 together to read the tails' conductance, with no signal across R2, and the output stage's decks take a copy of R2's five units between s3 and s4.
 
@@ -174,7 +197,7 @@ R2 lies in the input core, so the input stage's deck drives s3 and s4 together t
 
 ![Gain and phase against frequency, model and transistors](doc/model_gain.png)
 
-The plot is from `make model-records` at f18f4f1, with the model as lines and the whole amplifier's ac deck as dots, at the five corners (extracted core). Above about 2 MHz the model leaves out the input capacitance and the poles past the fitted range of its loops. Since the output pair was widened to 8800 um, the fit of loop B (three poles and a zero) misses the transistors by 10 to 17% up to 1 MHz, and the model's upper -3 dB corner reads 11 to 14 MHz against the transistors' 3.1 to 5.7 MHz. No row judges that corner, and the gain at 100 kHz agrees within 0.009 dB.
+The plot is from `make model-records` at 7ca64c3, with the model as lines and the whole amplifier's ac deck as dots, at the five corners (extracted core, gain 20). Above about 2 MHz the model leaves out the input capacitance and the poles past the fitted range of its loops. The fit of loop B (three poles and two zeros) meets the transistors within 0.4 to 0.9% up to 1 MHz, and the model's upper -3 dB corner reads 3.4 to 6.8 MHz against the transistors' 3.1 to 5.9 MHz. At gain 80 the loop's fit is within 1.1 to 2.2%, and the corner reads 4.0 to 8.3 MHz against 2.5 to 6.3 MHz, because the model holds r_out and β at their values between 1 and 10 kHz while the transistors' fall above 1 MHz (at ss_hot the tracking of s3 and s4 is 0.90 at 3 MHz). No row judges that corner, and the gain at 100 kHz agrees within 0.006 dB in both ranges.
 
 ## Counter
 
@@ -204,7 +227,7 @@ The records that are too long for CI have make targets of their own, and their r
 
 | command | writes | time |
 |---|---|---|
-| `make model-records` | doc/model.md and doc/model_gain.png, the model at the five corners | about 8 minutes |
+| `make model-records` | doc/model.md and doc/model_gain.png, the model at the five corners | about 11 minutes |
 | `make long-spectrum` | doc/long_spectrum.png, the whole circuit with the counter over a 640 us window at tt | about 2 hours |
 | `make corner-figures` | doc/corner_figures.md, the short benches at the five corners | about 10 minutes, two runs at a time |
 | `make crossings` | doc/crossings.md | about 6 minutes, three runs at a time |

@@ -138,7 +138,7 @@ Note that the drawn core is 8.8 times its own device area, because it has a guar
 
 ![Gain and phase against frequency, model and transistors](model_gain.png)
 
-Gain and phase from 1 Hz to 100 MHz at the five corners, the model as lines and the transistors as dots, drawn by model/records.py from make model-records at f18f4f1 (extracted core). Above about 2 MHz the model leaves out the input capacitance and the poles past the fitted range of its loops. Its fit of loop B misses the transistors by 10 to 17% up to 1 MHz since the output pair was widened, and its upper -3 dB corner reads 11 to 14 MHz against the transistors' 3.1 to 5.7 MHz (doc/model.md). The gain at 100 kHz still agrees within 0.009 dB.
+Gain and phase from 1 Hz to 100 MHz at the five corners and gain 20, the model as lines and the transistors as dots, drawn by model/records.py from make model-records at 7ca64c3 (extracted core). Above about 2 MHz the model leaves out the input capacitance and the poles past the fitted range of its loops. Its fit of loop B meets the transistors within 0.4 to 0.9% up to 1 MHz, and its upper -3 dB corner reads 3.4 to 6.8 MHz against the transistors' 3.1 to 5.9 MHz (doc/model.md). The gain at 100 kHz agrees within 0.003 dB at gain 20 and within 0.006 dB at gain 80.
 
 ![Differential gain against frequency at the five corners](gain.png)
 

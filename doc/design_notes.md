@@ -253,7 +253,7 @@ Fix: the patch was rebased on the current netlist (975c0f6), and the CI run of 9
 
 ## Model against the transistors
 
-The model bench (model/bench.py) simulates four blocks at each corner and fits the model's parameters to them: the input stage (bias, input core, loop A's capacitor) with s3 and s4 held where the whole amplifier holds them, the output stage (gm_out, amplifier B and the servo with its integrator held) fed by ideal tails, the servo alone, and one resistor unit. It also runs the whole amplifier's ac deck, which is the comparison. Only that deck has the bench fixture's supply grid, like the ac bench. The block decks take the supply straight from {vdd}, and they isolate each block with ideal sources where its neighbours would be: s3 and s4 are held by voltage sources in the input stage's deck, the output stage's tails are ideal current sources, and the integrator node is held while the output stage is measured. These stand-ins are for fitting only. The figure that a row judges compares the model with the whole amplifier, which has none of them.
+The model bench (model/bench.py) simulates four blocks at each corner and fits the model's parameters to them: the input stage (bias, input core, loop A's capacitor) with s3 and s4 held where the whole amplifier holds them, the output stage (gm_out, amplifier B, fb_div and the servo with its integrator held) fed by ideal tails, the servo alone, and one resistor unit. It also runs the whole amplifier's ac deck, which is the comparison. Only that deck has the bench fixture's supply grid, like the ac bench. The block decks take the supply straight from {vdd}, and they isolate each block with ideal sources where its neighbours would be: s3 and s4 are held by voltage sources in the input stage's deck, the output stage's tails are ideal current sources, and the integrator node is held while the output stage is measured. These stand-ins are for fitting only. The figure that a row judges compares the model with the whole amplifier, which has none of them.
 
 The first cut took the midband gain as R2/R1 times the closed-loop shares of loops A and B, and the servo as a plain integrator. It read 19.72 V/V at tt against 20.03 V/V on the transistors, 0.14 dB apart (`signoff sim signoff/tiara_bioz.toml model --corner tt` on a draft of 48e10c7). Three terms were missing.
 
@@ -266,6 +266,28 @@ With these, the model is within 0.0003 to 0.0015 dB of the transistors at 100 kH
 ## Model's loop B after the wider output pair
 
 With the 8800 um output pair and the 3.3 pF Miller capacitor, the model's fit of loop B (three real poles and one zero) misses the simulated loop gain by 10.3 to 17.4% up to 1 MHz, where it missed by 0.1 to 2.5% before, and the model's upper -3 dB corner reads 11.3 to 14.2 MHz against the transistors' 3.1 to 5.7 MHz (`make model-records` at f18f4f1, doc/model.md). At e5c8a55 the two read 6.12 and 6.05 MHz at tt (`signoff sim signoff/tiara_bioz.toml model --corner tt`). The gain at 100 kHz still agrees within 0.0085 dB, and gain_10k_model reads 19.73 to 19.87 V/V, so both rows hold. A fit with four poles and two zeros, tried once on a scratch copy of model/bench.py at tt, read 8.8% and 8.7 MHz, so the shape is not only the fit's order. The cause was not traced further, and the fit was left as it was. No row judges the model's bandwidth.
+
+Most of the miss came from the measurement. Loop B was opened with a voltage source alone at Mo1's gate, which is exact only while the driving side's impedance is small against the gate's. On the cells of the second range at tt, that reading rose back to a loop gain of 1.04 at 100 MHz and the fit missed by 14.8% up to 1 MHz. Read from a voltage and a current injection together, as loop A has always been, the same loop fits within 0.84% with one zero and 0.57% with two. The bench now uses both injections and two zeros, and the model's upper corner reads 3.4 to 6.8 MHz against the transistors' 3.1 to 5.9 MHz (`make model-records` at 7ca64c3). See "Model in the second range".
+
+## Model in the second range
+
+The model bench builds its block decks from the cells of the second range. The output stage's deck holds fb_div, Mo1 and the servo sense fb, and amplifier B and the divider take gain_hi through the fixture's range_select, like every deck. The bench reads gain_hi from signoff (`--at gain_hi=1`), so the Miller capacitor is a third of its gain-20 value and the servo senses fb exactly as in the whole amplifier. The model carries the divider as its own ratio β of fb to out, read in the output stage's deck between 1 and 10 kHz, and the output ratio is taken at fb, so the two are not fitted together. β reads 0.2477 to 0.2484 over the corners, against 10.0/40.47 = 0.2471 from the string's and the trim's drawn values, since the trim is a 5.73 um unit and the string's segments are 1.41 um with their own heads. The output ratio reads the same at both gains (1.0008 to 1.0218), as it should for a property of gm_out. Loop B is opened after the divider, at the gates on fb, and read from a voltage and a current injection together, because the tap's 7.5 kOhm is not small against those gates above a few MHz. With a voltage source alone the fit of loop B at gain 80 missed by 72% up to 1 MHz at tt.
+
+At gain 80 loop B's DC gain is 129 to 144, not a quarter of gain 20's 1440 to 1565. The string's 40 kOhm to the foot's buffer loads amplifier B's output at gain 80 only, which is the likely cause, though it was not isolated in a run. Its crossover is 1.9 to 3.7 MHz against 2.6 to 4.5 MHz at gain 20. The high-pass corner is that of gain 20 at every corner (963 to 1595 Hz), since the servo senses fb.
+
+| corner | difference at 100 kHz, gain 20 / 80 (dB) | model's gain at 10 kHz, gain 20 / 80 (V/V) | loop B DC gain, 20 / 80 | loop B crossover, 20 / 80 (MHz) |
+|---|---|---|---|---|
+| tt | 0.0017 / 0.0046 | 19.87 / 79.61 | 1487 / 135 | 3.32 / 2.53 |
+| ss_cold | 0.0026 / 0.0056 | 19.84 / 79.60 | 1470 / 144 | 2.60 / 1.90 |
+| ss_hot | 0.0011 / 0.0047 | 19.87 / 79.70 | 1440 / 137 | 2.76 / 2.05 |
+| ff_cold | 0.0012 / 0.0035 | 19.73 / 78.95 | 1551 / 132 | 4.21 / 3.36 |
+| ff_hot | 0.0009 / 0.0035 | 19.77 / 79.07 | 1565 / 129 | 4.49 / 3.69 |
+
+The figures are from `signoff sim signoff/tiara_bioz.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at gain_hi=0,1 -j 2` at e05002a. Note that signoff sim judges every row on every run that --at asks for, so it prints gain_10k_model as missed on the gain-80 runs and gain_10k_model_gain80 on the gain-20 runs. signoff run gives each row only its own gain_hi.
+
+The new rows were tried on broken copies at tt, gain_hi = 1. With β forced to 1 in model/bench.py, the model read 19.875 V/V at 100 kHz against the transistors' 80.124, and model_agreement_gain80 (12.1 dB) and gain_10k_model_gain80 (19.74 V/V) both missed. With the block decks held at gain 20 while the whole amplifier ran at 80, both missed again (12.05 dB and 19.87 V/V). Before the output ratio was taken at fb, the first of these copies passed both rows, because the fit put the divider into the output ratio (4.067). A change inside a block that moves the output ratio, the copy ratio or the input tracking is still absorbed in the same way.
+
+The integrator capacitor slip was rebased on the servo that senses fb, since its context no longer matched and it applied only with fuzz. On a patched copy at ss_hot the model's gain at 10 kHz read 16.18 V/V at gain 20 and 65.09 V/V at gain 80, against 19.87 and 79.70 without it, so gain_10k_model and gain_10k_model_gain80 both catch it.
 
 ## Planted faults of the model and the counter
 
