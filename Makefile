@@ -124,6 +124,7 @@ long-spectrum: setup all
 RANGE_JOBS ?= 2
 output-range: setup all
 	$(PYTHON) scripts/output_range.py --jobs $(RANGE_JOBS)
+	$(PYTHON) scripts/output_range.py --jobs $(RANGE_JOBS) --gain-hi 1 --folder build/output_range_gain80 --document doc/output_range_gain80.md
 
 # Run the short benches at the crossing corners and write doc/crossings.md
 JOBS ?= 3
