@@ -4,7 +4,7 @@ PYTHON ?= python3
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/tiara_bioz.toml
 
-.PHONY: all setup test signoff main-tt sim plots layout merged wiring antenna layout-png crossings logic flow area corner-figures model-records long-spectrum clean
+.PHONY: all setup test signoff main-tt sim plots layout merged wiring antenna layout-png crossings crossings-gain80 logic flow area corner-figures model-records long-spectrum clean
 
 all: build/counter.spice build/gds/input_core.gds build/merged/input_core.spice
 
@@ -129,6 +129,10 @@ output-range: setup all
 JOBS ?= 3
 crossings:
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# The rows at gain 80 at the same corners, into doc/crossings_gain80.md
+crossings-gain80:
+	$(PYTHON) scripts/crossings.py --gain 80 --jobs $(JOBS)
 
 # Run the short benches at the five corners, two at a time, and write doc/corner_figures.md
 corner-figures: setup all

@@ -11,6 +11,9 @@ from pathlib import Path
 PROJECT = "signoff/tiara_bioz.toml"
 FOLDER = "build/crossings"
 DOCUMENT = "doc/crossings.md"
+# Gain ranges, the value of the benches' gain_hi for each, and their own folders and documents
+RANGES = {20: 0, 80: 1}
+OUTPUTS = {20: (FOLDER, DOCUMENT), 80: ("build/crossings_gain80", "doc/crossings_gain80.md")}
 
 # (name, process, supply, temperature, passives)
 MOS_CORNERS = [
@@ -29,6 +32,9 @@ SKIPPED_BENCHES = {"main": "a 60 us transient of the whole circuit with the coun
                 "main_long": "the 660 us transient of make long-spectrum, hours a run",
                 "model": "the model's block fits and its comparison with the whole amplifier, which is no block's own bench",
                 "model_records": "the model bench with the stages' DC transfers, for make model-records"}
+# Run the distortion bench at gain 80 all the same, since loop B runs there with a third of its
+# Miller capacitor and the divider in its feedback. A run takes about a minute at tt.
+LONG_BENCHES_RUN = {20: (), 80: ("thd",)}
 # Datasheet sweeps, whose spot figures the named benches give
 SWEEP_BENCHES = {"cmrr_sweep": "cmrr", "psrr_sweep": "psrr", "noise_sweep": "noise"}
 PASSIVE_BENCHES = ("ac", "cmrr", "carrier")
@@ -70,6 +76,18 @@ def typical_only(row, limits):
     return bool(names) and all(processes.get(name) == "tt" for name in names)
 
 
+def in_range(row, gain):
+    """The row cut down to its runs at one gain range, or None where it has none; gain_hi defaults to gain 20."""
+    at = row.get("at", {})
+    if "gain_hi" not in at:
+        return row if gain == 20 else None
+    values = at["gain_hi"] if isinstance(at["gain_hi"], list) else [at["gain_hi"]]
+    kept = [value for value in values if value == RANGES[gain]]
+    if not kept:
+        return None
+    return row | {"at": at | {"gain_hi": kept}}
+
+
 def crossing_row(row, limits):
     """The row as it is judged at the crossings."""
     bench = row["figure"].partition(".")[0]
@@ -92,14 +110,33 @@ def crossing_row(row, limits):
     return kept | {"corners": every if bench in PASSIVE_BENCHES else mos}
 
 
-def build(project, limits):
-    """The configuration of the crossing runs, as a dictionary."""
+def left_out(project, limits, gain=20):
+    """The long benches that stay out at one gain range, with their reasons."""
+    if gain == 20:
+        return dict(SKIPPED_BENCHES)
+    read = {row["figure"].partition(".")[0] for row in limits.get("spec", []) + project.get("spec", [])
+            if in_range(row, gain) is not None}
+    return {bench: reason for bench, reason in SKIPPED_BENCHES.items() if bench in read and bench not in LONG_BENCHES_RUN[gain]}
+
+
+def build(project, limits, gain=20):
+    """The configuration of the crossing runs at one gain range, as a dictionary."""
+    selected = [narrowed for row in limits.get("spec", []) + project.get("spec", [])
+                if (narrowed := in_range(row, gain)) is not None]
+    skipped = left_out(project, limits, gain)
     benches = [bench for bench in project.get("bench", [])
-               if bench["name"] not in SKIPPED_BENCHES | SWEEP_BENCHES and "no_corners" not in bench]
+               if bench["name"] not in skipped | SWEEP_BENCHES and "no_corners" not in bench]
+
+    # Take only the benches that the rows read at gain 80, since the block benches have no gain_hi.
+    if gain != 20:
+        read = {row["figure"].partition(".")[0] for row in selected}
+        benches = [bench for bench in benches if bench["name"] in read]
+        if not benches:
+            raise SystemExit(f"crossings: no row runs a bench of the crossings at gain {gain}")
     names = {bench["name"] for bench in benches}
 
     rows, plain = [], []
-    for row in limits.get("spec", []) + project.get("spec", []):
+    for row in selected:
         bench = row["figure"].partition(".")[0]
         if bench in names:
             rows.append(crossing_row(row, limits))
@@ -115,7 +152,7 @@ def build(project, limits):
 
     judged = {row["figure"].partition(".")[0] for row in rows}
     for bench, figures in PRINTED.items():
-        if bench in names:
+        if bench in names and gain == 20:
             for figure in figures:
                 rows.append({"name": f"{bench}_{figure}", "figure": f"{bench}.{figure}", "stretch": True,
                              "corners": [name for name, *_ in MOS_CORNERS], "about": f"{bench} bench, {figure}, printed only"})
@@ -173,28 +210,44 @@ def commit_of_cells():
     return head.stdout.strip() + (" with local changes in cells/" if changed else "")
 
 
-def write_document(path, command, commit, table, verdicts, status, drawn=(), cornerless=()):
+def write_document(path, command, commit, table, verdicts, status, configuration, skipped, cornerless=(), gain=20, folder=FOLDER):
+    benches = [bench["name"] for bench in configuration["bench"]]
+    sampled = sorted({row["figure"].partition(".")[0] for row in configuration["spec"] if row.get("samples")})
+    passive = [bench for bench in PASSIVE_BENCHES if bench in benches]
+    every = "every bench of the command" + (f", and {SAMPLES} mismatch samples of {' and '.join(sampled)}" if sampled else "")
     corners = ["| corner | process | supply | temperature | resistors and capacitors | benches |", "|---|---|---|---|---|---|"]
     for name, process, vdd, temp, passives in MOS_CORNERS:
-        corners.append(f"| {name} | {process} | {vdd:g} V | {temp:g} C | typical | every bench of the command, and {SAMPLES} mismatch samples of ac and cmrr |")
+        corners.append(f"| {name} | {process} | {vdd:g} V | {temp:g} C | typical | {every} |")
     for name, process, vdd, temp, passives in PASSIVE_CORNERS:
-        corners.append(f"| {name} | {process} | {vdd:g} V | {temp:g} C | {passives} | {', '.join(PASSIVE_BENCHES)} |")
-    skipped = "\n".join(f"- {bench}: {reason}." for bench, reason in SKIPPED_BENCHES.items())
+        corners.append(f"| {name} | {process} | {vdd:g} V | {temp:g} C | {passives} | {', '.join(passive) or 'none'} |")
+    if skipped:
+        long_runs = "These benches are left out because each run is long:\n" + "\n".join(f"- {bench}: {reason}." for bench, reason in skipped.items())
+    else:
+        long_runs = "No bench is left out for the length of its runs."
     if cornerless:
-        skipped += f"\n\nThe benches {', '.join(cornerless)} are left out as well, because no corner bears on them."
+        long_runs += f"\n\nThe benches {', '.join(cornerless)} are left out as well, because no corner bears on them."
     failed = [line for line in verdicts if any(word in line for word in ("missed", "not measured", "failed"))]
     failures = "\n".join(f"- `{line}`" for line in failed) or "None."
+    drawn = [cell["name"] for cell in configuration.get("cell", []) if cell.get("layout")]
     if drawn:
         netlists = f"The drawn {', '.join(drawn)} is simulated from its extracted layout, and the other blocks from their schematics with estimated wire loads."
     else:
         netlists = "Every figure is from the schematic with estimated wire loads."
-    text = f"""# Crossing corners
+    if gain == 20:
+        title, target, scope = "Crossing corners", "make crossings", ""
+    else:
+        title, target = f"Crossing corners at gain {gain}", f"make crossings-gain{gain}"
+        scope = (f" The rows here are those that run at gain {gain} (gain_hi high), with their runs at gain {gain} only."
+                 f" The rows at gain 20 are in {DOCUMENT}.")
+        if kept_long := [bench for bench in LONG_BENCHES_RUN[gain] if bench in benches]:
+            scope += f" The {', '.join(kept_long)} bench runs here, though it is left out at gain 20 for its length."
+    text = f"""# {title}
 
-This page is generated by scripts/crossings.py. You regenerate it with `make crossings`, so edit the script rather than the page.
+This page is generated by scripts/crossings.py. You regenerate it with `{target}`, so edit the script rather than the page.
 
-The sign-off corners move the transistors and the passives together. The corners here are the combinations that the specification's ranges allow beyond them: slow PMOS with fast NMOS (sf) cold and fast PMOS with slow NMOS (fs) hot, both at the low supply, and the resistors and capacitors at the opposite end from the transistors. The rows and their limits are the specification's and the project's, as in signoff/tiara_bioz.toml. A stretch row that is sampled there is judged here on one run without mismatch, and the supply current is printed only, because the specification bounds it at typical.
+The sign-off corners move the transistors and the passives together. The corners here are the combinations that the specification's ranges allow beyond them: slow PMOS with fast NMOS (sf) cold and fast PMOS with slow NMOS (fs) hot, both at the low supply, and the resistors and capacitors at the opposite end from the transistors. The rows and their limits are the specification's and the project's, as in signoff/tiara_bioz.toml.{scope} A stretch row that is sampled there is judged here on one run without mismatch, and the supply current is printed only, because the specification bounds it at typical.
 
-The configuration is written to {FOLDER}/crossings.toml and is not part of CI. signoff loads the transistor section of the kit's corner library (sf, fs, ff or ss) and, where res and cap are given, swaps the kit's nominal resistor and capacitor parameters for the chosen ones, because the kit pairs its passive corners with typical transistors only. On this kit res and cap must move together.
+The configuration is written to {folder}/crossings.toml and is not part of CI. signoff loads the transistor section of the kit's corner library (sf, fs, ff or ss) and, where res and cap are given, swaps the kit's nominal resistor and capacitor parameters for the chosen ones, because the kit pairs its passive corners with typical transistors only. On this kit res and cap must move together.
 
 | item | value |
 |---|---|
@@ -218,12 +271,11 @@ The table is signoff's own (spec/table.md of the run). {netlists}
 
 ## Not run
 
-These benches are left out because each run is long:
-{skipped}
+{long_runs}
 
 The sweeps {", ".join(SWEEP_BENCHES)} are left out too, because they only draw the curves for the datasheet, and the {", ".join(SWEEP_BENCHES.values())} benches give their spot figures here.
 
-Full logs are in {FOLDER}/run/ after `make crossings`.
+Full logs are in {folder}/run/ after `{target}`.
 """
     Path(path).write_text(text)
 
@@ -231,15 +283,18 @@ Full logs are in {FOLDER}/run/ after `make crossings`.
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--project", default=PROJECT)
-    parser.add_argument("--folder", default=FOLDER)
-    parser.add_argument("--document", default=DOCUMENT)
+    parser.add_argument("--gain", type=int, choices=sorted(RANGES), default=20, help="the gain range whose rows run")
+    parser.add_argument("--folder")
+    parser.add_argument("--document")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--config-only", action="store_true", help="write the configuration and stop")
     arguments = parser.parse_args(argv)
+    arguments.folder = arguments.folder or OUTPUTS[arguments.gain][0]
+    arguments.document = arguments.document or OUTPUTS[arguments.gain][1]
 
     # write the configuration
     project, limits = read_project(arguments.project)
-    configuration = build(project, limits)
+    configuration = build(project, limits, arguments.gain)
     folder = Path(arguments.folder)
     folder.mkdir(parents=True, exist_ok=True)
     config_path = folder / "crossings.toml"
@@ -266,10 +321,9 @@ def main(argv=None):
         print(f"crossings: signoff sim could not run (exit {process.returncode}); {arguments.document} is unchanged", file=sys.stderr)
         return process.returncode or 1
     verdicts = [line for line in lines if line.startswith("row ") or " runs failed" in line]
-    drawn = [cell["name"] for cell in configuration.get("cell", []) if cell.get("layout")]
     cornerless = [bench["name"] for bench in project.get("bench", []) if "no_corners" in bench]
     write_document(arguments.document, " ".join(command), commit_of_cells(), table.read_text(), verdicts, process.returncode,
-                   drawn, cornerless)
+                   configuration, left_out(project, limits, arguments.gain), cornerless, arguments.gain, arguments.folder)
     print(f"crossings: wrote {arguments.document}")
     return process.returncode
 

@@ -69,3 +69,80 @@ def test_missing_project_fails(tmp_path):
     assert result.returncode != 0
     assert "missing" in result.stderr
     assert not path.exists()
+
+
+# Rows at gain 80 as the project writes them, added to a copy of the configuration
+GAIN_80_ROWS = '''
+[[spec]]
+name = "gain_100k_gain80"
+figure = "ac.gain_100k"
+min = 78.4
+max = 81.6
+unit = "V/V"
+at = {gain_hi = [1]}
+
+[[spec]]
+name = "cmrr_100k_mismatch_gain80"
+figure = "cmrr.cmrr_100k_db"
+min = 65
+unit = "dB"
+samples = 30
+corners = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+reason = "worst of the mismatch run"
+at = {gain_hi = [1], larger_on_inp = [0, 1]}
+
+[[spec]]
+name = "thd_gain80"
+figure = "thd.thd_dbc"
+max = -60
+unit = "dBc"
+at = {gain_hi = [1]}
+'''
+
+
+def project_with(tmp_path, rows, keep_own_rows=True):
+    text = (ROOT / "signoff" / "tiara_bioz.toml").read_text()
+    if not keep_own_rows:
+        text = text.split("[[spec]]")[0]
+    text = text.replace('include = "signoff/', f'include = "{ROOT}/signoff/')
+    path = tmp_path / "project.toml"
+    path.write_text(text + rows)
+    return path
+
+
+def test_gain_80_rows_run_alone(tmp_path):
+    project = project_with(tmp_path, GAIN_80_ROWS)
+    result, path = write_config(tmp_path / "gain80", "--gain", "80", "--project", str(project))
+    assert result.returncode == 0, result.stderr
+    configuration = tomllib.loads(path.read_text())
+    rows = {row["name"]: row for row in configuration["spec"]}
+    assert set(rows) == {"gain_100k_gain80", "cmrr_100k_mismatch_gain80", "thd_gain80", "range_settling", "range_settling_mismatch"}
+    assert {bench["name"] for bench in configuration["bench"]} == {"ac", "cmrr", "thd", "range"}
+    assert all(row["at"]["gain_hi"] == [1] for row in rows.values())
+    assert (rows["gain_100k_gain80"]["min"], rows["gain_100k_gain80"]["max"]) == (78.4, 81.6)
+    assert rows["gain_100k_gain80"]["corners"] == MOS + PASSIVE
+    assert rows["cmrr_100k_mismatch_gain80"]["samples"] == 30 and rows["cmrr_100k_mismatch_gain80"]["corners"] == MOS
+    assert rows["cmrr_100k_mismatch_gain80"]["at"]["larger_on_inp"] == [0, 1]
+    assert rows["thd_gain80"]["corners"] == MOS
+    result = subprocess.run(["signoff", "validate", str(path)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_gain_20_leaves_gain_80_out(tmp_path):
+    project = project_with(tmp_path, GAIN_80_ROWS)
+    result, path = write_config(tmp_path / "gain20", "--project", str(project))
+    assert result.returncode == 0, result.stderr
+    configuration = tomllib.loads(path.read_text())
+    rows = {row["name"]: row for row in configuration["spec"]}
+    assert not {"gain_100k_gain80", "cmrr_100k_mismatch_gain80", "thd_gain80"} & set(rows)
+    assert "thd" not in {bench["name"] for bench in configuration["bench"]}
+    assert rows["range_settling"]["at"]["gain_hi"] == [0]
+    assert "at" not in rows["gain_100k"]
+
+
+def test_gain_80_without_rows_fails(tmp_path):
+    project = project_with(tmp_path, "", keep_own_rows=False)
+    result, path = write_config(tmp_path / "none", "--gain", "80", "--project", str(project))
+    assert result.returncode != 0
+    assert "gain 80" in result.stderr
+    assert not path.exists()

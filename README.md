@@ -198,7 +198,7 @@ On a fresh machine, these two commands do the set-up and run the checks:
 | `make main-tt` | builds the counter netlist and runs the whole circuit with the counter at tt |
 | `make test` | builds everything and runs the project's tests |
 
-`make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off as CI does (`bash .ci/run`). `make crossings` runs the short benches outside CI at the corners that cross process against supply, temperature and the passives, and writes the results, misses included, to doc/crossings.md.
+`make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off as CI does (`bash .ci/run`). `make crossings` runs the short benches outside CI at the corners that cross process against supply, temperature and the passives, and writes the results, misses included, to doc/crossings.md. `make crossings-gain80` runs the rows at gain 80 at the same corners, with the distortion bench as well, and writes doc/crossings_gain80.md.
 
 The records that are too long for CI have make targets of their own, and their results are committed.
 
