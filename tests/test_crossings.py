@@ -116,7 +116,7 @@ def test_gain_80_rows_run_alone(tmp_path):
     assert result.returncode == 0, result.stderr
     configuration = tomllib.loads(path.read_text())
     rows = {row["name"]: row for row in configuration["spec"]}
-    assert set(rows) == {"gain_100k_gain80", "cmrr_100k_mismatch_gain80", "thd_gain80", "range_settling", "range_settling_mismatch"}
+    assert set(rows) == {"gain_100k_gain80", "cmrr_100k_mismatch_gain80", "thd_gain80", "range_settling"}
     assert {bench["name"] for bench in configuration["bench"]} == {"ac", "cmrr", "thd", "range"}
     assert all(row["at"]["gain_hi"] == [1] for row in rows.values())
     assert (rows["gain_100k_gain80"]["min"], rows["gain_100k_gain80"]["max"]) == (78.4, 81.6)
@@ -136,7 +136,7 @@ def test_gain_20_leaves_gain_80_out(tmp_path):
     rows = {row["name"]: row for row in configuration["spec"]}
     assert not {"gain_100k_gain80", "cmrr_100k_mismatch_gain80", "thd_gain80"} & set(rows)
     assert "thd" not in {bench["name"] for bench in configuration["bench"]}
-    assert rows["range_settling"]["at"]["gain_hi"] == [0]
+    assert rows["range_settling"]["at"]["gain_hi"] == [0] and rows["range_settling_mismatch"]["at"]["gain_hi"] == [0]
     assert "at" not in rows["gain_100k"]
 
 
