@@ -98,12 +98,13 @@ XMfp foot gain_lo bo vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 * the switch nor the buffer's output resistance is in the ratio. Its offset Vb enters the
 * output at gain 80 as -3 Vb. Alone with an ideal out it has 53 to 58 dB of loop gain, a
 * 5.5 to 7 MHz crossover and 66 to 75 deg over the corners.
-XMbn be nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA from the bias line
-XMen pbuf gain_hi be vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the buffer runs at gain 80 only
+* The buffer also runs at gain 20, following vref around its own output, so that bo waits
+* at vref for the next change of range. Powered down, bo and b1 floated, a gain change
+* pulled out 480 mV for 0.3 us, and some mismatch samples found no DC operating point.
+XMbn pbuf nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA from the bias line
 XMbp pbuf pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMoff pbuf gain_hi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the buffer's sources off at gain 20
 XMt bt pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA
-XMp1 bm foot bt bt sky130_fd_pr__pfet_01v8 w=1760 l=0.25 nf=32 ad=263.175 as=263.175 pd=1824.57 ps=1824.57 $ 440 um2 a side for a 0.28 mV threshold sigma; L = 0.25 keeps the source-gate voltage near 0.62 V, so the tail has room at ss 0 C
+XMp1 bm fs bt bt sky130_fd_pr__pfet_01v8 w=1760 l=0.25 nf=32 ad=263.175 as=263.175 pd=1824.57 ps=1824.57 $ 440 um2 a side for a 0.28 mV threshold sigma; L = 0.25 keeps the source-gate voltage near 0.62 V, so the tail has room at ss 0 C
 XMp2 b1 vref bt bt sky130_fd_pr__pfet_01v8 w=1760 l=0.25 nf=32 ad=263.175 as=263.175 pd=1824.57 ps=1824.57
 XMm1 bm bm vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 36 um2; its mismatch reaches the input scaled by about 0.35
 XMm2 b1 bm vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -111,6 +112,12 @@ XMn bo b1 vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=4 ad=10.15 as=10.15 pd=7
 XMl bo pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45 $ 40 uA, eight times the string's current at 400 mVpp
 XRzb b1 bz vss sky130_fd_pr__res_high_po_1p41 l=12 $ 3 kOhm, above 1/gm of Mn, a zero in the left half plane
 XCcb bo bz sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pF; 1 pF left 49 deg at ff 70 C
+
+* sense switches, the foot at gain 80 and the buffer's own output at gain 20
+XMsn fs gain_hi foot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries only the pair's gate current
+XMsp fs gain_lo foot vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrn fs gain_lo bo vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrp fs gain_hi bo vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * inverter for the switches' other gates
 XMin gain_lo gain_hi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -120,6 +127,7 @@ XMip gain_lo gain_hi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 Cw_fb fb vss 20f
 Cw_t1 t1 vss 20f
 Cw_foot foot vss 20f
+Cw_fs fs vss 10f
 Cw_bo bo vss 10f
 Cw_b1 b1 vss 10f
 Cw_bm bm vss 5f
