@@ -5,9 +5,9 @@
 .param vdd=1.8
 .param larger_on_inp=0
 .param gain_hi=0
-.param t_first=1m
-.param t_second=2m
-.param t_stop=3m
+.param t_first=0.4m
+.param t_second=0.8m
+.param t_stop=1.2m
 
 * supply and bias
 Vsup supply 0 dc {vdd}

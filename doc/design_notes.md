@@ -642,7 +642,7 @@ Most of that cost turned out to be clipping rather than the OTA's curvature. The
 
 The gain of 80 is set in loop B's feedback, so the core and R2/R1 are untouched. fb_div holds a string of four equal units from out to a foot node and joins fb either to out (gain 20) or to the tap one unit above the foot (gain 80). At gain 20 the foot is open and the foot buffer is powered down, so the string only hangs on out. At gain 80 the buffer holds the foot at vref, and its feedback senses the foot after the foot switch, so neither the switch nor the buffer's output resistance sits in the ratio. Amplifier B's Miller capacitor is three equal 1.1 pF units, and gain_hi shorts two of them (both plates on out), which holds loop B's crossover near that of gain 20. The servo senses fb, so at gain 80 its loop gain and corner stay those of gain 20, and the output sits at vref + 4 Vos_s - 3 Vb.
 
-The first cut of fb_div failed in four ways, each found at tt or at the corners with the ac, stab_b and offset benches at gain_hi = 1 (`signoff sim signoff/tiara_bioz.toml BENCH --at gain_hi=1`), and each fixed before 7af98dc.
+The first cut of fb_div failed in four ways, each found at tt or at the corners with the ac, stab_b and offset benches at gain_hi = 1 (`signoff sim signoff/tiara_bioz.toml BENCH --at gain_hi=1`), and each fixed before 7af98dc but the last, which the range bench found and which was fixed at the commit after 1cca494.
 
 | failure | cause | fix |
 |---|---|---|
@@ -651,6 +651,7 @@ The first cut of fb_div failed in four ways, each found at tt or at the corners 
 | 1.3 mV of buffer offset sigma, 20.9 mV at the output over 30 samples at tt | a 320/0.15 um pair has 48 um² a side, 0.85 mV of threshold sigma each in this kit (5.86 mV um over the root of the area) | 1760/0.25 um, 440 um² a side |
 | 2.3 mV of systematic buffer offset | the output device Mn at L = 0.5 um and the mirror at L = 3 um put b1 67 mV above bm | Mn's width set so that b1 sits within 6 mV of bm over the corners, -0.26 to +0.08 mV of offset |
 | foot buffer 51 deg, and a 7 to 9 MHz peak in the gain at gain 80 | 1 pF of Miller capacitance against the pair's 1 pF of drain on b1 | 1.9 pF and 3 kOhm, 66 to 75 deg alone over the corners (a scratch deck of fb_div with an ideal out and a probe in the buffer's sense line) |
+| a 480 mV dip on out for 0.3 us at each change to gain 80, and no DC operating point for ff_cold samples 2 and 15 at gain 20 (range bench) | the buffer was powered down at gain 20, so bo and b1 floated | the buffer runs in both ranges, and at gain 20 its sense switches to its own output, so bo follows vref and waits there. It draws 55 uA in both ranges. Its loop alone reads 65 to 75 deg in either range |
 
 fb carries the servo's gate (0.11 to 0.16 pF from the stab_servo deck at tt), the switches and 60 fF of estimated wire, about 0.24 pF in all, and Mo1's gate, 1.05 pF at ff_hot. The 0.5 pF budget of fb is met by what the divider and the servo add, while Mo1's gate comes with the 8800 um output pair that sets the output range. Loop B's margin is measured with all of it.
 
