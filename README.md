@@ -1,6 +1,6 @@
 # TIARA-BIOZ
 
-TIARA-BIOZ is the voltage-sense instrumentation amplifier of a wearable bioimpedance (EIT) chip in SKY130. It reads two skin electrodes from 10 kHz to 1 MHz with a gain of 20 and drives a 2 pF sampling capacitor with a single-ended output about a 0.5 V reference. It uses indirect current feedback, so its common-mode rejection comes from matched transconductors rather than from matched resistor dividers, and a Gm-C servo rejects electrode offset and 50 Hz line pickup.
+TIARA-BIOZ is the voltage-sense instrumentation amplifier of a wearable bioimpedance (EIT) chip in SKY130. It reads two skin electrodes from 10 kHz to 1 MHz with a gain of 20, or 80 with gain_hi high, and drives a 2 pF sampling capacitor with a single-ended output about a 0.5 V reference. It uses indirect current feedback, so its common-mode rejection comes from matched transconductors rather than from matched resistor dividers, and a Gm-C servo rejects electrode offset and 50 Hz line pickup.
 
 The [datasheet](doc/datasheet.md) is the user's guide to the amplifier: its ports, operating conditions, electrical characteristics over the corners, area and curves. This page describes the design and the project.
 
@@ -12,12 +12,15 @@ The [datasheet](doc/datasheet.md) is the user's guide to the amplifier: its port
               └──────────────── I1, I2 ◄─────────────────────────────┘      │ I3, I4, R2 = 5 kOhm
                                                                              ▼
  vref ─────────────────────────► gm_out (Mo1/Mo2) ──e1,e2──► amp_b ──► out
-                                        ▲ fb                  ▲                 │
-                                        └─────────────────────┼─────────────────┤
-                                                              └── servo ◄───────┘
+                                        ▲ fb                  ▲    ▲           │
+                                        ├──► servo ───────────┘    │           │
+                                        └────────── fb_div ◄───────┼───────────┘
+ gain_hi ──────────────────────────────────────────┴───────────────┘
  ibias ──► bias ──► nbias (every block)
 ```
-Amplifier A balances the currents of the input pair, so the input difference appears across R1 and the tails I1/I2 differ by 2·Vin/R1. The matched tails I3/I4 carry the same difference into the output transconductor, and amplifier B drives the output until Mo1 and Mo2 balance. The gain is therefore R2/R1 = 20, set by a ratio of identical resistor units. The servo integrates the output against the reference and steers a correction current into e1/e2, which sets a high-pass corner near 1 kHz.
+Amplifier A balances the currents of the input pair, so the input difference appears across R1 and the tails I1/I2 differ by 2·Vin/R1. The matched tails I3/I4 carry the same difference into the output transconductor, and amplifier B drives the output until Mo1 and Mo2 balance. The gain is therefore R2/R1 = 20, set by a ratio of identical resistor units. The servo integrates fb against the reference and steers a correction current into e1/e2, which sets a high-pass corner near 1 kHz.
+
+fb_div sets the range. With gain_hi low it joins fb to out. With gain_hi high it joins fb to the tap of a string of four equal units (each 16 res_high_po segments, 948 um²) from out to a foot node, and a two-stage buffer holds the foot at vref, sensing it after the foot switch so that neither the switch nor the buffer's output resistance is in the ratio. The gain is then R2/R1 times four, 80. gain_hi also shorts two of the three units of amplifier B's Miller capacitor, which keeps loop B's crossover near that of gain 20. The servo senses fb, so its loop gain and corner are the same in both ranges, and the output offset is 4 Vos_s - 3 Vb at gain 80 (Vos_s the servo's offset, Vb the buffer's), the same offset referred to the input. A 474 Ohm trim above the string centres the gain of 80, because loop B's finite gain and the foot's movement take 0.9 to 1.3% off four times the gain of 20 (design notes, "Gain-80 budget").
 
 Each of Mi1, Mi2, Mo1 and Mo2 has a drain cascode whose gate follows its source through a replica diode, so its drain voltage stays fixed under signal and common mode. A small PMOS pair on the drain nodes (d1/d2, and e1/e2 on the output side) steers replica current between the two sides and cancels what the remaining drain swing does through the cascode. Its tail sets its strength, so the gain does not move with electrode offset, common mode or signal level.
 
@@ -30,6 +33,7 @@ The input core (Mi1/Mi2 with their cascodes and replicas, the NMOS mirror, R1 an
 | inp, inn | input | electrodes, common mode 0.5 V |
 | vref | input | 0.5 V output reference |
 | ibias | input | 10 uA bias current, sunk by the amplifier |
+| gain_hi | input | range select, 1.8 V CMOS: low for a gain of 20, high for 80 |
 | out | output | single-ended output about 0.5 V, THD at most -60 dBc from 0.29 to 0.71 V (datasheet), 2 pF load |
 | vdd, vss | supply | 1.7 V to 1.9 V |
 

@@ -1,6 +1,6 @@
 # TIARA-BIOZ datasheet
 
-TIARA-BIOZ is the voltage-sense instrumentation amplifier of a wearable bioimpedance (EIT) chip in SKY130. You connect it to two skin electrodes, and it amplifies their difference by 20 from 10 kHz to 1 MHz into a 2 pF sampling capacitor, single-ended about a 0.5 V reference. It uses indirect current feedback, so its common-mode rejection rests on matched transconductors and not on matched resistor dividers. A Gm-C servo holds the output at the reference and rejects electrode offset and 50 Hz line pickup with a high-pass corner near 1 kHz. The amplifier has no trim, so every figure below is untrimmed.
+TIARA-BIOZ is the voltage-sense instrumentation amplifier of a wearable bioimpedance (EIT) chip in SKY130. You connect it to two skin electrodes, and it amplifies their difference by 20, or by 80 with gain_hi high, from 10 kHz to 1 MHz into a 2 pF sampling capacitor, single-ended about a 0.5 V reference. It uses indirect current feedback, so its common-mode rejection rests on matched transconductors and not on matched resistor dividers. A Gm-C servo holds the output at the reference and rejects electrode offset and 50 Hz line pickup with a high-pass corner near 1 kHz. The amplifier has no trim, so every figure below is untrimmed.
 
 ## Block diagram
 
@@ -10,13 +10,16 @@ TIARA-BIOZ is the voltage-sense instrumentation amplifier of a wearable bioimped
               └──────────────── I1, I2 ◄─────────────────────────────┘      │ I3, I4, R2 = 5 kOhm
                                                                              ▼
  vref ─────────────────────────► gm_out (Mo1/Mo2) ──e1,e2──► amp_b ──► out
-                                        ▲ fb                  ▲                 │
-                                        └─────────────────────┼─────────────────┤
-                                                              └── servo ◄───────┘
+                                        ▲ fb                  ▲    ▲           │
+                                        ├──► servo ───────────┘    │           │
+                                        └────────── fb_div ◄───────┼───────────┘
+ gain_hi ──────────────────────────────────────────┴───────────────┘
  ibias ──► bias ──► nbias (every block)
 ```
 
-Amplifier A steers the tails until the input pair carries equal currents, which places the input difference across R1. The matched tails I3 and I4 copy that current difference into the output transconductor, and amplifier B drives the output until Mo1 and Mo2 balance. The gain is therefore R2/R1, a ratio of identical resistor units. The servo integrates the output against vref and steers a correction current into e1 and e2.
+Amplifier A steers the tails until the input pair carries equal currents, which places the input difference across R1. The matched tails I3 and I4 copy that current difference into the output transconductor, and amplifier B drives the output until Mo1 and Mo2 balance. The gain is therefore R2/R1, a ratio of identical resistor units. The servo integrates fb against vref and steers a correction current into e1 and e2.
+
+fb_div closes loop B. With gain_hi low, fb is out and the gain is 20. With gain_hi high, fb is the tap of a string of four equal units from out to a foot that a buffer holds at vref, so the output must swing four times as far for the same current in R2, and the gain is 80. Amplifier B's Miller capacitor drops to a third at the same time. Because the servo senses fb, its corner is the same in both ranges, and its offset reaches the output multiplied by the range's gain over 20.
 
 ## Ports
 
@@ -25,6 +28,7 @@ Amplifier A steers the tails until the input pair carries equal currents, which 
 | inp, inn | input | electrodes |
 | vref | input | output reference, 0.5 V |
 | ibias | input | bias current, 10 uA into the pin |
+| gain_hi | input | range select, 1.8 V CMOS: low for a gain of 20, high for 80 |
 | out | output | single-ended output about vref |
 | vdd, vss | supply | analog supply and ground |
 
