@@ -43,10 +43,8 @@ Cq5 q5 vssl 5f
 Cq6 q6 vssl 5f
 Cq7 q7 vssl 5f
 
-* KLU gives the same waveform as the default solver, sooner. Gear integration, since the
-* trapezoidal rule stopped at the first clock edge at tt with the line at its trough
-* (timestep too small), and Gear reads the same gain and phase to five digits at its peak.
-.options klu method=gear
+* KLU gives the same waveform as the default solver, sooner
+.options klu
 .control
 save v(out) v(vssa) v(srcp) v(srcn) v(q7)
 * 20 us to settle, then 25 counter periods (640 us) for the spectrum

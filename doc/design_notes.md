@@ -675,6 +675,6 @@ Loop B's term is larger than the 0.37 to 0.44% of the plan, because the gain-80 
 
 The second range adds rows at gain 80 to every bench, and CI was already over its 30-minute aim with ten main runs of 12 to 14.5 minutes each. The main bench now runs 15 us, 5 us to settle from the operating point and one 100 kHz period for the fit, where it ran 45 us and fitted four periods. Its fit takes only the signal's harmonics with an offset and a drift, since one period can't part the counter's lines (multiples of 39 kHz) from the signal. The counter's lines are now read only from the long run (`make long-spectrum`, spectrum.py's long mode). A 0.1% line 17 kHz from the signal moves the one-period gain by 0.12% (tests/test_spectrum.py), and the circuit's lines are below 1e-4% in the long spectrum. At tt the one-period gain reads 20.013 and 20.006 V/V at the two line phases (`signoff sim signoff/tiara_bioz.toml main --corner tt` at 32677bf), against 20.032 and 20.031 V/V over four periods of the 45 us run in the CI run of 7055b10. At gain 80, a 45 us run at tt read 80.107 V/V over four periods and 80.108 V/V over its last period.
 
-The same runs at 7af98dc stopped at the first clock edge at tt with the line at its trough (timestep too small at 51 ns, trouble with the reset source) under the trapezoidal rule. The main decks now integrate with Gear, which read 20.0127 V/V and 1.98288 deg on the deck at the other line phase against 20.0127 V/V and 1.98283 deg with the trapezoidal rule. All ten main runs at gain 20 then completed at the five corners (19.92 to 20.01 V/V, `signoff sim signoff/tiara_bioz.toml main --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` at 32677bf), in 6.2 to 11.8 minutes each with the machine shared by ten other runs.
+The same runs at 7af98dc stopped at the first clock edge at tt with the line at its trough (timestep too small at 51 ns, trouble with the reset source). Gear integration got past it and read the same gain and phase to five digits on the deck at the other line phase (20.0127 V/V and 1.98288 deg against 1.98283 deg), and all ten main runs at gain 20 then completed at the five corners (19.92 to 20.01 V/V, `signoff sim signoff/tiara_bioz.toml main --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` at 32677bf), in 6.2 to 11.8 minutes each with the machine shared by ten other runs. Gear took 36% more time points than the trapezoidal rule, though. The stop came from the foot buffer's floating nodes, powered down at gain 20 in that cut, and once the buffer ran in both ranges the trapezoidal rule passed the first 1.5 us of all ten main decks (scratch copies of the decks that signoff wrote, at the commit after e8c2c4b). The main decks are back on the trapezoidal rule.
 
 Two other changes take CPU out of CI. The CMRR rows at 1 MHz had their own runs with the larger electrode on inn (larger_on_inp = 0), which duplicated the runs of the specification's rows at the bench's default. They now read the same runs, and the 50 Hz rejection with electrode offset reads the gain rows' runs, which saves 160 runs. .ci/run now starts the project tests and the sign-off of both configurations side by side, since the checks only read the build and signoff plants its faults in copies.
