@@ -1,5 +1,6 @@
 # Crossing configuration tests
 
+import re
 import subprocess
 import sys
 import tomllib
@@ -104,6 +105,11 @@ def project_with(tmp_path, rows, keep_own_rows=True):
     text = (ROOT / "signoff" / "tiara_bioz.toml").read_text()
     if not keep_own_rows:
         text = text.split("[[spec]]")[0]
+
+    # Leave out the project's own gain-80 rows, so that only the rows given here run at gain 80
+    blocks = text.split("\n[[")
+    text = "\n[[".join(block for block in blocks if not re.search(r'^name = "\w+_gain80"$', block, re.M)
+                        or not block.startswith("spec]]"))
     text = text.replace('include = "signoff/', f'include = "{ROOT}/signoff/')
     path = tmp_path / "project.toml"
     path.write_text(text + rows)
