@@ -98,6 +98,31 @@ The main bench prints the largest counter line that a least-squares fit finds at
 
 Margins are judged on 300 samples a corner, not on the 30 of CI. On the redrawn core the worst CMRR of 3000 samples (both electrode orders) is 72.7 dB at 100 kHz (ss_cold) and 67.6 dB at 1 MHz (ff_cold), and the gain lies within 19.666 to 20.184 V/V over 1500 samples at 14fba1a (doc/design_notes.md). The CMRR runs were made on the cells of 633c122, before the servo and the output stage were rebuilt, and were not repeated, since the 30-sample CMRR figures of CI did not move. Everything that is open stands in signoff/pending, and the runs at the crossing corners are in doc/crossings.md.
 
+### Second range in CI
+
+The CI run of 98b8c9a (`bash .ci/run` on a clean clone with an empty HOME) ended in SIGNOFF PASS for both configurations, with all 72 spec items of tiara_bioz met and all four planted faults caught, the divider tap slip among them. Its project tests failed in one test of the crossing script (tests/test_crossings.py), which still expected no gain-80 rows in the project's own configuration; the test was fixed at the next commit, and `make setup all test` on a clean clone of that commit is given in signoff/pending. The gain-80 rows in that run, worst over the five corners:
+
+| row | limit | result | where |
+|---|---|---|---|
+| gain at 100 kHz | 78.4 to 81.6 V/V | 79.875 to 80.124 V/V | ss_cold lowest |
+| the same, 30 mismatch samples a corner, either electrode order | 78.4 to 81.6 V/V | highest 80.716 V/V | tt sample 29 |
+| whole circuit with the counter, tt | 78.4 to 81.6 V/V | 80.133 V/V | line phase 90 |
+| upper -3 dB bandwidth | at least 1.5 MHz | 2.51 MHz | ss_cold |
+| 50 Hz rejection, and with ±10 mV of electrode offset | at least 20 dB | 25.65 and 25.29 dB | ss_hot |
+| CMRR at 100 kHz and 1 MHz | at least 65 dB | 103.6 and 78.5 dB | ff_hot, ss_hot |
+| the same, 30 mismatch samples, either order | at least 65 dB | 76.2 and 67.95 dB | ss_cold sample 23, ff_cold sample 1 |
+| PSRR at 10 kHz and 1 MHz | at least 60 and 35 dB | 91.2 and 55.1 dB | ss_hot, ss_cold |
+| input noise at 100 kHz | at most 25 nV/rtHz | 17.9 nV/rtHz | ss_hot |
+| loop B and servo phase margins | at least 45 deg | 61.4 and 89.6 deg | ff_hot |
+| start-up with ±10 mV of electrode offset | at most 5 ms | 0.92 ms | ss_cold |
+| overload recovery | at most 2 ms | 1.16 ms | ss_hot |
+| THD at 100 kHz, 200 and 400 mVpp | at most -60 dBc | -74.8 and -67.7 dBc | ss_hot |
+| output offset, 30 samples at tt | at most 20 mV | 13.87 mV | sample 2 |
+| range change settling, five corners and 30 samples at ff_cold | at most 0.5 us | 0.143 us | ss_cold |
+| model against the transistors, and the model's gain at 10 kHz | at most 0.2 dB, 78.4 to 81.6 V/V | 0.0056 dB, 78.95 V/V | ss_cold, ff_cold |
+
+In the same run the supply current at tt read 1.089 mA (the foot buffer draws 55 uA in either range), and the gain-20 main rows read 19.921 to 20.012 V/V.
+
 ## Frequency response
 
 ![Differential gain against frequency at the five corners](doc/gain.png)
@@ -241,7 +266,7 @@ The records that are too long for CI have make targets of their own, and their r
 
 ## Run times
 
-In the CI run of commit 7055b10 on the 8-core machine, with nothing else running, `bash .ci/run` took 35.7 minutes of wall time, over the 30-minute aim, and the miss stands in signoff/pending as ci_time. Its spec check of tiara_bioz took 28.5 minutes and the three faults 71 s. Each 45 us run of the main bench took 11.9 to 14.5 minutes, with ten of them sharing the machine, and the bench allows 30 minutes. The main bench's time did not come from the changed cells. On the same machine on the same day, the main bench at tt on the cells of e5c8a55 (`signoff sim signoff/tiara_bioz.toml main --corner tt`, four runs sharing the machine) took 12.2 minutes a run, where the CI run of 7c46983 recorded 3.2 to 4.1 minutes. The cause was not found. The benches simulate the extracted core with its parallel fingers merged, 40 transistors where Magic extracts 488 fingers. Before the merge, CI took 22.6 to 24.8 minutes (CI runs of e6422c0 and bb5e08e), and before the transient benches moved to ngspice's KLU solver 33.1 minutes (CI run of 99a8575). A machine with two cores takes about four times as long.
+In the CI run of commit 98b8c9a on the 8-core machine, with nothing else running, `bash .ci/run` took 30.6 minutes of wall time, just over the 30-minute aim, and the miss stands in signoff/pending as ci_time. Its spec check of tiara_bioz took 28.6 minutes and the four faults 82 s, with the project tests and signoff/input_core.toml running beside it. The main bench now runs 15 us (5 us to settle and one signal period), where it ran 45 us, and eleven main runs share the machine. The CI run of 7055b10 took 35.7 minutes with ten 45 us main runs and the checks one after another. The benches simulate the extracted core with its parallel fingers merged, 40 transistors where Magic extracts 488 fingers. A machine with two cores takes about four times as long.
 
 On the same machine `make layout` takes 4 s, `make merged` about 20 s, `make wiring` 15 s, `make antenna` about 80 s, `signoff extract signoff/input_core.toml input_core` 14 to 20 s, and the whole `signoff run signoff/input_core.toml` about a minute.
 

@@ -138,6 +138,11 @@ With gain_hi high the gain is 80, and the same rows hold at the gain-20 limits s
 | loop B phase margin |  | 61.4 | 72.3 | 76.8 | deg | at least 45 | C |
 | servo phase margin |  | 89.6 | 89.6 | 89.7 | deg | at least 45 | C |
 | start-up | supply ramp from zero | 0.013 | 0.015 | 0.018 | ms | at most 5 | C |
+| start-up | ±10 mV electrode offset |  |  | 0.92 | ms | at most 5 | CI run of 98b8c9a |
+| overload recovery | as at gain 20 |  |  | 1.16 | ms | at most 2 | CI run of 98b8c9a |
+| THD | 100 kHz, 200 and 400 mVpp output |  |  | -74.8, -67.7 | dBc | at most -60 | CI run of 98b8c9a |
+| output offset from vref, mismatch run | tt only, 30 samples |  |  | 13.87 | mV | at most 20 | CI run of 98b8c9a |
+| gain with the counter running | 100 kHz transient, tt, line at its peak |  | 80.13 |  | V/V | 78.4 to 81.6 | CI run of 98b8c9a |
 | gain and every row above | crossing corners (sf, fs, passives opposite) | 79.24 |  | 80.57 | V/V | 78.4 to 81.6 | X |
 | CMRR at 1 MHz, 30 mismatch samples | crossing corners | 70.1 |  |  | dB | at least 65 | X |
 | THD | 100 kHz, 400 mVpp output, sf and fs crossings |  |  | -70.8 | dBc | at most -60 | X |
@@ -177,7 +182,7 @@ Gain in V/V and phase of the output against the source in degrees, from the ac b
 - CMRR falls 20 dB a decade above 100 kHz, to 77.7 dB at 1 MHz at the worst corner without mismatch. Over 300 mismatch samples a corner, with the larger electrode on either input, the worst is 72.7 dB at 100 kHz (ss_cold) and 67.6 dB at 1 MHz (ff_cold), 2.6 dB above the project's 65 dB there (design notes, runs on the redrawn core at 633c122). The servo and the output stage have changed since, and their 30-sample CMRR figures in CI are the same to 0.01 dB, but the 300-sample runs were not repeated.
 - The output offset from vref reaches 3.06 mV in 300 mismatch samples at tt, with an rms of 1.35 mV (7055b10). The servo OTA's own offset sets it, through the match of its input pair, tails, fold sinks and output sources. The stage that samples out must tolerate an offset of that order.
 - The high-pass corner moves from 0.78 to 1.30 kHz over the corners with a 200 mVpp output present, which sets the 50 Hz rejection at 24 to 28 dB (CI run of 7055b10).
-- At gain 80 the output range was judged at 400 mVpp only (THD at most -67.7 dBc at the five corners and the crossing corners). `make output-range` now sweeps gain 80 as well, into doc/output_range_gain80.md, but that sweep has not been run on these cells.
+- At gain 80 the output range was judged at 400 mVpp only (THD at most -67.7 dBc at the five corners, CI run of 98b8c9a, and -70.8 dBc at the sf and fs crossings). `make output-range` now sweeps gain 80 as well, into doc/output_range_gain80.md, but that sweep has not been run on these cells.
 - Only the input core, which holds R1 and R2, is drawn. The other blocks are simulated from their schematics, so their parasitics are estimates.
 
 ## Area
