@@ -100,7 +100,7 @@ Margins are judged on 300 samples a corner, not on the 30 of CI. On the redrawn 
 
 ### Second range in CI
 
-The CI run of 98b8c9a (`bash .ci/run` on a clean clone with an empty HOME) ended in SIGNOFF PASS for both configurations, with all 72 spec items of tiara_bioz met and all four planted faults caught, the divider tap slip among them. Its project tests failed in one test of the crossing script (tests/test_crossings.py), which still expected no gain-80 rows in the project's own configuration; the test was fixed at the next commit, and `make setup all test` on a clean clone of that commit is given in signoff/pending. The gain-80 rows in that run, worst over the five corners:
+The CI run of 98b8c9a (`bash .ci/run` on a clean clone with an empty HOME) ended in SIGNOFF PASS for both configurations, with all 72 spec items of tiara_bioz met and all four planted faults caught, the divider tap slip among them. Its project tests failed in one test of the crossing script (tests/test_crossings.py), which still expected no gain-80 rows in the project's own configuration; the test was fixed at the next commit, e82184b, where `make setup all test` on a clean clone with an empty HOME passed (169 tests, wiring and antenna checks), but the whole CI was not run again. The gain-80 rows in that run, worst over the five corners:
 
 | row | limit | result | where |
 |---|---|---|---|
