@@ -51,7 +51,9 @@ XMs2 e2 nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=10.44 as=10.44 pd
 
 * loop, opened at fb
 XG fb vref s3 s4 e1 e2 nbias vdd vss gm_out
-XA e1 e2 out nbias vdd_b vss amp_b
+* range select, low for gain 20 (this bench has no divider)
+Vgsel gsel vss 0
+XA e1 e2 out gsel nbias vdd_b vss amp_b
 Vinj fb out dc 0 ac 1
 Cl out vss 2p
 Cs out vss 0.1p
