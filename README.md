@@ -49,8 +49,8 @@ The figures below come from the CI run of commit 7055b10 (`bash .ci/run` on a cl
 | gain at 10 kHz over gain at 50 Hz | at least 20 dB | 25.7 dB | ss_hot | extracted core | met |
 | CMRR at 100 kHz | at least 65 dB | 103.6 dB | ff_hot | extracted core | met |
 | CMRR at 100 kHz, mismatch | at least 65 dB | 76.2 dB | ss_cold sample 23 | extracted core | met |
-| PSRR at 10 kHz, input-referred | at least 60 dB | 91.2 dB | ss_hot | extracted core | met |
-| PSRR at 1 MHz, input-referred | at least 35 dB | 64.1 dB | ss_cold | extracted core | met |
+| PSRR at 10 kHz, input-referred, ripple on vdd, vref returned to vss | at least 60 dB | 91.2 dB | ss_hot | extracted core | met |
+| PSRR at 1 MHz, input-referred, ripple on vdd, vref returned to vss | at least 35 dB | 64.1 dB | ss_cold | extracted core | met |
 | input noise at 100 kHz | at most 25 nV/rtHz | 17.8 nV/rtHz | ss_hot | extracted core | met |
 | supply current | at most 1.2 mA | 1.040 mA | tt | extracted core | met |
 | loop A phase margin | at least 45 deg | 53.2 deg | ss_cold | extracted core | met |
@@ -84,7 +84,7 @@ The project's own rows, in the same run:
 | line rejection with that offset | at least 20 dB | 25.3 dB | ss_hot | met |
 | start-up with that offset | at most 5 ms | 0.67 ms | ss_cold | met |
 | line rejection from the high-pass time constant with a 200 mVpp, 100 kHz output | at least 20 dB | 23.8 dB | ss_hot | met |
-| spread of the gain over the input common-mode ends (0.45, 0.55 V) and ±10 mV of electrode offset, either electrode order | at most 0.5% | 0.29% | ff_hot | met |
+| spread of the gain over common mode 0.45 or 0.55 V, or ±10 mV electrode offset, one at a time, either electrode order | at most 0.5% | 0.29% | ff_hot | met |
 | phase of the output against the source at 100 kHz, main bench | at most 10 deg | 2.6 deg | ss_hot | met |
 | recovery after a 200 mV, 300 us overload of either sign or a 0.3 V common-mode step | at most 2 ms | 0.75 ms | ss_hot, -200 mV | met |
 | the same, 30 mismatch samples at ff_hot | at most 2 ms | 0.61 ms | sample 11 | met |
@@ -111,7 +111,7 @@ The CI run of 98b8c9a (`bash .ci/run` on a clean clone with an empty HOME) ended
 | 50 Hz rejection, and with ±10 mV of electrode offset | at least 20 dB | 25.65 and 25.29 dB | ss_hot |
 | CMRR at 100 kHz and 1 MHz | at least 65 dB | 103.6 and 78.5 dB | ff_hot, ss_hot |
 | the same, 30 mismatch samples, either order | at least 65 dB | 76.2 and 67.95 dB | ss_cold sample 23, ff_cold sample 1 |
-| PSRR at 10 kHz and 1 MHz | at least 60 and 35 dB | 91.2 and 55.1 dB | ss_hot, ss_cold |
+| PSRR at 10 kHz and 1 MHz, ripple on vdd, vref returned to vss | at least 60 and 35 dB | 91.2 and 55.1 dB | ss_hot, ss_cold |
 | input noise at 100 kHz | at most 25 nV/rtHz | 17.9 nV/rtHz | ss_hot |
 | loop B and servo phase margins | at least 45 deg | 61.4 and 89.6 deg | ff_hot |
 | start-up with ±10 mV of electrode offset | at most 5 ms | 0.92 ms | ss_cold |
@@ -127,7 +127,7 @@ In the same run the supply current at tt read 1.089 mA (the foot buffer draws 55
 
 ![Differential gain against frequency at the five corners](doc/gain.png)
 
-The curves are the ac bench at each corner in the CI run of commit 7055b10, with the extracted core, drawn by scripts/plot_gain.py (`python3 scripts/plot_gain.py --runs DIR`, or `make plots` on the last sign-off in build/). The high-pass corner sits near 1.0 kHz at tt, 0.8 kHz at ss and 1.25 to 1.3 kHz at ff (carrier bench, with a 200 mVpp output present), and the upper -3 dB point between 3.1 and 5.7 MHz.
+The curves are the ac bench at each corner in the CI run of commit 7055b10, with the extracted core, drawn by scripts/plot_gain.py (`python3 scripts/plot_gain.py --runs DIR`, or `make plots` on the last sign-off in build/). The high-pass corner is the model's small-signal corner, 0.96 to 1.60 kHz over the corners and 1.24 kHz at tt (doc/model.md, make model-records at 7ca64c3), which a 200 mVpp output doesn't move. The carrier bench reads the corner low, because its baseline is taken while the output still settles from the carrier's start. Its 50 Hz rejection is a lower bound. The upper -3 dB point lies between 3.1 and 5.7 MHz.
 
 ## Long spectrum
 

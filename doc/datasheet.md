@@ -47,7 +47,7 @@ fb_div closes loop B. With gain_hi low, fb is out and the gain is 20. With gain_
 | output, THD at most -60 dBc at 100 kHz, gain 80 | 0.30 or less | 0.5 | 0.70 or more | V |
 | gain_hi, high level | 1.7 | 1.8 | vdd | V |
 
-The testbenches model each electrode as 1 kOhm in series with 51 kOhm parallel 47 nF, with the second electrode exactly 10% higher in impedance. The supply reaches the amplifier and a 10 MHz sky130_fd_sc_hd counter through a shared resistive grid. You must provide vref and ibias yourself, because the amplifier contains no reference.
+The testbenches model each electrode as 1 kOhm in series with 51 kOhm parallel 47 nF, with the second electrode exactly 10% higher in impedance. The supply reaches the amplifier and a 10 MHz sky130_fd_sc_hd counter through a shared resistive grid. You must provide vref and ibias yourself, because the amplifier contains no reference. Return the vref source to the amplifier's vss pin. With vref returned to another ground, ripple on vss fails the 35 dB PSRR limit at 1 MHz at the slow corners.
 
 ## Electrical characteristics
 
@@ -70,13 +70,13 @@ The circuits of 14fba1a, f18f4f1, 7055b10 and fceab90 are the same, since the co
 | gain, mismatch run | 100 kHz, either electrode order | 19.83 |  | 20.13 | V/V | 19.6 to 20.4 | extracted core | CI run of 7055b10 |
 | gain | 10 kHz | 19.728 | 19.858 | 19.861 | V/V |  | extracted core | make corner-figures at e8c2c4b |
 | gain | 100 kHz, ±10 mV electrode offset | 19.903 | 19.993, 20.000 | 20.000 | V/V | 19.6 to 20.4 | extracted core | make corner-figures at f18f4f1 |
-| gain spread | common mode 0.45 and 0.55 V, ±10 mV electrode offset, either electrode order |  |  | 0.29 | % | at most 0.5 | extracted core | CI run of 7055b10 |
+| gain spread | common mode 0.45 or 0.55 V, or ±10 mV electrode offset, one at a time, either electrode order |  |  | 0.29 | % | at most 0.5 | extracted core | CI run of 7055b10 |
 | gain with the counter running | 100 kHz transient, both 50 Hz peaks | 19.92 | 20.01 | 20.01 | V/V | 19.6 to 20.4 | extracted core | CI run of 7055b10 |
 | upper -3 dB bandwidth | relative to the gain at 100 kHz | 3.09 | 4.39 | 5.84 | MHz | at least 1.5 | extracted core | make corner-figures at e8c2c4b |
 | 50 Hz rejection | gain at 10 kHz over gain at 50 Hz | 25.7 | 27.9 | 30.0 | dB | at least 20 | extracted core | make corner-figures at f18f4f1 |
 | 50 Hz rejection | ±10 mV electrode offset | 25.3 | 27.4, 27.4 | 29.4 | dB | at least 20 | extracted core | make corner-figures at f18f4f1 |
-| 50 Hz rejection | from the high-pass time constant, 200 mVpp output at 100 kHz | 23.8 | 26.1 |  | dB | at least 20 | extracted core | CI run of 7055b10 |
-| high-pass corner | carrier bench, 200 mVpp output at 100 kHz | 0.78 | 1.01 | 1.30 | kHz |  | extracted core | CI run of 7055b10 |
+| 50 Hz rejection | from the high-pass time constant, 200 mVpp output at 100 kHz, a lower bound (below) | 23.8 | 26.1 |  | dB | at least 20 | extracted core | CI run of 7055b10 |
+| high-pass corner | carrier bench, 200 mVpp output at 100 kHz, reads low (below) | 0.78 | 1.01 | 1.30 | kHz |  | extracted core | CI run of 7055b10 |
 | gain, model | 10 kHz | 19.73 | 19.87 | 19.87 | V/V | 19.6 to 20.4 | model | make model-records at f18f4f1 |
 | high-pass corner, model | Gm_s·Gm_i·(R2/2 + 1/gm_Mo)/(2πC) | 0.96 | 1.24 | 1.60 | kHz |  | model | make model-records at f18f4f1 |
 | model against transistors | magnitude of the gain difference at 100 kHz | 0.0031 | 0.0053 | 0.0085 | dB | at most 0.2 | model | make model-records at f18f4f1 |
@@ -85,8 +85,8 @@ The circuits of 14fba1a, f18f4f1, 7055b10 and fceab90 are the same, since the co
 | CMRR, mismatch run | 100 kHz, either electrode order | 76.2 |  |  | dB | at least 65 | extracted core | CI run of 7055b10 |
 | CMRR | 1 MHz | 77.7 | 81.7 | 83.5 | dB | at least 65 (project's own) | extracted core | make curves at fceab90 |
 | CMRR, mismatch run | 1 MHz, either electrode order | 68.0 |  |  | dB | at least 65 (project's own) | extracted core | CI run of 7055b10 |
-| PSRR, input-referred | 10 kHz | 91.1 | 91.2 | 93.0 | dB | at least 60 | extracted core | make corner-figures at e8c2c4b |
-| PSRR, input-referred | 1 MHz | 62.6 | 69.2 | 77.9 | dB | at least 35 | extracted core | make corner-figures at e8c2c4b |
+| PSRR, input-referred | 10 kHz, ripple on vdd, vref returned to vss | 91.1 | 91.2 | 93.0 | dB | at least 60 | extracted core | make corner-figures at e8c2c4b |
+| PSRR, input-referred | 1 MHz, ripple on vdd, vref returned to vss | 62.6 | 69.2 | 77.9 | dB | at least 35 | extracted core | make corner-figures at e8c2c4b |
 | input noise density | 1 kHz | 109.4 | 111.7 | 116.3 | nV/rtHz |  | extracted core | make curves at fceab90 |
 | input noise density | 10 kHz | 36.2 | 37.3 | 38.2 | nV/rtHz |  | extracted core | make curves at fceab90 |
 | input noise density | 100 kHz | 16.2 | 16.9 | 17.8 | nV/rtHz | at most 25 | extracted core | make corner-figures at e8c2c4b |
@@ -115,7 +115,7 @@ The circuits of 14fba1a, f18f4f1, 7055b10 and fceab90 are the same, since the co
 | counter line at the output | largest line in a 640 us Hann-windowed spectrum at tt | | 5.2e-5 | | % | at most 0.1 | extracted core | make long-spectrum at b7d3fff |
 | harmonics at the output | 100 kHz, 200 mVpp, 640 us spectrum at tt | | -77.3, -87.3 | | dBc | | extracted core | make long-spectrum at b7d3fff |
 
-Where a typical entry holds two figures, they are for -10 mV and +10 mV of electrode offset. The model's small-signal corner is about a quarter higher, because the servo OTA's transconductance falls with the swing on out. Overload recovery is counted from the release of a differential overload and from the first edge of the common-mode step, until the output stays within 10 mV of its own level before the overload. The output range is measured with the thd bench from 200 to 800 mVpp at the five corners (doc/output_range.md). THD reaches -60 dBc at 417 mVpp at ss_cold and 418 mVpp at ff_hot, and later at the other corners, so the linear range is 0.29 to 0.71 V at every corner. At ss_cold the output tails run out of headroom at the top of the swing, and at ff_hot the output pair and its cascodes at the bottom. The headroom and counter rows are measured at 200 mVpp (0.4 to 0.6 V). Over 0.3 to 0.7 V, the model composes the DC transfers of the input and output stages, and their largest deviation from a straight line is 0.39 mV at ff_hot (0.10% of the range). That figure is static and leaves out the servo and every dynamic term.
+Where a typical entry holds two figures, they are for -10 mV and +10 mV of electrode offset. The carrier bench reads the corner low, because its baseline is taken while the output still settles from the carrier's start. Its 50 Hz rejection is a lower bound. Where a corner figure is wanted, take the model's small-signal corner (0.96 to 1.60 kHz, the row below), which a 200 mVpp output doesn't move. Overload recovery is counted from the release of a differential overload and from the first edge of the common-mode step, until the output stays within 10 mV of its own level before the overload. The output range is measured with the thd bench from 200 to 800 mVpp at the five corners (doc/output_range.md). THD reaches -60 dBc at 417 mVpp at ss_cold and 418 mVpp at ff_hot, and later at the other corners, so the linear range is 0.29 to 0.71 V at every corner. At ss_cold the output tails run out of headroom at the top of the swing, and at ff_hot the output pair and its cascodes at the bottom. The headroom and counter rows are measured at 200 mVpp (0.4 to 0.6 V). Over 0.3 to 0.7 V, the model composes the DC transfers of the input and output stages, and their largest deviation from a straight line is 0.39 mV at ff_hot (0.10% of the range). That figure is static and leaves out the servo and every dynamic term.
 
 ## Second gain range
 
@@ -132,8 +132,8 @@ With gain_hi high the gain is 80, and the same rows hold at the gain-20 limits s
 | CMRR, 300 mismatch samples a corner | 100 kHz, either electrode order | 72.7 |  |  | dB | at least 65 | M |
 | CMRR | 1 MHz | 78.5 | 82.6 | 83.9 | dB | at least 65 | C |
 | CMRR, 300 mismatch samples a corner | 1 MHz, either electrode order | 67.6 |  |  | dB | at least 65 | M |
-| PSRR, input-referred | 10 kHz | 91.2 | 91.6 | 92.2 | dB | at least 60 | C |
-| PSRR, input-referred | 1 MHz | 55.1 | 61.8 | 66.3 | dB | at least 35 | C |
+| PSRR, input-referred | 10 kHz, ripple on vdd, vref returned to vss | 91.2 | 91.6 | 92.2 | dB | at least 60 | C |
+| PSRR, input-referred | 1 MHz, ripple on vdd, vref returned to vss | 55.1 | 61.8 | 66.3 | dB | at least 35 | C |
 | input noise density | 100 kHz | 16.2 | 17.0 | 17.9 | nV/rtHz | at most 25 | C |
 | loop B phase margin |  | 61.4 | 72.3 | 76.8 | deg | at least 45 | C |
 | servo phase margin |  | 89.6 | 89.6 | 89.7 | deg | at least 45 | C |
@@ -181,7 +181,7 @@ Gain in V/V and phase of the output against the source in degrees, from the ac b
 - The input noise rises below the band, to 36 to 38 nV/rtHz at 10 kHz and 109 to 116 nV/rtHz at 1 kHz (make curves at fceab90), so the lower band edge carries the most noise.
 - CMRR falls 20 dB a decade above 100 kHz, to 77.7 dB at 1 MHz at the worst corner without mismatch. Over 300 mismatch samples a corner, with the larger electrode on either input, the worst is 72.7 dB at 100 kHz (ss_cold) and 67.6 dB at 1 MHz (ff_cold), 2.6 dB above the project's 65 dB there (design notes, runs on the redrawn core at 633c122). The servo and the output stage have changed since, and their 30-sample CMRR figures in CI are the same to 0.01 dB, but the 300-sample runs were not repeated.
 - The output offset from vref reaches 3.06 mV in 300 mismatch samples at tt, with an rms of 1.35 mV (7055b10). The servo OTA's own offset sets it, through the match of its input pair, tails, fold sinks and output sources. The stage that samples out must tolerate an offset of that order.
-- The high-pass corner moves from 0.78 to 1.30 kHz over the corners with a 200 mVpp output present, which sets the 50 Hz rejection at 24 to 28 dB (CI run of 7055b10).
+- The high-pass corner moves from 0.96 to 1.60 kHz over the corners (the model's small-signal corner, make model-records at f18f4f1), and a 200 mVpp output doesn't move it. The carrier bench reads 0.78 to 1.30 kHz, with 24 to 28 dB of 50 Hz rejection (CI run of 7055b10). The carrier bench reads the corner low, because its baseline is taken while the output still settles from the carrier's start. Its 50 Hz rejection is a lower bound.
 - At gain 80 the output range was judged at 400 mVpp only (THD at most -67.7 dBc at the five corners, CI run of 98b8c9a, and -70.8 dBc at the sf and fs crossings). `make output-range` now sweeps gain 80 as well, into doc/output_range_gain80.md, but that sweep has not been run on these cells.
 - Only the input core, which holds R1 and R2, is drawn. The other blocks are simulated from their schematics, so their parasitics are estimates.
 
@@ -217,7 +217,7 @@ CMRR, drawn by scripts/plot_curves.py from make curves at fceab90 (extracted cor
 
 ![Input-referred PSRR against frequency at the five corners](psrr.png)
 
-Input-referred PSRR, drawn by scripts/plot_curves.py from make curves at fceab90 (extracted core).
+Input-referred PSRR with ripple on vdd and vref returned to vss, drawn by scripts/plot_curves.py from make curves at fceab90 (extracted core).
 
 ![Input-referred noise density at the five corners](noise.png)
 
